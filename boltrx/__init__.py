@@ -1,0 +1,11 @@
+"""boltrx: the pattern generator and the measurements of the boltrx optical receiver.
+
+Product code: the benches in benches/ call it to turn raw ngspice output into the figures that
+the sign-off configuration judges (errors, pulse-width distortion, wake-up, power, offset, trim).
+"""
+
+UI = 1.0 / 9.21e6          # unit interval of the 9.21 Mbaud biphase-mark stream, s (108.6 ns)
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from its input: the figure must not be printed."""

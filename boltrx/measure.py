@@ -1,0 +1,86 @@
+"""Post-processing of the receiver benches: reads the raw file that a deck wrote in its run
+folder and prints the figures as `name = number`, each once.
+
+    python3 -m boltrx.measure rx      [--dir D] [--pattern benches/rx_pattern.sp]
+    python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
+
+D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
+threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
+figure that can't be measured, ends the run with exit code 2 and a line on stderr, and prints
+no figure for it.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import MeasureError, offset, raw, rx
+
+
+def _supply(args):
+    text = args.vddd or os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"no usable vddd ({text!r}): give --vddd or set SIGNOFF_VDDD") from None
+    if not 0.5 < value < 5:
+        raise MeasureError(f"vddd = {value} V is not a supply voltage")
+    return value
+
+
+def _folder(args):
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
+    return Path(folder)
+
+
+def run_rx(args):
+    vth = _supply(args) / 2
+    data = raw.read(_folder(args) / "rx.raw", ["v(rxd)", "v(en)", "p_tot"])
+    transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
+    got = rx.figures(data["time"], data["v(rxd)"], data["v(en)"], data["p_tot"], transitions, end, vth)
+    print(f"rx: {got.cells} cells and {got.pulses} pulses in the steady window, chain latency {got.latency_ns:.1f} ns")
+    print(f"errors = {got.errors}")
+    if not math.isnan(got.pwd_pct):
+        print(f"pwd_pct = {got.pwd_pct:.3f}")
+    else:
+        print("rx: no pulse decoded in the steady window, so pwd_pct is not printed")
+    if not got.valid:
+        print("rx: data was not valid by the end of the run; wake_us is only a lower bound")
+    print(f"wake_us = {got.wake_us:.3f}")
+    print(f"power_mw = {abs(got.power_mw):.4f}")
+    return 0
+
+
+def run_offset(args):
+    vth = _supply(args) / 2
+    data = raw.read(_folder(args) / "offset.raw", ["v(rxd)", "i(vtst)"])
+    value, width, trips = offset.figures(data["time"], data["v(rxd)"], data["i(vtst)"], vth, args.start)
+    print(f"offset: {trips} trips, input-referred trip width {width * 1e9:.2f} nA")
+    print(f"offset_na = {value * 1e9:.3f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
+    sub = parser.add_subparsers(dest="bench", required=True)
+    one = sub.add_parser("rx")
+    one.add_argument("--pattern", default="benches/rx_pattern.sp")
+    two = sub.add_parser("offset")
+    two.add_argument("--from", dest="start", type=float, default=40e-6)
+    for each in (one, two):
+        each.add_argument("--dir")
+        each.add_argument("--vddd")
+    args = parser.parse_args(argv)
+    try:
+        return {"rx": run_rx, "offset": run_offset}[args.bench](args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""The post-processing command end to end: figures printed once each from a real raw file,
+and a clear failure with no figure for missing or bad input."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+
+def measure(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "boltrx.measure", *args], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | (env or {}))
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.fixture(scope="module")
+def ideal(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed, so the end-to-end measurement test cannot run")
+    folder = tmp_path_factory.mktemp("ideal")
+    deck = (ROOT / "tests/cases/rx_ideal.cir").read_text().replace("$root", str(ROOT)).replace("$outfile", "rx.raw")
+    (folder / "deck.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    return folder
+
+
+def test_ideal_receiver_gives_clean_figures(ideal):
+    done = measure("rx", "--dir", str(ideal), "--vddd", "1.8")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert sorted(got) == ["errors", "power_mw", "pwd_pct", "wake_us"]
+    assert got["errors"] == 0
+    assert got["pwd_pct"] < 1.0
+    assert got["wake_us"] < 0.2
+    assert got["power_mw"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_vddd_from_the_environment(ideal):
+    done = measure("rx", "--dir", str(ideal), env={"SIGNOFF_VDDD": "1.8"})
+    assert done.returncode == 0 and figures(done.stdout)["errors"] == 0
+
+
+@pytest.mark.parametrize("args", [["rx", "--vddd", "1.8"], ["offset", "--vddd", "1.8"]])
+def test_missing_raw_fails_and_prints_no_figure(tmp_path, args):
+    done = measure(*args, "--dir", str(tmp_path))
+    assert done.returncode == 2
+    assert "no such raw file" in done.stderr
+    assert figures(done.stdout) == {}
+
+
+def test_missing_supply_fails(ideal):
+    env = {k: "" for k in ("SIGNOFF_VDDD", "SIGNOFF_VDD")}
+    done = measure("rx", "--dir", str(ideal), env=env)
+    assert done.returncode == 2 and "vddd" in done.stderr
+
+
+def test_no_run_folder_fails():
+    done = measure("rx", "--vddd", "1.8", env={"SIGNOFF_DIR": ""})
+    assert done.returncode == 2 and "run folder" in done.stderr
+
+
+def test_bad_pattern_fails(ideal, tmp_path):
+    bad = tmp_path / "p.sp"
+    bad.write_text("+ 0 1e-5\n+ x\n")
+    done = measure("rx", "--dir", str(ideal), "--vddd", "1.8", "--pattern", str(bad))
+    assert done.returncode == 2 and figures(done.stdout) == {}

@@ -1,0 +1,52 @@
+"""The committed pattern is what its generator writes, and it reads back as it was written."""
+
+import subprocess
+import sys
+
+import pytest
+
+from boltrx import UI, MeasureError, pattern, rx
+from conftest import ROOT
+
+
+def test_committed_pattern_regenerates_equal(tmp_path):
+    out = tmp_path / "p.sp"
+    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out)], cwd=ROOT, check=True)
+    assert out.read_text() == (ROOT / "benches/rx_pattern.sp").read_text()
+
+
+def test_pattern_levels_and_edges_read_back(tmp_path):
+    out = tmp_path / "p.sp"
+    pattern.write(out, background=10e-6, pp=0.3e-6, edge=2e-9, length=20e-6, seed=5)
+    points = rx.read_pwl(out)
+    assert min(i for _, i in points) == pytest.approx(9.85e-6)
+    assert max(i for _, i in points) == pytest.approx(10.15e-6)
+    transitions, end = rx.pattern_transitions(points)
+    levels = pattern.levels_for(20e-6, 5)
+    expected = {k for k in range(1, len(levels)) if levels[k] != levels[k - 1] and k * UI + 2e-9 <= 20e-6}
+    assert transitions == expected
+    assert end == pytest.approx(20e-6)
+
+
+def test_bad_edge_time_is_refused():
+    with pytest.raises(ValueError):
+        pattern.pwl_points([0, 1, 0], 10e-6, 0.3e-6, UI / 2, 1e-6)
+
+
+def test_cli_reports_bad_arguments(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(tmp_path / "x.sp"), "--edge", "1e-6"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "edge time" in done.stderr
+
+
+@pytest.mark.parametrize("text", ["+ 0 1e-5\n+ 1e-6\n", "+ 0 abc\n", ""])
+def test_garbled_pwl_is_refused(tmp_path, text):
+    path = tmp_path / "bad.sp"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        rx.read_pwl(path)
+
+
+def test_missing_pwl_is_refused(tmp_path):
+    with pytest.raises(MeasureError):
+        rx.read_pwl(tmp_path / "absent.sp")
