@@ -1,4 +1,8 @@
 # boltrx build. Run from the project root.
+#   make rx      set up, build, and run the whole receiver at the typical corner; prints what
+#                it decoded and its figures (the main job)
+#   make test    set up, build, run pytest and the whole sign-off (what CI runs)
+#   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make all     everything that the benches need built
 #   make clean   removes build/
@@ -6,7 +10,9 @@
 BUILD := build
 RTL   := rtl/seq.sv rtl/seq_cosim.v
 
-.PHONY: all cosim clean
+CONFIG := signoff/boltrx.toml
+
+.PHONY: all cosim clean setup test pytest signoff rx
 
 all: cosim
 
@@ -22,3 +28,20 @@ $(BUILD)/seq_cosim.so: $(RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+setup:
+	bash scripts/setup.sh
+
+pytest: setup
+	python3 -m pytest -q tests
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+test: setup all
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+rx: setup all
+	signoff sim $(CONFIG) rx --corner tt
+	@cat build/signoff/boltrx.sim.rx/spec/rx/tt/post.log

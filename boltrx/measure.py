@@ -43,6 +43,8 @@ def run_rx(args):
     transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
     got = rx.figures(data["time"], data["v(rxd)"], data["v(en)"], data["p_tot"], transitions, end, vth)
     print(f"rx: {got.cells} cells and {got.pulses} pulses in the steady window, chain latency {got.latency_ns:.1f} ns")
+    if got.decoded:
+        print(f"rx: decoded cells from {rx.WAKE_LIMIT * 1e6:g} us after enable (1 = an edge at the cell's start): {got.decoded[:96]}...")
     print(f"errors = {got.errors}")
     if not math.isnan(got.pwd_pct):
         print(f"pwd_pct = {got.pwd_pct:.3f}")

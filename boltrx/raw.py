@@ -11,7 +11,13 @@ from . import MeasureError
 logging.getLogger("spicelib").setLevel(logging.ERROR)
 
 
-def read(path, names):
+def read_ac(path, names):
+    """{name: complex numpy array} of the frequency axis ('frequency') and the named traces of an
+    AC raw file. Refuses what read() refuses."""
+    return read(path, names, axis="frequency")
+
+
+def read(path, names, axis="time"):
     """{name: numpy array} of the time axis ('time') and the named traces of a transient raw file.
 
     Raises MeasureError for a missing, empty, truncated or garbled file, a missing trace, or a
@@ -29,19 +35,20 @@ def read(path, names):
     try:
         raw = RawRead(str(path), traces_to_read=None, dialect="ngspice", verbose=False)
         known = {name.lower(): name for name in raw.get_trace_names()}
-        if "time" not in known:
-            raise MeasureError(f"{path}: no time axis; not a transient raw file")
-        out = {"time": np.abs(np.real(np.asarray(raw.get_trace(known["time"]).get_wave(), dtype=complex)))}
+        if axis not in known:
+            raise MeasureError(f"{path}: no {axis} axis; not the raw file of that analysis")
+        out = {axis: np.abs(np.real(np.asarray(raw.get_trace(known[axis]).get_wave(), dtype=complex)))}
         for name in names:
             if name.lower() not in known:
                 raise MeasureError(f"{path}: no trace {name!r}; it holds {sorted(known)}")
-            out[name] = np.real(np.asarray(raw.get_trace(known[name.lower()]).get_wave(), dtype=complex)).astype(float)
+            wave = np.asarray(raw.get_trace(known[name.lower()]).get_wave(), dtype=complex)
+            out[name] = wave if axis == "frequency" else np.real(wave).astype(float)
     except MeasureError:
         raise
     except Exception as error:  # spicelib raises many kinds for a damaged file
         raise MeasureError(f"{path}: unreadable raw file ({type(error).__name__}: {error})") from None
-    n = len(out["time"])
-    if n < 3:
+    n = len(out[axis])
+    if n < (1 if axis == "frequency" else 3):
         raise MeasureError(f"{path}: only {n} points")
     if declared := _declared_points(path):
         if declared != n:
@@ -49,8 +56,8 @@ def read(path, names):
     for name, wave in out.items():
         if len(wave) != n or not np.all(np.isfinite(wave)):
             raise MeasureError(f"{path}: trace {name} is truncated or holds a non-finite value")
-    if np.any(np.diff(out["time"]) < 0):
-        raise MeasureError(f"{path}: the time axis runs backwards")
+    if np.any(np.diff(out[axis]) < 0):
+        raise MeasureError(f"{path}: the {axis} axis runs backwards")
     return out
 
 

@@ -39,6 +39,7 @@ class RxFigures:
     pulses: int
     latency_ns: float
     valid: bool
+    decoded: str = ""      # the steady window's cells as decoded: 1 = an edge at its start
 
 
 def pattern_transitions(points):
@@ -87,7 +88,8 @@ def _mean(time, wave, start, stop):
 
 
 def _decode(edge_times, latency, transitions, k_range):
-    """Bad cells (set of k) and pulses [(start time, end k, pwd %)] for a given latency."""
+    """Bad cells (set of k), pulses [(start time, end k, pwd %)] and edges a cell {k: n} for a
+    given latency."""
     counts = {}
     assigned = []
     for t in edge_times:
@@ -99,7 +101,7 @@ def _decode(edge_times, latency, transitions, k_range):
     for (t0, k0), (t1, k1) in zip(zip(edge_times, assigned), zip(edge_times[1:], assigned[1:])):
         if k1 > k0 and k0 not in bad and k1 not in bad:
             pulses.append((t0, k1, abs((t1 - t0) - (k1 - k0) * UI) / UI * 100))
-    return bad, pulses
+    return bad, pulses, counts
 
 
 def figures(time, rxd, en, power, transitions, pattern_end, vth):
@@ -123,15 +125,16 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     base = (phase / (2 * np.pi) % 1.0) * UI
     best = None
     for m in range(0, 4):
-        bad, pulses = _decode(edge_times, base + m * UI, transitions, k_all)
+        bad, pulses, counts = _decode(edge_times, base + m * UI, transitions, k_all)
         wrong = sum(1 for k in k_steady if k in bad)
         if best is None or wrong < best[0]:
-            best = (wrong, base + m * UI, bad, pulses)
-    wrong, latency, bad, pulses = best
+            best = (wrong, base + m * UI, bad, pulses, counts)
+    wrong, latency, bad, pulses, counts = best
     steady_pulses = [p for t0, _, p in pulses if t0 >= start]
     late = [k for k in bad] + [k for _, k, p in pulses if p > PWD_LIMIT_PCT]
     last_bad = max(late, default=min(k_all) - 1)
     valid = last_bad < max(k_all)
     wake = ((last_bad + 1) * UI + latency - t_en) if valid else (t_end - t_en)
     pwd = max(steady_pulses) if steady_pulses else math.nan
-    return RxFigures(wrong, pwd, max(wake, 0.0) * 1e6, power_mw, len(k_steady), len(steady_pulses), latency * 1e9, valid)
+    decoded = "".join("1" if counts.get(k, 0) else "0" for k in k_steady)
+    return RxFigures(wrong, pwd, max(wake, 0.0) * 1e6, power_mw, len(k_steady), len(steady_pulses), latency * 1e9, valid, decoded)

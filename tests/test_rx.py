@@ -142,3 +142,11 @@ def test_short_run_is_refused():
 def test_pattern_edge_off_grid_is_refused():
     with pytest.raises(MeasureError):
         rx.pattern_transitions([(0, 1e-5), (1.3 * UI, 1e-5), (1.3 * UI + 2e-9, 2e-5), (2e-6, 2e-5)])
+
+
+def test_decoded_cells_are_the_pattern_transitions():
+    got = run()
+    start = T_EN + 20e-6
+    ks = [k for k in range(0, 1000) if start <= k * UI <= LENGTH - UI]
+    want = "".join("1" if k in transitions() else "0" for k in ks)
+    assert got.decoded == want[: len(got.decoded)] and len(got.decoded) == got.cells

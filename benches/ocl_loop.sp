@@ -1,0 +1,86 @@
+boltrx ocl_loop: the offset cancellation loop's gain at vg, slow and fast mode, and its slew
+* Measures: pm_slow_deg, pm_fast_deg (phase margin at the unity-gain frequency), fhp_slow_khz,
+*   fhp_fast_khz (that frequency: the loop's high-pass corner for the data), and
+*   slew_v_per_us (vg falling from power-down, 1.4 V to 1.1 V, the slew path's rate).
+* Method: Middlebrook voltage injection in series with vg between the ota's output (the
+*   integrating node, high impedance on C_int) and the sink's gate (a small capacitance), so
+*   T = -v(vgo)/v(vgs). Operating point: 10 uA background, slow or fast mode. A small-signal
+*   figure: the loop with data present (its large-signal linearity) is judged by rx.
+* Netlist: the blocks of spice/boltrx.sp wired as there, with the probe in the vg wire; every
+*   leaf block as its schematic; wire loads as in spice/boltrx.sp. Loads: receiver_env.inc.
+.include spice/core.sp
+.include benches/receiver_env.inc
+
+Xbias ibias pwr ibp i0 ib_fda ib_cmp ib_ota vdda 0 bias
+Xcore pd_in pd_ret tp tn vgs trim2 trim1 trim0 ibp i0 pwr vdda 0 core
+Xfda  tp tn op on ib_fda pwr vdda 0 fda
+Xota  on op vgo fast ib_ota pwr vdda 0 ocl_ota
+Xcmp  on op rxd ib_cmp pwr vdda 0 vddd 0 comparator
+Vinj  vgs vgo dc 0 ac 1
+Cw_tp tp 0 10f
+Cw_tn tn 0 10f
+Cw_op op 0 10f
+Cw_on on 0 10f
+Cw_vg vgo 0 15f
+Cw_ibp ibp 0 20f
+Cw_i0 i0 0 20f
+Cw_ibf ib_fda 0 20f
+Cw_ibc ib_cmp 0 20f
+Cw_ibo ib_ota 0 20f
+
+* pwr and fast through 1 kohm: pwr is on from t = 0 while pw0 = 1 (AC runs); with pw0 = 0 it
+* rises at 0.5 us (slew run). fast follows the parameter fast_on.
+.param pw0=1 fast_on=0
+Vpw pws 0 pulse({vddd*pw0} {vddd} 0.5u 0.5n 0.5n 1 2)
+Rpw pws pwr 1k
+Vfa fas 0 {vddd*fast_on}
+Rfa fas fast 1k
+Ibg pd_ret pd_in dc 10u
+
+.control
+set num_threads=1
+* slow mode
+ac dec 40 10 100meg
+let t = -v(vgo)/v(vgs)
+let tm = mag(t)
+let tph = 180/pi*cph(t)
+meas ac phl_slow find tph at=100
+meas ac fhp_s when tm=1 fall=1
+meas ac ph_s find tph at=fhp_s
+let pm_slow = 180 + ph_s
+let fhs = fhp_s/1e3
+if phl_slow < 0
+  echo "pm_slow_deg = $&pm_slow"
+  echo "fhp_slow_khz = $&fhs"
+else
+  echo "ocl_loop: positive feedback in slow mode (low-frequency phase $&phl_slow deg)"
+end
+* fast mode
+alterparam fast_on=1
+reset
+ac dec 40 10 100meg
+let t = -v(vgo)/v(vgs)
+let tm = mag(t)
+let tph = 180/pi*cph(t)
+meas ac phl_fast find tph at=100
+meas ac fhp_f when tm=1 fall=1
+meas ac ph_f find tph at=fhp_f
+let pm_fast = 180 + ph_f
+let fhf = fhp_f/1e3
+if phl_fast < 0
+  echo "pm_fast_deg = $&pm_fast"
+  echo "fhp_fast_khz = $&fhf"
+else
+  echo "ocl_loop: positive feedback in fast mode (low-frequency phase $&phl_fast deg)"
+end
+* slew from power-down: pwr rises at 0.5 us, vg falls from vdda
+alterparam fast_on=0
+alterparam pw0=0
+reset
+tran 2n 8u
+meas tran t14 when v(vgo)=1.4 fall=1
+meas tran t11 when v(vgo)=1.1 fall=1
+let slew = 0.3/((t11 - t14)*1e6)
+echo "slew_v_per_us = $&slew"
+.endc
+.end

@@ -1,0 +1,39 @@
+* Bench environment shared by the whole-receiver decks (rx, offset, pdown, ocl_loop, trim):
+* included at the top level of a deck, beside an instance of boltrx on the nodes named here.
+* - supplies vdda and vddd through 1 ohm from their own sources (sup_a, sup_d); vssa = vssd = 0;
+* - the 10 uA ibias reference from a pfet mirror on its own supply (sup_b), through the
+*   ammeter Vib, so the macro's ibias current can be counted with its supplies;
+* - the photodiode return pd_ret (cathode) held at vdda off-macro, through 1 ohm;
+* - the photodiode model: 0.57 pF and 100 Mohm between pd_in and pd_ret (its current source is
+*   the deck's own);
+* - the trim code through 1 kohm from the vddd level, code = 4*tcode2 + 2*tcode1 + tcode0
+*   (default 4, the trim search's best code at the typical corner: the photodiode's 0.57 pF
+*   plus the signal input's own wiring and junctions);
+* - rxd loaded by a kit standard-cell input and 100 fF.
+.param tcode2=1 tcode1=0 tcode0=0
+Vsa sup_a 0 {vdd}
+Rsa sup_a vdda 1
+Vsd sup_d 0 {vddd}
+Rsd sup_d vddd 1
+Vsb sup_b 0 {vdd}
+Vret sup_r 0 dc {vdd} ac 0
+Rret sup_r pd_ret 1
+* ibias mirror: pfet_01v8_lvt 1:1, W/L = 4/4 (long, for output resistance; V_SD,sat ~ 0.15 V).
+Iref nb 0 10u
+XMb1 nb nb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMb2 mo nb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vib mo ibias 0
+* Photodiode model (its current source is in each deck).
+Cpd pd_in pd_ret 0.57p
+Rpd pd_in pd_ret 100Meg
+* Trim code.
+Vt2 t2s 0 {vddd*tcode2}
+Vt1 t1s 0 {vddd*tcode1}
+Vt0 t0s 0 {vddd*tcode0}
+Rt2 t2s trim2 1k
+Rt1 t1s trim1 1k
+Rt0 t0s trim0 1k
+* rxd load: one kit inverter input and 100 fF of wire.
+XLd rxd 0 0 vddd vddd nld sky130_fd_sc_hd__inv_1
+Cld rxd 0 100f
+Cnl nld 0 2f

@@ -1,0 +1,42 @@
+boltrx rx: whole receiver on transistors, waking from power-down and receiving
+* Measures: errors (wrongly decoded cells in the steady window), pwd_pct (worst pulse-width
+*   distortion there), wake_us (enable to valid data), power_mw (supply power while receiving),
+*   by python3 -m boltrx.measure rx from the raw file this deck writes.
+* Netlist: spice/boltrx.sp with every leaf block as its schematic (wire loads estimated), the
+*   sequencer (rtl/seq.sv) through d_cosim with the kit clock gate and buffers (seq_drive).
+* Stimulus: en rises at 1 us (kit inverters); clk 10 MHz; photocurrent 10 uA background plus
+*   0.3 uA peak-to-peak biphase-mark data with preambles (benches/rx_pattern.sp, from t = 0),
+*   plus a seeded noise current (trrandom) sized from .noise: an estimate, since ngspice
+*   devices are silent in transient.
+* Loads: see benches/receiver_env.inc (supplies through 1 ohm, ibias from a pfet mirror, rxd
+*   into a kit inverter and 100 fF).
+.include spice/core.sp
+.include spice/boltrx.sp
+.include benches/seq_drive.inc
+.include benches/rx_pattern.sp
+.include benches/receiver_env.inc
+
+Xrx vdda 0 vddd 0 pd_in pd_ret ibias pwr fast trim2 trim1 trim0 rxd boltrx
+Xseq en clk pwr fast vddd 0 seq_drive
+Ven en 0 pwl(0 0 1u 0 1.0005u {vddd})
+Vclk clk 0 pulse(0 {vddd} 25n 0.5n 0.5n 49.5n 100n)
+Xph pd_in pd_ret rx_photocurrent
+
+* Noise current, white over the chain's band: a Gaussian held for dt_n = 10 ns has a one-sided
+* density 2*sigma^2*dt_n, flat within 0.6 dB to 20 MHz (sinc^2). The density is the circuit's
+* input noise from tia_noise at tt (5.3 nA rms over 10 MHz) plus the background's shot noise
+* 2*q*I: sigma = 17 nA. An estimate: ngspice's devices make no noise in a transient.
+.param in_circ=5.3n ibg=10u dt_n=10n
+.param s_n={in_circ*in_circ/10e6 + 2*1.602e-19*ibg}
+.param sig_n={sqrt(s_n/(2*dt_n))}
+Inz pd_ret pd_in dc 0 trrandom(2 {dt_n} 0 {sig_n} 0)
+
+.save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b)
+.tran 1n 50u 0 10n
+.control
+set num_threads=1
+run
+let p_tot = -v(sup_a)*i(vsa) - v(sup_d)*i(vsd) + v(sup_b)*i(vib)
+write rx.raw v(rxd) v(en) p_tot
+.endc
+.end

@@ -1,0 +1,98 @@
+"""Trim search: the dummy-array code that best cancels a 1 MHz disturbance on pd_ret.
+
+A command bench (signoff runs it once a corner, in $SIGNOFF_DIR, with the corner's model header
+$SIGNOFF_HEADER and the blocks' netlist $SIGNOFF_NETLIST). It writes one ngspice deck around the
+whole receiver (benches/trim_bench.inc), runs it once, and reads its AC raw files:
+- the reference: 1 A of AC current into pd_in gives H = (op - on) / I at 1 MHz;
+- for each code 0..7: 1 V of AC on pd_ret gives G(code) = (op - on) / V at 1 MHz.
+A single-ended receiver would see the disturbance as a current w*Cpd*V into pd_in, so the
+rejection of a code is 20*log10(w*Cpd*|H| / |G(code)|). It prints best_code and rejection_db
+(at the best code), and writes trim_sweep.csv beside the deck. Any failed run or unreadable
+file exits non-zero.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import MeasureError, raw
+
+F_TEST = 1e6
+C_PD = 0.57e-12
+CODES = range(8)
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|can't find|unable to open")
+
+
+def deck_text(root, header, netlist, vddd):
+    lines = [f"boltrx trim search at 1 MHz",
+             f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{root}/spice/core.sp"', f'.include "{root}/spice/boltrx.sp"',
+             f'.include "{root}/benches/trim_bench.inc"',
+             ".control", "set num_threads=1",
+             "alter @iac[acmag] = 1", "alter @vret[acmag] = 0",
+             f"ac lin 1 {F_TEST:g} {F_TEST:g}", "write trim_ref.raw v(xrx.op) v(xrx.on)",
+             "alter @iac[acmag] = 0", "alter @vret[acmag] = 1"]
+    for code in CODES:
+        bits = [(code >> n) & 1 for n in (2, 1, 0)]
+        lines += [f"alter vt{2 - n} dc = {vddd * bit:g}" for n, bit in enumerate(bits)]
+        lines += [f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _diff(path):
+    data = raw.read_ac(path, ["v(xrx.op)", "v(xrx.on)"])
+    return abs(complex(data["v(xrx.op)"][0] - data["v(xrx.on)"][0]))
+
+
+def rejections(folder):
+    """{code: rejection dB} from the raw files in folder."""
+    h = _diff(folder / "trim_ref.raw")
+    if h == 0:
+        raise MeasureError("the reference transimpedance is zero: the signal path is dead")
+    out = {}
+    for code in CODES:
+        g = _diff(folder / f"trim_c{code}.raw")
+        out[code] = math.inf if g == 0 else 20 * math.log10(2 * math.pi * F_TEST * C_PD * h / g)
+    return out
+
+
+def best(table):
+    """The code of the highest rejection; the lower code wins a tie."""
+    if not table:
+        raise MeasureError("no code was measured")
+    return max(sorted(table), key=lambda code: table[code])
+
+
+def main():
+    try:
+        env = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist")}
+        if not all(env.values()):
+            raise MeasureError("run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD") or "nan")
+        if not 0.5 < vddd < 5:
+            raise MeasureError("no usable vddd: SIGNOFF_VDDD or SIGNOFF_VDD")
+        folder, root = Path(env["dir"]), Path.cwd()
+        (folder / "trim.sp").write_text(deck_text(root, env["header"], env["netlist"], vddd))
+        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "trim.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+            raise MeasureError(f"ngspice failed (exit {done.returncode}); see {folder / 'trim.log'}")
+        table = rejections(folder)
+        with open(folder / "trim_sweep.csv", "w") as stream:
+            stream.write("code,rejection_db\n" + "".join(f"{c},{r:.2f}\n" for c, r in table.items()))
+        code = best(table)
+        print("trim: " + ", ".join(f"code {c} {r:.1f} dB" for c, r in table.items()))
+        print(f"best_code = {code}")
+        print(f"rejection_db = {table[code]:.2f}")
+        return 0
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+boltrx design review
+====================
+
+The plan (the architecture with its budgets) was reviewed before any circuit by reviewers who
+had only the specification and the plan, working concrete cases by hand. Each finding below
+was recomputed; its fix is in the architecture. Later cases, found by reading the plan and the
+specification, stand at the end (S1, S2). The last column names the run that covers each one;
+"pending" there means the run is on the pending list (``signoff/pending``) and has not been
+made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Wake at 10 uA: a linear Gm of about 110 nS on 10 pF moves vg at about 3 mV/us, so vg
+       needs about 0.3 ms to reach the 10 uA level, not 20 us.
+     - blocks wake, function, pwd
+     - slew path in ``ocl_ota`` (extra current into C_int outside a window wider than the
+       data swing, both modes); vg parks at vdda in power-down; the wake timeline counts
+       bias, slew and linear settling.
+     - ``rx`` from power-down (wake_us, every corner); ``ocl_loop`` prints slew_v_per_us
+   * - R2
+     - A weak-inversion OTA is linear to about 67 mV, but op-on carries 150 mV of data: the
+       OTA integrates the sign of the error and the loop runs about 7 times slower.
+     - blocks wake
+     - Gm set by a kit resistor (degenerated nfet_01v8_lvt pair) and a mirror division,
+       linear over at least 0.3 V.
+     - ``ota_dc`` (lin_range_v); ``rx`` with data present
+   * - R3
+     - A fixed-current weak-inversion Gm goes as 1/T and gm_sink as the root of mobility: the
+       loop gain spreads 2:1 over temperature against a 25-30 kHz window.
+     - degrades wake at ff, pwd at ss
+     - resistor-defined Gm; f_HP given as ranges over corners (slow 25-40 kHz, fast
+       80-120 kHz), settling checked at the low end and wander at the high end.
+     - ``ocl_loop`` fhp_slow_khz and fhp_fast_khz at every corner; ``rx`` at every corner
+   * - R4
+     - Fast-to-slow switch: the fast-mode ripple of a 3-UI run (37-61 nA) decays at 25 kHz only
+       to 10-18 nA by 20 us.
+     - blocks wake at tt
+     - f_HP,fast 80-120 kHz with the slew path, N_FAST from the settling (90 clocks); fallback
+       a tapered Gm change, still two modes.
+     - ``rx`` wake_us at every corner
+   * - R5
+     - Distortion at ss with a 6 MHz chain: 8.4 nA rms over a 5.7 nA/ns edge gives 2.1 ns of
+       pulse-width jitter, 5.4 % UI at 2.8 sigma; the sum reaches 16.4-16.7 %.
+     - blocks pwd
+     - chain of at least 9 MHz at every corner, comparator skew of at most 1 ns, noise
+       budgeted at 2.8 sigma.
+     - ``rx`` pwd_pct with seeded noise sized from ``tia_noise``, every corner
+   * - R6
+     - A die at the worst offset seed (about 12 nA) adds 4.2 ns (3.9 % UI) to every pulse;
+       the pwd row runs without mismatch.
+     - degrades margin
+     - a random-offset line in the distortion budget.
+     - pending: ``rx`` at the worst offset seed (recorded make target, not built yet)
+   * - R7
+     - Power-down at ff: pulling the 10 uA ibias diode node to vssa passes 10 uA, five times
+       the 2 uA row.
+     - blocks powerdown
+     - pwr = 0 opens the ibias input with a series switch; the figure counts I(vdda) + I(vddd)
+       + I(ibias).
+     - ``pdown`` (idd_ua counts the ibias ammeter)
+   * - R8
+     - Power-down with clk running: about 14 flops and their clock net switch about 3 uA at ff;
+       a d_cosim sequencer draws nothing, so the bench would pass while the macro fails.
+     - blocks powerdown, hidden
+     - the kit clock gate on clk, enabled by en; ``pdown`` runs with clk toggling and the gate
+       as kit transistors; the synthesised sequencer as kit transistors once the flow exists.
+     - ``pdown`` with clk toggling (clock gate as kit transistors); the synthesised sequencer
+       in ``pdown`` is pending with the flow
+   * - R9
+     - Dark wake (0 uA): the sink's gm drops 3.7 times, the loop settles in 50-80 us, and a
+       count-based ready flag would rise on an unsettled loop.
+     - degrades margin
+     - pedestal I0 of about 2 uA; no count-based ready pin.
+     - pending: ``rx`` at 0 and 15 uA (recorded make target, not built yet)
+   * - R10
+     - A 1 ns runt on en: analog blocks on raw en power down while the sequencer may not reset,
+       leaving slow mode with a large loop error.
+     - degrades margin
+     - en clears every sequencer flop asynchronously, release synchronised by two flops; the
+       analog power-down follows pwr, the synchroniser's output.
+     - pending: the sequencer's self-checking bench (runt case) and ``rx`` with an en runt
+   * - R11
+     - Trim at ff (cap low): the top code gives about 0.582 pF; the pd_in route loads the
+       signal side only; a 10 fF unit would leave the top code at 0.548 pF.
+     - degrades the stretch row
+     - a fixed plate plus 30 fF units; equal routes on pd_in and the dummy input.
+     - ``trim`` at every corner (best_code, rejection_db)
+   * - S1
+     - The slew path crosses its own window faster than the loop responds: at 0.5-1 V/us and
+       gm_sink of 100 uS the sink current moves 50-100 nA/ns, so a window of +-0.5 uA is
+       crossed in 10-20 ns, less than the chain's delay, and the loop hunts. The small-signal
+       phase margins do not show it.
+     - blocks wake
+     - the slew current is tapered (it grows smoothly from zero at the window's edge) and
+       limited, so that within the loop's delay the sink current moves well under the
+       window's width.
+     - ``rx`` wake at every corner; a background-step settling run at 0, 10 and 15 uA is
+       pending
+   * - S2
+     - The trim procedure reads op-on, which is no pin; a user sees only rxd, after a
+       comparator whose input noise (about 6 mV rms) can toggle it with no disturbance, so a
+       "quiet rxd" search can give no code or a wrong one.
+     - degrades the stretch row; the datasheet's procedure
+     - the user's procedure is stated on rxd: for each code, find the disturbance amplitude at
+       which rxd starts to follow it, and keep the code that needs the largest.
+     - ``trim`` (AC search, the design's figure); the transient check that the rxd procedure
+       picks the AC search's code is pending

@@ -1,0 +1,64 @@
+"""Trim search arithmetic: rejection from known transfers, the best code picked in either
+order, the AC reader on a real ngspice file, and missing files."""
+
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from boltrx import MeasureError, raw, trim
+from conftest import ROOT
+
+
+def test_best_code_in_either_order():
+    assert trim.best({0: 10.0, 5: 31.0, 3: 28.0}) == 5
+    assert trim.best({3: 31.0, 5: 28.0, 0: 10.0}) == 3
+    assert trim.best({2: 20.0, 6: 20.0}) == 2
+    with pytest.raises(MeasureError):
+        trim.best({})
+
+
+def test_rejection_from_known_transfers(monkeypatch, tmp_path):
+    h = 1e5
+    single = 2 * math.pi * trim.F_TEST * trim.C_PD * h    # what a single-ended receiver sees
+    values = {"trim_ref.raw": h} | {f"trim_c{c}.raw": single / 10 ** ((20 + 5 * c) / 20) for c in trim.CODES}
+    monkeypatch.setattr(trim, "_diff", lambda path: values[path.name])
+    table = trim.rejections(tmp_path)
+    assert table[0] == pytest.approx(20.0)
+    assert table[4] == pytest.approx(40.0)
+    assert trim.best(table) == 7
+
+
+def test_dead_signal_path_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "_diff", lambda path: 0.0)
+    with pytest.raises(MeasureError):
+        trim.rejections(tmp_path)
+
+
+def test_missing_sweep_file_is_refused(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.rejections(tmp_path)
+
+
+def test_deck_sets_every_code():
+    text = trim.deck_text(ROOT, "h.spice", "n.spice", 1.8)
+    assert text.count("ac lin 1 1e+06 1e+06") == 9
+    assert "alter vt2 dc = 1.8" in text and "alter vt0 dc = 0" in text
+    assert "write trim_c7.raw" in text
+
+
+def test_ac_reader_on_a_real_file(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = (ROOT / "tests/cases/ac_writer.cir").read_text().replace("$outfile", "ac.raw")
+    (tmp_path / "d.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "d.cir"], cwd=tmp_path, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    data = raw.read_ac(tmp_path / "ac.raw", ["v(op)", "v(on)"])
+    assert data["frequency"][0] == pytest.approx(1e6)
+    assert abs(data["v(op)"][0]) == pytest.approx(1e5, rel=1e-6)
+    (tmp_path / "cut.raw").write_bytes((tmp_path / "ac.raw").read_bytes()[:-8])
+    with pytest.raises(MeasureError):
+        raw.read_ac(tmp_path / "cut.raw", ["v(op)"])

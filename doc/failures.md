@@ -1,0 +1,58 @@
+# Design failures met on the way
+
+Each entry: what failed, its cause, and the fix. Figures name the run that showed them
+(design runs are single `signoff sim` runs of a bench or a cell, at the corner given).
+
+## Core (TIA pair, sink, dummy array)
+
+- **Noise 10.6 nA rms at tt, over the 10 nA row** (tia_noise, tt, first cut). Cause: the
+  kit model's nfet channel noise is about 2.2 x 4kT*gm, so a plain sink with V_ds,sat <= 0.25 V
+  at 15 uA (W/L 12/6, gm 106 uS) gave 6.3 nA alone; the bench's unfiltered vg diode added as
+  much again; the i0 diode and its mirror reached the dummy input 1:1. Fix: a sink degenerated
+  by a res_high_po source resistor (noise towards 4kT/R_S), a low-pass on the replica's gate,
+  and vg in the benches fed through 1 Mohm onto 10 pF, as C_int does in the receiver: 5.3 nA.
+  Cost: gm_sink fell to 56 uS, so the offset loop's gain factor K is about 56, not 100, and the
+  ota's Gm was raised to keep the loop's corners.
+- **in_rms_na read 1.0e5 nA** (tia_noise, tt). Cause: ngspice's integrated noise totals read
+  about 1e8 too high in this deck (not traced further). Fix: the deck integrates the output
+  spectrum itself with integ() and divides by the transimpedance.
+- **tn settled 1.9 us late after power-up** (a transient of the core, tt). Cause: a 300 kohm
+  replica-gate filter. Fix: 150 kohm, which costs 0.03 nA of noise.
+- **tia_ac run voided** (tt). Cause: echoes of internal nodes that `.save` had dropped. Fix:
+  removed.
+- **TIA load carries 21x the half-diode's current, not its 24x width ratio** (operating
+  point, tt). Cause: the narrow diode's threshold differs from the wide load's. Not fixed: the
+  current is what the design needs; noted in spice/tia.sp.
+
+## Offset-cancellation OTA, bias block, sequencer
+
+- **Bias input delivered 6.7 uA of 10 uA at ss** (a bias design run, ss). Cause: the
+  regular-Vt nfet series switch had too little gate drive at 1.62 V, -40 C. Fix: an
+  nfet_01v8_lvt switch, W/L = 4/0.15.
+- **The ota's slew window moved from 0.3 V to 0.45 V at ss** (ota_dc, ss). Cause: the side
+  current was compared with a fixed threshold, and copy-ratio error plus the pair's steering
+  shifted the edge. Fix: compare the two side currents with each other, less a fixed I_off.
+- **The ota put 10-30 nA into vg inside the window at ff/85 C** (ota_dc, ff), 0.25-0.65 V of
+  input offset. Cause: off-leakage of short-L slew-path devices and of an lvt pfet. Fix: L = 2 um
+  gain devices and regular pfets on the up path.
+- **The slew path started about 4 us late** (ota_dc, tt). Cause: the window detector's node
+  carried about 1 pF from long-L, high-gain mirrors, charged by about 70 nA. Fix: copies at 1/2,
+  half the gain, L = 2 um.
+- **17 mV of systematic ota offset** (ota_dc, tt). Cause: channel-length modulation, the output
+  mirrors running at other drain voltages than their diodes. Fix: an lvt device stacked on the
+  nfet diode so its drain sits near vg, and a cascode on the output nfet.
+- **The ota's random offset is about 70 mV sigma at its input** (30 mismatch seeds at tt, an
+  operating-point design run of the first cut, Gm 39 nS), about 70 nA sigma referred to the
+  receiver's input against a 30 nA row for the worst of 30. Cause: the division mirrors run at
+  11 nA a unit in weak inversion (about 20 % current mismatch), and the offset is roughly that
+  mismatch times the linear range over the division ratio. Partly met: the output now takes
+  2 and 5 units (for the loop gain, below), which halves the ratio. Still open, on the pending
+  list: a division after subtraction at full current, larger mirror units, or chopping.
+- **The loop's corners fell to 17 and 52 kHz** (arithmetic from ota_dc and the core's gm_sink,
+  tt). Cause: the degenerated sink has gm_sink 56 uS, not the 100 uS of the plan, so K is about
+  56. Fix: the ota's output takes 2 units in slow mode and 5 in fast (78 and 194 nS, ota_dc, tt).
+- **The sequencer's fast stayed 0 in d_cosim** (seq_smoke, tt). Cause: Verilator's two-state
+  start with no edge on en, so the asynchronous clear never ran. Fix: a simulation-only
+  initial block holding the cleared state (the hardware's clear is a level).
+- **seq_smoke's measures failed** (tt). Cause: `{vddd/2}` is not evaluated inside `.control`.
+  Fix: the threshold is taken as half of the measured high level.
