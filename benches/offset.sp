@@ -8,9 +8,10 @@ boltrx offset: residual input-referred offset after the loop settles, one mismat
 *   from bench sources through kit buffers: the sequencer's logic plays no part in an offset,
 *   and its clock would only cost time); the loop settles on 10 uA of background with no data;
 *   at 28 us the triangle starts at its peak (so its running integral, which the slow loop
-*   follows a little, has no mean) and runs three periods of +-120 nA. The loop's part at
-*   200 kHz and the chain's delay shift the up and down trips equally and opposite, and cancel
-*   in the centre; trips are read from 30.5 us.
+*   follows a little, has no mean) and runs three periods of +-250 nA: it reaches the trips
+*   of an offset up to about 230 nA, and keeps op - on inside the slew window (+-0.3 V) for
+*   any offset under 50 nA. The loop's part at 200 kHz and the chain's delay shift the up and
+*   down trips equally and opposite, and cancel in the centre; trips are read from 30.5 us.
 * Netlist and loads: spice/boltrx.sp, every leaf block as its schematic; benches/receiver_env.inc.
 .param mc_mm_switch=1
 .include spice/core.sp
@@ -24,7 +25,7 @@ XBP pws 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
 XBF fas 0 0 vddd vddd fast sky130_fd_sc_hd__buf_2
 Ibg pd_ret pd_in dc 10u
 * Test current through the ammeter Vtst, so the raw file holds it exactly.
-Itst pd_ret tst pwl(0 0 28u 0 28.001u 120n 30.5u -120n 33u 120n 35.5u -120n 38u 120n 40.5u -120n 43u 120n)
+Itst pd_ret tst pwl(0 0 28u 0 28.001u 250n 30.5u -250n 33u 250n 35.5u -250n 38u 250n 40.5u -250n 43u 250n)
 Vtst tst pd_in 0
 
 .save v(rxd) i(vtst)

@@ -3,6 +3,7 @@ folder and prints the figures as `name = number`, each once.
 
     python3 -m boltrx.measure rx      [--dir D] [--pattern benches/rx_pattern.sp]
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
+    python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -16,7 +17,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, offset, raw, rx
+from . import MeasureError, offset, raw, rx, step
+
+
+DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
 
 
 def _supply(args):
@@ -66,6 +70,24 @@ def run_offset(args):
     return 0
 
 
+def run_step(args):
+    data = raw.read(_folder(args) / "step.raw", ["v(xrx.op)", "v(xrx.on)", "i(vbg)"])
+    steps = step.figures(data["time"], data["v(xrx.op)"] - data["v(xrx.on)"], data["i(vbg)"], args.threshold)
+    for one in steps:
+        state = "settles" if one.settled else "has not settled (a lower bound)"
+        print(f"step: {one.before * 1e6:.1f} -> {one.after * 1e6:.1f} uA at {one.at * 1e6:.2f} us {state} in {one.settle * 1e6:.2f} us")
+    if not all(one.settled for one in steps):
+        raise MeasureError("a step had not settled when the next came (or the run ended), so settle_us is unknown")
+    lit = [one.settle for one in steps if one.after >= DARK]
+    dark = [one.settle for one in steps if one.after < DARK]
+    if not lit:
+        raise MeasureError("no step ends in light, so settle_us has nothing to judge")
+    print(f"settle_us = {max(lit) * 1e6:.3f}")
+    if dark:
+        print(f"settle_dark_us = {max(dark) * 1e6:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -73,12 +95,14 @@ def main(argv=None):
     one.add_argument("--pattern", default="benches/rx_pattern.sp")
     two = sub.add_parser("offset")
     two.add_argument("--from", dest="start", type=float, default=40e-6)
-    for each in (one, two):
+    three = sub.add_parser("step")
+    three.add_argument("--threshold", type=float, default=0.03)
+    for each in (one, two, three):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
     try:
-        return {"rx": run_rx, "offset": run_offset}[args.bench](args)
+        return {"rx": run_rx, "offset": run_offset, "step": run_step}[args.bench](args)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 2

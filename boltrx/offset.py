@@ -5,6 +5,10 @@ rises at one input current and falls at another; their mean is the trip centre, 
 from the triangle's own centre is the input-referred offset. The chain's delay shifts both
 trips by equal and opposite amounts on the up and down slopes, so it cancels in the mean, and
 so does the comparator's hysteresis.
+
+The trips must follow the triangle: one on each slope, every rising trip on slopes of one sign
+and every falling trip on the other. An rxd that toggles by itself (a loop or comparator that
+oscillates) would give a centre with no meaning, and is refused.
 """
 
 import numpy as np
@@ -24,6 +28,14 @@ def figures(time, rxd, itest, vth, start):
     rising, falling = edges[dirs > 0], edges[dirs < 0]
     if len(rising) < 2 or len(falling) < 2:
         raise MeasureError(f"rxd tripped {len(rising)} times up and {len(falling)} down after {start:g} s; two of each are needed")
+    slope = np.gradient(itest[keep], t)
+    up_signs = np.sign(np.interp(rising, t, slope))
+    down_signs = np.sign(np.interp(falling, t, slope))
+    if len(set(up_signs)) != 1 or len(set(down_signs)) != 1 or up_signs[0] == down_signs[0] or up_signs[0] == 0:
+        raise MeasureError("rxd trips do not follow the test current's slopes: rxd toggles by itself")
+    turns = np.count_nonzero(np.diff(np.sign(slope[np.abs(slope) > 0])) != 0) + 1
+    if len(edges) > turns + 1:
+        raise MeasureError(f"rxd tripped {len(edges)} times on {turns} slopes of the test current: rxd toggles by itself")
     i_up = np.interp(rising, t, itest[keep])
     i_down = np.interp(falling, t, itest[keep])
     centre = (float(np.max(itest[keep])) + float(np.min(itest[keep]))) / 2   # the triangle's centre

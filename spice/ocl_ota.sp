@@ -20,7 +20,7 @@
 * I_off from the bias; the excess is zero inside the window |inp - inn| < ~0.31 V (tt) and
 * grows past it, limited by the pair's full steering and a series limiter, so the slew
 * current rises from 0 at the window edge, never a step: down (vg falling, the wake from
-* vdda) to ~4 uA, up to ~0.5 uA (asymmetric so that the slew path cannot hunt; see the up
+* vdda) to ~4 uA, up to ~0.75 uA (asymmetric so that the slew path cannot hunt; see the up
 * path below).
 *
 * Supply current: 10 (ib diode) + 1 (tails) + 1 (slew-path copies) + outputs ~ 12.1 uA.
@@ -113,16 +113,17 @@ XMND2 x2 x2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42
 * current rises ~15-25 uA/V past the edge and levels off at ~4.5 uA as the pair steers fully.
 XMNSO2 sl2 x2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=40 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMNL2 vg ib sl2 vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=18 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Up (inp > inn): excess x10 through a limiter of 0.5 uA (1 bias unit), then 1:1 in a regular
-* pfet into vg (an lvt pfet here leaked ~10 nA into vg at ff/85 C). The up path is weak on
-* purpose: a limit cycle of the slew path needs both directions to overshoot the window.
-* The strong down path (wake from vg = vdda) overshoots by gm_sink*I_dn/C_int*t_d, about
-* 2.5 uA with the path's ~200 ns turn-off; the up path then returns at
-* gm_sink*I_up/C_int = 56 uS * 0.5 uA / 20 pF = 1.4 nA/ns, so within that same delay it
-* moves the sink by 0.28 uA, under the window's +-0.3 uA, and stops inside it. With 4 uA
-* up (the first cut) the loop hunted at about 640 kHz (rx, tt; doc/failures.md).
+* Up (inp > inn): excess x10 through a limiter of 1 uA (2 bias units), then 1:1 in a regular
+* pfet into vg (an lvt pfet here leaked ~10 nA into vg at ff/85 C): about 0.75 uA (ota_dc,
+* tt). The up path is weak on purpose: a limit cycle of the slew path needs both directions
+* to overshoot the window. The strong down path (the wake from vg = vdda) overshoots by
+* gm_sink*I_dn/C_int*t_d; the up path then returns at gm_sink*I_up/C_int = 56 uS * 0.75 uA /
+* 20 pF = 2.1 nA/ns, slow enough to stop inside the window (+-0.3 uA at the input). With 4 uA
+* up (the first cut) the loop hunted at about 640 kHz (rx, tt); with 0.44 uA the step from
+* dark to 10 uA took 20.4 us to settle (ocl_step, tt); 0.75 uA gives 17.9 us and no hunting
+* at tt, ss and ff (ocl_step). See doc/failures.md.
 XMNS1 sl1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMNL1 y1 ib sl1 vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNL1 y1 ib sl1 vssa sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMPS1 y1 y1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPSO1 vg y1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -73,3 +73,8 @@ def test_bad_pattern_fails(ideal, tmp_path):
     bad.write_text("+ 0 1e-5\n+ x\n")
     done = measure("rx", "--dir", str(ideal), "--vddd", "1.8", "--pattern", str(bad))
     assert done.returncode == 2 and figures(done.stdout) == {}
+
+
+def test_step_without_raw_fails(tmp_path):
+    done = measure("step", "--dir", str(tmp_path))
+    assert done.returncode == 2 and figures(done.stdout) == {}

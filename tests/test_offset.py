@@ -61,3 +61,16 @@ def test_window_after_the_run_is_refused():
     time, rxd, tri = comparator(0.0)
     with pytest.raises(MeasureError):
         offset.figures(time, rxd, tri, VDD / 2, 1.0)
+
+
+def test_an_oscillating_output_is_refused():
+    time, rxd, tri = comparator(5e-9)
+    wobble = (np.sin(2 * np.pi * 3e6 * time) > 0) & (time > 20e-6)
+    with pytest.raises(MeasureError, match="by itself"):
+        offset.figures(time, np.where(wobble, VDD, rxd), tri, VDD / 2, 10e-6)
+
+
+def test_inverted_output_gives_the_same_offset():
+    time, rxd, tri = comparator(12e-9)
+    got, _, _ = offset.figures(time, VDD - rxd, tri, VDD / 2, 10e-6)
+    assert got == pytest.approx(12e-9, abs=0.5e-9)

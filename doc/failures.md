@@ -41,13 +41,13 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - **17 mV of systematic ota offset** (ota_dc, tt). Cause: channel-length modulation, the output
   mirrors running at other drain voltages than their diodes. Fix: an lvt device stacked on the
   nfet diode so its drain sits near vg, and a cascode on the output nfet.
-- **The ota's random offset is about 70 mV sigma at its input** (30 mismatch seeds at tt, an
-  operating-point design run of the first cut, Gm 39 nS), about 70 nA sigma referred to the
-  receiver's input against a 30 nA row for the worst of 30. Cause: the division mirrors run at
-  11 nA a unit in weak inversion (about 20 % current mismatch), and the offset is roughly that
-  mismatch times the linear range over the division ratio. Partly met: the output now takes
-  2 and 5 units (for the loop gain, below), which halves the ratio. Still open, on the pending
-  list: a division after subtraction at full current, larger mirror units, or chopping.
+- **The ota's random offset was estimated at about 70 mV sigma at its input** (30 mismatch
+  seeds at tt of an operating-point design run of the first cut, the ota alone, Gm 39 nS), which
+  would be about 70 nA sigma at the receiver's input against a 30 nA row for the worst of 30.
+  Cause given: the division mirrors run at 11 nA a unit in weak inversion. The offset bench on the
+  whole receiver (30 fixed seeds at tt, with the output at 2 and 5 units) gives a worst of 8.4 nA
+  and a sigma of 2.5 nA, so the estimate did not hold in the loop; the difference was not traced
+  further. The row is met; the estimate is kept here as a warning for the next ota change.
 - **The loop's corners fell to 17 and 52 kHz** (arithmetic from ota_dc and the core's gm_sink,
   tt). Cause: the degenerated sink has gm_sink 56 uS, not the 100 uS of the plan, so K is about
   56. Fix: the ota's output takes 2 units in slow mode and 5 in fast (78 and 194 nS, ota_dc, tt).
@@ -56,3 +56,23 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   initial block holding the cleared state (the hardware's clear is a level).
 - **seq_smoke's measures failed** (tt). Cause: `{vddd/2}` is not evaluated inside `.control`.
   Fix: the threshold is taken as half of the measured high level.
+
+## Whole receiver
+
+- **The slew path hunted: rx gave 169 wrong cells at tt** (rx, tt, first integrated run). The
+  loop settled into a 640 kHz limit cycle: op - on swung rail to rail and vg by about 50 mV.
+  Cause: the case of the second review (S1): the slew path's 4 uA in both directions, with its
+  own turn-off delay of a few hundred ns, moved the sink current much further than the window's
+  +-0.3 uA before it stopped, so each overshoot started the opposite slew. Fix: the up path
+  (vg rising) is weak; the down path (the wake from vdda) stays strong. A limit cycle needs both
+  directions to overshoot, and the weak one cannot. Then rx at tt, ss and ff: no wrong cell,
+  wake 8.3-10.1 us.
+- **The step from dark to 10 uA took 20.4 us to settle, over the 20 us row** (ocl_step, tt,
+  up path 0.44 uA). Cause: the up path's slew of 22 mV/us needs 10 us for the 0.22 V that vg
+  moves between dark and 10 uA. Fix: up path 0.75 uA (limiter of 2 bias units): 17.9 us at tt,
+  19.5 us at ss, 11.0 us at ff, with no hunting.
+- **rx did not finish in 10 minutes** (rx, tt, first run). Cause: about 3000 time points a
+  microsecond: a seeded noise current held for 2 ns, a 1 ns maximum step and tight tolerances
+  (reltol = 1e-4). Fix: noise held for 10 ns (flat within 0.6 dB to 20 MHz, well above the
+  chain), maximum step 10 ns, the kit's default tolerances: 1200 points a microsecond, about
+  6 minutes a corner. Still over the 5 minute aim; not closed.
