@@ -2,6 +2,7 @@
 #   make rx      set up, build, and run the whole receiver at the typical corner; prints what
 #                it decoded and its figures (the main job)
 #   make test    set up, build, run pytest and the whole sign-off (what CI runs)
+#   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make all     everything that the benches need built
@@ -12,7 +13,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim clean setup test pytest signoff rx
+.PHONY: all cosim clean setup test pytest signoff rx plots
 
 all: cosim
 
@@ -45,3 +46,9 @@ test: setup all
 rx: setup all
 	signoff sim $(CONFIG) rx --corner tt
 	@cat build/signoff/boltrx.sim.rx/spec/rx/tt/post.log
+
+plots: setup all
+	signoff sim $(CONFIG) tia_ac --corner tt,ss,ff
+	signoff sim $(CONFIG) trim --corner tt,ss,ff
+	signoff sim $(CONFIG) rx --corner tt
+	python3 doc/plots.py

@@ -3,7 +3,8 @@
 * - supplies vdda and vddd through 1 ohm from their own sources (sup_a, sup_d); vssa = vssd = 0;
 * - the 10 uA ibias reference from a pfet mirror on its own supply (sup_b), through the
 *   ammeter Vib, so the macro's ibias current can be counted with its supplies;
-* - the photodiode return pd_ret (cathode) held at vdda off-macro, through 1 ohm;
+* - the photodiode return pd_ret (cathode) held at vdda off-macro, through 1 ohm; a deck may
+*   add a 1 MHz disturbance on it (ret_va: amplitude at ret_td; ret_theta < 0 makes it grow);
 * - the photodiode model: 0.57 pF and 100 Mohm between pd_in and pd_ret (its current source is
 *   the deck's own);
 * - the trim code through 1 kohm from the vddd level, code = 4*tcode2 + 2*tcode1 + tcode0
@@ -11,12 +12,13 @@
 *   plus the signal input's own wiring and junctions);
 * - rxd loaded by a kit standard-cell input and 100 fF.
 .param tcode2=1 tcode1=0 tcode0=0
+.param ret_va=0 ret_td=0 ret_theta=0
 Vsa sup_a 0 {vdd}
 Rsa sup_a vdda 1
 Vsd sup_d 0 {vddd}
 Rsd sup_d vddd 1
 Vsb sup_b 0 {vdd}
-Vret sup_r 0 dc {vdd} ac 0
+Vret sup_r 0 dc {vdd} ac 0 sin({vdd} {ret_va} 1meg {ret_td} {ret_theta})
 Rret sup_r pd_ret 1
 * ibias mirror: pfet_01v8_lvt 1:1, W/L = 4/4 (long, for output resistance; V_SD,sat ~ 0.15 V).
 Iref nb 0 10u

@@ -61,5 +61,6 @@ let rt_kohm = z0 / 1e3
 let bw_mhz = f3 / 1e6
 let peak_db = 20 * log10(zmax)
 print rt_kohm bw_mhz peak_db
+write tia_ac.raw v(tp) v(tn)
 .endc
 .end

@@ -67,21 +67,37 @@ def best(table):
     return max(sorted(table), key=lambda code: table[code])
 
 
+def environment():
+    """(folder, header, netlist, vddd) from the variables that signoff gives a command bench."""
+    env = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist")}
+    if not all(env.values()):
+        raise MeasureError("run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD") or "nan")
+    if not 0.5 < vddd < 5:
+        raise MeasureError("no usable vddd: SIGNOFF_VDDD or SIGNOFF_VDD")
+    return Path(env["dir"]), env["header"], env["netlist"], vddd
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in folder; its log beside it. A failed run raises MeasureError."""
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = folder / (Path(deck).stem + ".log")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
+
+
+def ac_search(folder, header, netlist, vddd):
+    """{code: rejection dB} of the AC sweep, run in folder."""
+    (folder / "trim.sp").write_text(deck_text(Path.cwd(), header, netlist, vddd))
+    run_ngspice(folder, "trim.sp")
+    return rejections(folder)
+
+
 def main():
     try:
-        env = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("dir", "header", "netlist")}
-        if not all(env.values()):
-            raise MeasureError("run by signoff: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD") or "nan")
-        if not 0.5 < vddd < 5:
-            raise MeasureError("no usable vddd: SIGNOFF_VDDD or SIGNOFF_VDD")
-        folder, root = Path(env["dir"]), Path.cwd()
-        (folder / "trim.sp").write_text(deck_text(root, env["header"], env["netlist"], vddd))
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "trim.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
-            raise MeasureError(f"ngspice failed (exit {done.returncode}); see {folder / 'trim.log'}")
-        table = rejections(folder)
+        folder, header, netlist, vddd = environment()
+        table = ac_search(folder, header, netlist, vddd)
         with open(folder / "trim_sweep.csv", "w") as stream:
             stream.write("code,rejection_db\n" + "".join(f"{c},{r:.2f}\n" for c, r in table.items()))
         code = best(table)
