@@ -76,3 +76,17 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   (reltol = 1e-4). Fix: noise held for 10 ns (flat within 0.6 dB to 20 MHz, well above the
   chain), maximum step 10 ns, the kit's default tolerances: 1200 points a microsecond, about
   6 minutes a corner. Still over the 5 minute aim; not closed.
+
+## Sequencer bench
+
+- **Unknown outputs in the reset test** (seq_bench, first run). Cause: the bench started en
+  at 0 by its declaration, which makes no edge, and with SYNTHESIS defined the design has no
+  initial state, so its asynchronous clear never ran; the clock gate holds the clock while en
+  is low. The design is right (its clear is a level in silicon); the bench was not: en now
+  starts unknown and is driven low at time zero, as a pin is at power-up.
+- **Icarus 13 reads $isunknown of a concatenation of nets as unknown** even where both nets
+  are known (seq_bench). The bench uses an XOR reduction compared with x instead.
+- **Three mismatches in the random walk** (seq_bench). Cause: en changed exactly on a clock
+  edge, the synchroniser's metastable case, which the model and the kit's latch resolved
+  differently. The walk now keeps en's changes 3 ns or more from clock edges; the runt cases
+  stay, placed in mid-cycle.
