@@ -3,6 +3,7 @@
 #                it decoded and its figures (the main job)
 #   make test    set up, build, run pytest and the whole sign-off (what CI runs)
 #   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
+#   make crossings  each block's shortest bench at ff/1.62 V and ss/1.98 V -> doc/crossings.md
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make all     everything that the benches need built
@@ -13,7 +14,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim clean setup test pytest signoff rx plots
+.PHONY: all cosim clean setup test pytest signoff rx plots crossings
 
 all: cosim
 
@@ -52,3 +53,6 @@ plots: setup all
 	signoff sim $(CONFIG) trim --corner tt,ss,ff
 	signoff sim $(CONFIG) rx --corner tt
 	python3 doc/plots.py
+
+crossings: setup all
+	bash scripts/crossings.sh

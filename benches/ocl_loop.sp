@@ -1,15 +1,22 @@
 boltrx ocl_loop: the offset cancellation loop's gain at vg, slow and fast mode, and its slew
 * Measures: pm_slow_deg, pm_fast_deg (phase margin at the unity-gain frequency), fhp_slow_khz,
 *   fhp_fast_khz (that frequency: the loop's high-pass corner for the data), and
-*   slew_v_per_us (vg falling from power-down, 1.4 V to 1.1 V, the slew path's rate).
+*   slew_v_per_us (vg falling from power-down, 1.4 V to 1.1 V, the slew path's rate); and, with
+*   data present (the rx pattern), fhp_data_fast_khz and fhp_data_slow_khz: the corner from
+*   vg's settling after a 120 nA step of the background in each mode, by
+*   python3 -m boltrx.measure loop from the raw file this deck writes. A loop whose ota slews on
+*   the data (integrating the sign of its error) would settle linearly and much slower.
 * Method: Middlebrook voltage injection in series with vg between the ota's output (the
 *   integrating node, high impedance on C_int) and the sink's gate (a small capacitance), so
-*   T = -v(vgo)/v(vgs). Operating point: 10 uA background, slow or fast mode. A small-signal
-*   figure: the loop with data present (its large-signal linearity) is judged by rx.
+*   T = -v(vgo)/v(vgs). Operating point: 10 uA background (the pattern's level at t = 0),
+*   slow or fast mode. The transient wakes from power-down at 0.5 us with data present, in fast
+*   mode until 25 us; the step (+120 nA at 15 us, removed at 28 us in slow mode) keeps op - on
+*   inside the slew window with the data (0.12 + 0.15 V < 0.3 V).
 * Netlist: the blocks of spice/boltrx.sp wired as there, with the probe in the vg wire; every
 *   leaf block as its schematic; wire loads as in spice/boltrx.sp. Loads: receiver_env.inc.
 .include spice/core.sp
 .include benches/receiver_env.inc
+.include benches/rx_pattern.sp
 
 Xbias ibias pwr ibp i0 ib_fda ib_cmp ib_ota vdda 0 bias
 Xcore pd_in pd_ret tp tn vgs trim2 trim1 trim0 ibp i0 pwr vdda 0 core
@@ -29,13 +36,17 @@ Cw_ibc ib_cmp 0 20f
 Cw_ibo ib_ota 0 20f
 
 * pwr and fast through 1 kohm: pwr is on from t = 0 while pw0 = 1 (AC runs); with pw0 = 0 it
-* rises at 0.5 us (slew run). fast follows the parameter fast_on.
-.param pw0=1 fast_on=0
+* rises at 0.5 us (the transient). fast is fast_on until 25 us, then fast_after.
+.param pw0=1 fast_on=0 fast_after=0
 Vpw pws 0 pulse({vddd*pw0} {vddd} 0.5u 0.5n 0.5n 1 2)
 Rpw pws pwr 1k
-Vfa fas 0 {vddd*fast_on}
+Vfa fas 0 pwl(0 {vddd*fast_on} 25u {vddd*fast_on} 25.0005u {vddd*fast_after})
 Rfa fas fast 1k
-Ibg pd_ret pd_in dc 10u
+* Photocurrent: the rx pattern (10 uA background and 0.3 uA pp of data), and the step through
+* the ammeter Vstp.
+Xph pd_in pd_ret rx_photocurrent
+Istp pd_ret stp pwl(0 0 15u 0 15.01u 120n 28u 120n 28.01u 0)
+Vstp stp pd_in 0
 
 .control
 set num_threads=1
@@ -57,6 +68,7 @@ else
 end
 * fast mode
 alterparam fast_on=1
+alterparam fast_after=1
 reset
 ac dec 40 10 100meg
 let t = -v(vgo)/v(vgs)
@@ -73,14 +85,16 @@ if phl_fast < 0
 else
   echo "ocl_loop: positive feedback in fast mode (low-frequency phase $&phl_fast deg)"
 end
-* slew from power-down: pwr rises at 0.5 us, vg falls from vdda
-alterparam fast_on=0
+* from power-down with data present: the slew, then the steps
+alterparam fast_on=1
+alterparam fast_after=0
 alterparam pw0=0
 reset
-tran 2n 8u
+tran 2n 45u 0 10n
 meas tran t14 when v(vgo)=1.4 fall=1
 meas tran t11 when v(vgo)=1.1 fall=1
 let slew = 0.3/((t11 - t14)*1e6)
 echo "slew_v_per_us = $&slew"
+write ocl_data.raw v(vgo) i(vstp)
 .endc
 .end

@@ -4,6 +4,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure rx      [--dir D] [--pattern benches/rx_pattern.sp]
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
+    python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -17,7 +18,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, offset, raw, rx, step
+from . import MeasureError, loopfit, offset, raw, rx, step
 
 
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
@@ -88,6 +89,14 @@ def run_step(args):
     return 0
 
 
+def run_loop(args):
+    data = raw.read(_folder(args) / "ocl_data.raw", ["v(vgo)", "i(vstp)"])
+    found = loopfit.figures(data["time"], data["v(vgo)"], data["i(vstp)"], args.switch)
+    print(f"fhp_data_fast_khz = {found['fast'] / 1e3:.2f}")
+    print(f"fhp_data_slow_khz = {found['slow'] / 1e3:.2f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -97,12 +106,14 @@ def main(argv=None):
     two.add_argument("--from", dest="start", type=float, default=40e-6)
     three = sub.add_parser("step")
     three.add_argument("--threshold", type=float, default=0.03)
-    for each in (one, two, three):
+    four = sub.add_parser("loop")
+    four.add_argument("--switch", type=float, default=25e-6)
+    for each in (one, two, three, four):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
     try:
-        return {"rx": run_rx, "offset": run_offset, "step": run_step}[args.bench](args)
+        return {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}[args.bench](args)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 2

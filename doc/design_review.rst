@@ -86,7 +86,8 @@ made yet.
      - degrades margin
      - en clears every sequencer flop asynchronously, release synchronised by two flops; the
        analog power-down follows pwr, the synchroniser's output.
-     - pending: the sequencer's self-checking bench (runt case) and ``rx`` with an en runt
+     - ``seq_bench`` (runts low and high on en against a reference model, in Icarus behind the
+       kit clock gate's model); ``rx`` with an en runt is pending
    * - R11
      - Trim at ff (cap low): the top code gives about 0.582 pF; the pd_in route loads the
        signal side only; a 10 fF unit would leave the top code at 0.548 pF.
@@ -102,8 +103,10 @@ made yet.
      - the slew current is tapered (it grows smoothly from zero at the window's edge) and
        limited, so that within the loop's delay the sink current moves well under the
        window's width.
-     - ``rx`` wake at every corner; a background-step settling run at 0, 10 and 15 uA is
-       pending
+     - held for the first cut: ``rx`` hunted at 640 kHz with 4 uA both ways (doc/failures.md);
+       fixed by a weak up path (0.75 uA) beside the strong down path. Covered by ``rx`` at
+       every corner and by the project's own row ``ocl_step_settle`` (``ocl_step``: background
+       steps 10 -> 15 -> 0 -> 10 uA, settling within 20 us, no hunting)
    * - S2
      - The trim procedure reads op-on, which is no pin; a user sees only rxd, after a
        comparator whose input noise (about 6 mV rms) can toggle it with no disturbance, so a
@@ -111,5 +114,6 @@ made yet.
      - degrades the stretch row; the datasheet's procedure
      - the user's procedure is stated on rxd: for each code, find the disturbance amplitude at
        which rxd starts to follow it, and keep the code that needs the largest.
-     - ``trim`` (AC search, the design's figure); the transient check that the rxd procedure
-       picks the AC search's code is pending
+     - ``trim`` (AC search at every corner) and the project's own row ``trim_procedure``
+       (``trim_rxd``: the rxd procedure, transient with seeded noise, one run a code, must pick
+       the AC search's code; at tt it does, code 4)
