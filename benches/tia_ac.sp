@@ -3,7 +3,8 @@ tia_ac: core transimpedance tp-tn, photodiode model, sink at 10 uA background
 * amp at 100 kHz), peak_db (peaking above the 100 kHz level, 0 if none).
 * Netlist: spice/core.sp on its leaf cells (schematic, estimated wire loads).
 * Load: photodiode 0.57 pF + 100 Mohm + a current source (10 uA background, AC 1 A) into
-* pd_in; tp and tn each 50 fF (stand-in until the fda lands); vg from a diode of the
+* pd_in; tp and tn loaded by the fda (its outputs by 60 fF each, the estimate of the
+* comparator's and the ota's inputs); vg from a diode of the
 * sink cell at 12 uA behind a low-pass (below); ibp 10 uA through an nfet mirror, i0
 * 2 uA through a pfet mirror; trim code 3; supplies and pd_ret through 1 ohm.
 
@@ -44,9 +45,14 @@ CVG vg vssa 10p
 XDUT pd_in pd_ret tp tn vg vssd vddd vddd ibp i0 vddd vdda vssa core
 RVSSD vssd vssa 1
 
-* Next stage stand-in until the fda lands
-CLP tp vssa 50f
-CLN tn vssa 50f
+* Next stage: the fda, on with its 10 uA bias sourced by a kit pfet_01v8_lvt mirror fed by a
+* current source, its outputs loaded by the comparator's and the ota's input pairs' estimate
+IB5 pf vssa 10u
+XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 ibf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFDA tp tn op on ibf vddd vdda vssa fda
+CLOP op vssa 60f
+CLON on vssa 60f
 
 .save v(tp) v(tn) v(pd_in)
 .control

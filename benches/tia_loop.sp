@@ -4,7 +4,7 @@ tia_loop: phase margin of the signal TIA's shunt-feedback loop (Tian's probe at 
 * port broken from its input by the probe, the sink at its input, and what the core adds
 * at pd_in (its power-down switch, off, and the 5 fF wire load estimate).
 * Load: photodiode 0.57 pF + 100 Mohm + 10 uA background current into the input; the
-* output 50 fF (stand-in until the fda lands); sink gate from a diode of the sink cell
+* output loaded by the fda; sink gate from a diode of the sink cell
 * at 12 uA behind a low-pass; the TIA's half of ibp, 5 uA, sunk by a kit nfet mirror
 * (in the core both TIAs' halves share the 10 uA pin); supplies through 1 ohm.
 * Probe (Tian): VT in series from the input (return side) to the gate (forward side),
@@ -48,8 +48,18 @@ CWI in vssa 5f
 VT gin in dc 0 ac 1
 IT 0 in dc 0 ac 0
 
-* Next stage stand-in until the fda lands
-CL out vssa 50f
+* Next stage: the fda, on with its 10 uA bias sourced by a kit pfet_01v8_lvt mirror fed by a
+* current source, its outputs loaded by the comparator's and the ota's input pairs' estimate
+IB5 pf vssa 10u
+XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 ibf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFDA out ref op on ibf vddd vdda vssa fda
+CLOP op vssa 60f
+CLON on vssa 60f
+* The fda's other input held at out's level by a low-pass (1 Mohm, 1 nF: 160 Hz), as the
+* dummy TIA's output would be, so that only the signal side's input loads the loop
+RREF out ref 1meg
+CREF ref vssa 1n
 
 .save v(in) v(gin) i(vt)
 .control

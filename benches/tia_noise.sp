@@ -4,7 +4,7 @@ tia_noise: input-referred noise of the core, 10 kHz to 10 MHz
 * excluded (the source is ideal); the photodiode's 100 Mohm is counted.
 * Netlist: spice/core.sp on its leaf cells (schematic, estimated wire loads).
 * Load: as tia_ac: photodiode 0.57 pF + 100 Mohm + 10 uA background into pd_in; tp and tn
-* each 50 fF (stand-in until the fda lands); vg from a diode of the sink cell at 12 uA
+* loaded by the fda (its outputs by 60 fF each); vg from a diode of the sink cell at 12 uA
 * behind a low-pass; ibp 10 uA through an nfet mirror, i0 2 uA through a pfet mirror;
 * trim code 3; supplies and pd_ret through 1 ohm.
 * The integral is taken here from the spectrum (trapezoids over 50 points a decade):
@@ -50,9 +50,14 @@ CVG vg vssa 10p
 XDUT pd_in pd_ret tp tn vg vssd vddd vddd ibp i0 vddd vdda vssa core
 RVSSD vssd vssa 1
 
-* Next stage stand-in until the fda lands
-CLP tp vssa 50f
-CLN tn vssa 50f
+* Next stage: the fda, on with its 10 uA bias sourced by a kit pfet_01v8_lvt mirror fed by a
+* current source, its outputs loaded by the comparator's and the ota's input pairs' estimate
+IB5 pf vssa 10u
+XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB6 ibf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFDA tp tn op on ibf vddd vdda vssa fda
+CLOP op vssa 60f
+CLON on vssa 60f
 
 .control
 set num_threads=1
