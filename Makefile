@@ -4,6 +4,7 @@
 #   make test    set up, build, run pytest and the whole sign-off (what CI runs)
 #   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
 #   make crossings  each block's shortest bench at ff/1.62 V and ss/1.98 V -> doc/crossings.md
+#   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make all     everything that the benches need built
@@ -14,7 +15,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim clean setup test pytest signoff rx plots crossings
+.PHONY: all cosim clean setup test pytest signoff rx plots crossings robustness
 
 all: cosim
 
@@ -56,3 +57,6 @@ plots: setup all
 
 crossings: setup all
 	bash scripts/crossings.sh
+
+robustness: setup all
+	bash scripts/robustness.sh

@@ -3,8 +3,9 @@ boltrx ocl_step: the offset loop's settling after steps of the background photoc
 *   python3 -m boltrx.measure step from the raw file this deck writes: settle_us, the worst of
 *   the steps into light (10 -> 15 and 0 -> 10 uA), and settle_dark_us, the step into the dark
 *   (15 -> 0 uA), where the sink's gm is lowest and the loop slowest (design review R9). A step
-*   that has not settled before the next one (a hunting slew path never does) leaves both
-*   figures unprinted, which fails the row.
+*   that has not settled before the next one (a hunting slew path never does) prints its
+*   interval as a lower bound; the intervals (25 us) are kept longer than the row's limit
+*   (20 us) so that such a bound always fails it.
 * Sequence: pwr rises at 0.2 us and fast falls at 9.2 us (bench sources through kit buffers,
 *   as the sequencer gives them); the loop wakes on 10 uA of background; then the background
 *   steps 10 -> 15 uA at 20 us, 15 -> 0 uA (dark) at 45 us and 0 -> 10 uA at 70 us, each in

@@ -21,12 +21,16 @@ Xseq en clk pwr fast vddd 0 seq_drive
 Ven en 0 pwl(0 0 1u 0 1.0005u {vddd})
 Vclk clk 0 pulse(0 {vddd} 25n 0.5n 0.5n 49.5n 100n)
 Xph pd_in pd_ret rx_photocurrent
+* A change of the background for the recorded robustness runs (make robustness): bg_extra adds
+* to the pattern's 10 uA (-9.85 uA: dark, the data's low level at 0; +5 uA: 15 uA).
+.param bg_extra=0
+Ixtra pd_ret pd_in dc {bg_extra}
 
 * Noise current, white over the chain's band: a Gaussian held for dt_n = 10 ns has a one-sided
 * density 2*sigma^2*dt_n, flat within 0.6 dB to 20 MHz (sinc^2). The density is the circuit's
 * input noise from tia_noise at tt (5.3 nA rms over 10 MHz) plus the background's shot noise
 * 2*q*I: sigma = 17 nA. An estimate: ngspice's devices make no noise in a transient.
-.param in_circ=5.3n ibg=10u dt_n=10n
+.param in_circ=5.3n ibg={10u + bg_extra} dt_n=10n
 .param s_n={in_circ*in_circ/10e6 + 2*1.602e-19*ibg}
 .param sig_n={sqrt(s_n/(2*dt_n))}
 Inz pd_ret pd_in dc 0 trrandom(2 {dt_n} 0 {sig_n} 0)

@@ -78,7 +78,9 @@ def run_step(args):
         state = "settles" if one.settled else "has not settled (a lower bound)"
         print(f"step: {one.before * 1e6:.1f} -> {one.after * 1e6:.1f} uA at {one.at * 1e6:.2f} us {state} in {one.settle * 1e6:.2f} us")
     if not all(one.settled for one in steps):
-        raise MeasureError("a step had not settled when the next came (or the run ended), so settle_us is unknown")
+        # The deck's intervals (25 us) are longer than the row's limit, so a step that has not
+        # settled within its interval prints that interval, a lower bound that fails the row.
+        print("step: a step had not settled when the next came (or the run ended); its time is a lower bound")
     lit = [one.settle for one in steps if one.after >= DARK]
     dark = [one.settle for one in steps if one.after < DARK]
     if not lit:

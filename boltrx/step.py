@@ -3,8 +3,9 @@
 The bench steps the background (through an ammeter, so the raw file holds it) and records the
 loop's error op - on. For each step, the settling time runs from the step to the last moment,
 before the next step, at which |op - on| exceeds the threshold. An error still over the
-threshold when the next step (or the run's end) comes has not settled: it is flagged, and the
-command prints no figure, so a loop that hunts fails.
+threshold when the next step (or the run's end) comes has not settled: it is flagged, and its
+time is the interval, a lower bound. The bench's intervals are longer than the row's limit, so
+a loop that hunts fails the row.
 """
 
 import dataclasses

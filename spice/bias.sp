@@ -36,15 +36,15 @@ XMN2 pg nin vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 p
 
 * pfet_01v8_lvt mirror: unit W/L = 2/4 at 2 uA (V_ov ~ 0.15 V); diode of 5 units for 10 uA.
 * lvt keeps V_SG under 0.9 V at ss/-40 C, so the outputs reach 0.9 V at vdda = 1.62 V.
-XMP0 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP0 pg pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Power-down: park the pfet mirror gate at vdda.
 XMPPU pg pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * Sourced outputs: 5 units (10 uA) each for the fda, comparator and OTA; 1 unit (2 uA)
 * for the core's pedestal.
-XMPF ib_fda pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPC ib_cmp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPO ib_ota pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPF ib_fda pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPC ib_cmp pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPO ib_ota pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPI i0 pg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Wire load estimates, dropped once drawn.

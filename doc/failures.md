@@ -41,13 +41,31 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - **17 mV of systematic ota offset** (ota_dc, tt). Cause: channel-length modulation, the output
   mirrors running at other drain voltages than their diodes. Fix: an lvt device stacked on the
   nfet diode so its drain sits near vg, and a cascode on the output nfet.
-- **The ota's random offset was estimated at about 70 mV sigma at its input** (30 mismatch
-  seeds at tt of an operating-point design run of the first cut, the ota alone, Gm 39 nS), which
-  would be about 70 nA sigma at the receiver's input against a 30 nA row for the worst of 30.
-  Cause given: the division mirrors run at 11 nA a unit in weak inversion. The offset bench on the
-  whole receiver (30 fixed seeds at tt, with the output at 2 and 5 units) gives a worst of 8.4 nA
-  and a sigma of 2.5 nA, so the estimate did not hold in the loop; the difference was not traced
-  further. The row is met; the estimate is kept here as a warning for the next ota change.
+- **The receiver's offset misses its row: worst 141 nA of 30 seeds at tt, sigma 29 nA, 19 of 30
+  over 30 nA** (offset, tt, 30 seeds, the first cut with the output at 2 and 5 units). A first
+  30-seed run had reported 8.4 nA worst: its offset measurement counted trips of an rxd that
+  toggled by itself, and a triangle of +-120 nA could not reach the trips of the larger
+  offsets; the measurement now refuses trips that do not follow the test current, and the
+  triangle is +-250 nA. Cause: the ota's offset, about eps * I_t * R_eff / 2 (eps the total
+  current mismatch of its division mirrors), independent of the division ratio. The output
+  units carry 11 nA each in weak inversion, in pfet_01v8_lvt (A_vt 10.9 mV*um in this kit), where
+  a unit group's current error is sigma(dV_T)/(n*U_T). The unit's area is held by the pole at
+  the diode node. Attempts, each the offset bench at tt over 30 seeds:
+  1. arrays given the kit's mult = m (so an array varies as the mean of its units, not as one
+     unit: a correction of the simulation, not a design gain), tails 4.4/20, the nfet mirror at
+     twice the area: worst 83.5 nA, sigma 20.7 nA; rejected, the mirror's slower pole made the
+     dark-to-10 uA step settle in 20.15 us at ss (row 20 us);
+  2. the same without the larger nfet mirror: worst 91.2 nA, sigma 22.6 nA, 6 of 30 outside;
+     kept (every other row holds);
+  3. 2 with every pfet unit on the diode node at twice the area: worst 71.0 nA; rejected, the
+     settling at ss reached 20.2 us and the fast-mode phase margin fell to 81.5 deg at tt.
+  Still open, on the pending list with 91.2 nA. Next: subtract the two side currents at full
+  current in strong inversion, then divide with a class-AB stage.
+- **nfet_01v8 tails at L = 32 um stopped ngspice** (ota design run). Cause: the kit's model
+  bins end at L = 20 um. Fix: L = 20.
+- **Division units of another size do not ratio** (ota_dc, tt: 2/8 outputs on 1/4 diodes gave
+  0.60-0.63 of the Gm, moving with the corner). Cause: the kit's width and length effects. Fix:
+  identical units throughout.
 - **The loop's corners fell to 17 and 52 kHz** (arithmetic from ota_dc and the core's gm_sink,
   tt). Cause: the degenerated sink has gm_sink 56 uS, not the 100 uS of the plan, so K is about
   56. Fix: the ota's output takes 2 units in slow mode and 5 in fast (78 and 194 nS, ota_dc, tt).
