@@ -7,6 +7,8 @@
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
+#   make model   the receiver's Verilog-A model compiled by OpenVAF: build/boltrx_rx.osdi (the
+#                model bench compiles its own copy from source in its run folder)
 #   make all     everything that the benches need built
 #   make clean   removes build/
 
@@ -15,9 +17,9 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim clean setup test pytest signoff rx plots crossings robustness
+.PHONY: all cosim model clean setup test pytest signoff rx plots crossings robustness
 
-all: cosim
+all: cosim model
 
 cosim: $(BUILD)/seq_cosim.so
 
@@ -28,6 +30,12 @@ $(BUILD)/seq_cosim.so: $(RTL)
 	cd $(BUILD) && ngspice -- vlnggen --top-module seq_cosim $(addprefix ../,$(RTL)) > seq_cosim.log 2>&1 \
 		|| { cat seq_cosim.log; exit 1; }
 	test -s $@
+
+model: $(BUILD)/boltrx_rx.osdi
+
+$(BUILD)/boltrx_rx.osdi: model/boltrx_rx.va
+	mkdir -p $(BUILD)
+	openvaf model/boltrx_rx.va -o $@
 
 clean:
 	rm -rf $(BUILD)

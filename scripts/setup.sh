@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Installs what boltrx needs on a fresh machine of this kind: Debian packages for the build
 # (make, a C++ compiler for the Verilator library, patch for planted faults) and the Python
-# packages of requirements.txt. The EDA tools (ngspice, Verilator, signoff, the sky130A kit)
+# packages of requirements.txt. The EDA tools (ngspice, Verilator, Icarus, OpenVAF, KLayout,
+# OpenROAD and its flow, Yosys, signoff, the sky130A kit)
 # come with the machine; a missing one stops here with its name.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -14,8 +15,9 @@ if [ ${#need_apt[@]} -gt 0 ]; then
 fi
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 missing=()
-for tool in ngspice verilator signoff; do command -v "$tool" >/dev/null 2>&1 || missing+=("$tool"); done
+for tool in ngspice verilator iverilog openvaf klayout openroad yosys signoff; do command -v "$tool" >/dev/null 2>&1 || missing+=("$tool"); done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || missing+=("the sky130A kit under \$PDK_ROOT")
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || missing+=("the OpenROAD flow under \$FLOW_HOME")
 if [ ${#missing[@]} -gt 0 ]; then
   echo "setup: missing on this machine: ${missing[*]}" >&2
   exit 1
