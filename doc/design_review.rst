@@ -24,21 +24,25 @@ made yet.
      - slew path in ``ocl_ota`` (extra current into C_int outside a window wider than the
        data swing, both modes); vg parks at vdda in power-down; the wake timeline counts
        bias, slew and linear settling.
-     - ``rx`` from power-down (wake_us, every corner); ``ocl_loop`` prints slew_v_per_us
+     - ``rx`` from power-down (wake_us, every corner); ``ocl_loop`` prints slew_v_per_us at
+       every corner
    * - R2
      - A weak-inversion OTA is linear to about 67 mV, but op-on carries 150 mV of data: the
        OTA integrates the sign of the error and the loop runs about 7 times slower.
      - blocks wake
      - Gm set by a kit resistor (degenerated nfet_01v8_lvt pair) and a mirror division,
        linear over at least 0.3 V.
-     - ``ota_dc`` (lin_range_v); ``rx`` with data present
+     - ``ota_dc`` (lin_range_v); ``ocl_loop`` with data present: the corner from vg's settling
+       after a 120 nA background step under the rx pattern (fhp_data_slow_khz,
+       fhp_data_fast_khz), against the small-signal fhp_slow_khz and fhp_fast_khz
    * - R3
      - A fixed-current weak-inversion Gm goes as 1/T and gm_sink as the root of mobility: the
        loop gain spreads 2:1 over temperature against a 25-30 kHz window.
      - degrades wake at ff, pwd at ss
      - resistor-defined Gm; f_HP given as ranges over corners (slow 25-40 kHz, fast
        80-120 kHz), settling checked at the low end and wander at the high end.
-     - ``ocl_loop`` fhp_slow_khz and fhp_fast_khz at every corner; ``rx`` at every corner
+     - ``ocl_loop`` fhp_slow_khz and fhp_fast_khz (small-signal) and the same with data present,
+       at every corner; ``rx`` at every corner
    * - R4
      - Fast-to-slow switch: the fast-mode ripple of a 3-UI run (37-61 nA) decays at 25 kHz only
        to 10-18 nA by 20 us.
