@@ -83,7 +83,9 @@ made yet.
        count-based ready flag would rise on an unsettled loop.
      - degrades margin
      - pedestal I0 of about 2 uA; no count-based ready pin.
-     - pending: ``rx`` at 0 and 15 uA (recorded make target, not built yet)
+     - ``make robustness`` (recorded, doc/robustness.md): ``rx`` at tt in the dark and at 15 uA,
+       no wrong cell, wake 8.8 and 9.4 us; ``ocl_step`` steps into and out of the dark at
+       every corner
    * - R10
      - A 1 ns runt on en: analog blocks on raw en power down while the sequencer may not reset,
        leaving slow mode with a large loop error.

@@ -2,8 +2,10 @@
 
     make plots      runs the benches below with `signoff sim` and then this script
 
-Reads build/signoff/boltrx.sim.BENCH/spec/BENCH/CORNER/ for tia_ac (tt, ss, ff), trim (tt, ss,
-ff) and rx (tt). A missing run stops the script with its name; nothing is drawn from a guess.
+Reads the runs of tia_ac (tt, ss, ff), trim (tt, ss, ff) and rx (tt) from the last whole
+sign-off (build/signoff/boltrx/spec/BENCH/CORNER/), or else from `signoff sim`
+(build/signoff/boltrx.sim.BENCH/spec/BENCH/CORNER/). A missing run stops the script with its
+name; nothing is drawn from a guess.
 """
 
 import csv
@@ -24,10 +26,11 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def run(bench, corner):
-    folder = ROOT / f"build/signoff/boltrx.sim.{bench}/spec/{bench}/{corner}"
-    if not folder.is_dir():
-        raise MeasureError(f"no run of {bench} at {corner} in {folder}; run `make plots`")
-    return folder
+    for folder in (ROOT / f"build/signoff/boltrx/spec/{bench}/{corner}",
+                   ROOT / f"build/signoff/boltrx.sim.{bench}/spec/{bench}/{corner}"):
+        if folder.is_dir():
+            return folder
+    raise MeasureError(f"no run of {bench} at {corner}; run `make plots` or `signoff run signoff/boltrx.toml`")
 
 
 def tia_ac(out):

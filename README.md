@@ -42,7 +42,15 @@ sourced in), clk (10 MHz), en (1 receive, 0 power-down), trim[2:0] (dummy capaci
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:start -->
+<!-- results:end -->
+
+Open (each on `signoff/pending` with its reason): the offset row (worst 91 nA of 30 seeds
+against 30 nA: the offset-cancellation ota's division mirrors), the drawn core and every
+extracted figure, the layout's planted fault, the routed sequencer as kit transistors in
+pdown, and recorded runs outside CI. Design failures met on the way and their fixes are in
+doc/failures.md; the design review's findings and the run that covers each are in
+doc/design_review.rst; the datasheet is doc/datasheet.md.
 
 ## Two commands
 

@@ -32,7 +32,8 @@ supplies through 1 ohm, ibias from a pfet mirror, clk and en through kit inverte
 
 ## Electrical characteristics
 
-DATASHEET_TABLE
+<!-- results:start -->
+<!-- results:end -->
 
 ## How the figures are measured
 
