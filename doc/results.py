@@ -39,7 +39,7 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(run):
+def table(run, commit=None):
     path = run / "spec/values.csv"
     if not path.is_file():
         raise SystemExit(f"results: no {path}; run `signoff run signoff/boltrx.toml` first")
@@ -48,7 +48,7 @@ def table(run):
         for item in csv.DictReader(stream):
             corner = item["where"].split()[0]
             values.setdefault(item["row"], {}).setdefault(corner, []).append((float(item["value"]), item["netlist"]))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
     lines = [f"From `signoff run signoff/boltrx.toml` on commit {commit or 'unknown'} ({stamp}); "
              "worst value at each corner; source \"schematic\" means the leaf blocks' SPICE with junction "
@@ -86,8 +86,9 @@ def replace(path, text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default=str(ROOT / "build/signoff/boltrx"))
+    parser.add_argument("--commit", help="the commit the run was made on (default: HEAD)")
     args = parser.parse_args()
-    text = table(Path(args.run))
+    text = table(Path(args.run), args.commit)
     for name in ("README.md", "doc/datasheet.md"):
         replace(ROOT / name, text)
     print("results: README.md and doc/datasheet.md updated")

@@ -43,6 +43,34 @@ sourced in), clk (10 MHz), en (1 receive, 0 power-down), trim[2:0] (dummy capaci
 ## Results
 
 <!-- results:start -->
+From `signoff run signoff/boltrx.toml` on commit 3d0780e (2026-12-20); worst value at each corner; source "schematic" means the leaf blocks' SPICE with junction areas and estimated wire loads (no layout yet). Rows on `signoff/pending` are open.
+
+| row | figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|---|
+| function_typical | rx.errors (cells) | <= 0 | 0 | - | - | schematic |
+| function | rx.errors (cells) | <= 0 | 0 | 0 | 0 | schematic |
+| bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 24.12 | 19.27 | 30.87 | schematic |
+| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 5.271 | 4.579 | 5.915 | schematic |
+| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.307 | 4.317 | 3.922 | schematic |
+| offset | offset.offset_na (nA) | >= 0 and <= 30 | 90.86 (worst of 30) | - | - | schematic |
+| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.152 | - | - | schematic |
+| wake | rx.wake_us (us) | >= 0 and <= 20 | 9.443 | 7.598 | 11.4 | schematic |
+| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.5261 | schematic |
+| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 36.06 | 30.65 | 34.2 | schematic |
+| tia_stability | tia_loop.pm_deg (deg) | >= 45 | 90.33 | 90.36 | 90.29 | schematic |
+| fda_cmfb_stability | fda_loop.pm_deg (deg) | >= 45 | 73.24 | 86.41 | 67.07 | schematic |
+| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 87.23 | 87.97 | 86.57 | schematic |
+| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 84.67 | 86.03 | 83.33 | schematic |
+| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.47 | 1.44 | 0.34 | schematic |
+| model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | schematic |
+| logic_bench | seq_bench.failures (failures) | <= 0 | 0 | - | - | configured |
+| logic_routed | seq_flow.violations (violations) | <= 0 | 0 | - | - | configured |
+| logic_setup_slow | seq_flow.setup_slack_slow_ns (ns) | >= 0 | 9.479 | - | - | configured |
+| logic_hold_slow | seq_flow.hold_slack_slow_ns (ns) | >= 0 | 0.6354 | - | - | configured |
+| logic_setup_fast | seq_flow.setup_slack_fast_ns (ns) | >= 0 | 9.834 | - | - | configured |
+| logic_hold_fast | seq_flow.hold_slack_fast_ns (ns) | >= 0 | 0.1538 | - | - | configured |
+| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 17.9 | 19.74 | 17.88 | schematic |
+| trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | schematic |
 <!-- results:end -->
 
 Open (each on `signoff/pending` with its reason): the offset row (worst 91 nA of 30 seeds
