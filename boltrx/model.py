@@ -52,7 +52,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, raw, rx
+from . import MeasureError, command, raw, rx
 from .edges import crossings
 from .trim import environment, run_ngspice
 
@@ -118,16 +118,23 @@ def _weighted_lstsq(rows_re, rows_im, y):
     return c
 
 
-def fit_two_pole(f, h, f_lo=1e5, f_hi=None):
-    """(gain, f0, q) of h = gain / (1 + s/(w0*q) + s^2/w0^2): least squares of
-    1/h = c0 + c1*s + c2*s^2 over f_lo..f_hi (default 1.5 x the -3 dB frequency against
-    f_lo), so gain = 1/c0 (real, with its sign), w0 = sqrt(c0/c2), q = sqrt(c0*c2)/c1."""
+def _fit_band(f, h, f_lo, f_hi):
+    """The arrays and the mask of the fit's band: f_lo..f_hi, f_hi by default 1.5 x the -3 dB
+    frequency against f_lo. A zero of the response inside the band is refused."""
     f, h = np.asarray(f, float), np.asarray(h, complex)
     if f_hi is None:
         f_hi = 1.5 * bandwidth(f, h, f_lo)
     keep = _band(f, f_lo, f_hi)
     if np.any(h[keep] == 0):
         raise MeasureError("the response is zero inside the fit's band")
+    return f, h, keep
+
+
+def fit_two_pole(f, h, f_lo=1e5, f_hi=None):
+    """(gain, f0, q) of h = gain / (1 + s/(w0*q) + s^2/w0^2): least squares of
+    1/h = c0 + c1*s + c2*s^2 over f_lo..f_hi (default 1.5 x the -3 dB frequency against
+    f_lo), so gain = 1/c0 (real, with its sign), w0 = sqrt(c0/c2), q = sqrt(c0*c2)/c1."""
+    f, h, keep = _fit_band(f, h, f_lo, f_hi)
     w = _omega(f[keep])
     x = w / w.max()                              # scaled: c1' = c1*wmax, c2' = c2*wmax^2
     zero = np.zeros_like(x)
@@ -145,12 +152,7 @@ def fit_one_pole(f, h, f_lo=1e5, f_hi=None):
     Im(gain/h) = w/wp fitted by least squares over f_lo..f_hi (default 1.5 x the -3 dB
     frequency against f_lo). The gain is not fitted: a block with more than one pole would
     bend it."""
-    f, h = np.asarray(f, float), np.asarray(h, complex)
-    if f_hi is None:
-        f_hi = 1.5 * bandwidth(f, h, f_lo)
-    keep = _band(f, f_lo, f_hi)
-    if np.any(h[keep] == 0):
-        raise MeasureError("the response is zero inside the fit's band")
+    f, h, keep = _fit_band(f, h, f_lo, f_hi)
     gain = float(np.real(h[keep][0]))
     w, y = _omega(f[keep]), np.imag(gain / h[keep])
     inv = float(np.dot(w, y) / np.dot(w, w))
@@ -485,49 +487,49 @@ def decode(folder, vddd, root):
     return rx.figures(t, d["v(rxd)"], en, np.zeros(len(t)), transitions, end, vddd / 2)
 
 
+def run():
+    folder, header, netlist, vddd = environment()
+    root = Path.cwd()
+    for name, text in (("model_core", core_deck), ("model_fda", fda_deck), ("model_ota", ota_deck),
+                       ("model_cmp", cmp_deck), ("model_ref", ref_deck)):
+        (folder / f"{name}.sp").write_text(text(root, header, netlist))
+        run_ngspice(folder, f"{name}.sp")
+    params, tpd, bw_fda = fit_blocks(folder, vddd)
+    print("model: fitted from this corner's block runs: "
+          f"R_T {params['r_t'] / 1e3:.2f} kohm, f0 {params['f0'] / 1e6:.2f} MHz, q {params['q']:.3f}, "
+          f"gm_sink {params['gm_sink'] * 1e6:.1f} uS, A_fda {params['a_fda']:.2f} V/V, "
+          f"fp_fda {params['fp_fda'] / 1e6:.1f} MHz (its -3 dB {bw_fda / 1e6:.1f} MHz), Gm {params['gm_ota'] * 1e9:.1f} nS, "
+          f"C_int {params['c_int'] * 1e12:.2f} pF, hysteresis {params['hyst'] * 1e3:.1f} mV, "
+          f"delay {tpd * 1e9:.2f} ns (tau_d {params['tau_d'] * 1e9:.2f} ns)")
+    poles = two_pole_poles(params["f0"], params["q"])
+    print("model: TIA poles at " + " and ".join(pole_text(p) for p in poles)
+          + f"; loop f_HP = K*Gm/(2*pi*C_int) with K = {params['gm_sink'] * params['r_t'] * params['a_fda']:.1f}: "
+          f"{params['gm_sink'] * params['r_t'] * params['a_fda'] * params['gm_ota'] / (2 * math.pi * params['c_int']) / 1e3:.1f} kHz")
+    check_startup(os.environ.get("SPICE_USERINIT_DIR"))
+    osdi = compile_model(root, folder)
+    (folder / "model_ac.sp").write_text(model_ac_deck(root, header, netlist, osdi, params))
+    run_ngspice(folder, "model_ac.sp")
+    (folder / "model_tran.sp").write_text(model_tran_deck(root, header, netlist, osdi, params))
+    run_ngspice(folder, "model_tran.sp")
+    f, h_ref = _diff(folder / "model_ref.raw", "v(xrx.op)", "v(xrx.on)")
+    bw_ref = bandwidth(f, h_ref)
+    _, h_tia = _diff(folder / "model_ref.raw", "v(xrx.tp)", "v(xrx.tn)")
+    fm, h_mod = _diff(folder / "model_ac.raw", "v(op)", "v(on)")
+    bw_mod = bandwidth(fm, h_mod)
+    ratio = abs(np.interp(F_REF, fm, np.abs(h_mod))) / abs(np.interp(F_REF, f, np.abs(h_ref)))
+    print(f"model: photocurrent to op - on, -3 dB against 1 MHz: transistors {bw_ref / 1e6:.2f} MHz "
+          f"(tp - tn {bandwidth(f, h_tia) / 1e6:.2f} MHz), model {bw_mod / 1e6:.2f} MHz; "
+          f"model/transistor gain at 1 MHz {ratio:.3f}")
+    got = decode(folder, vddd, root)
+    print(f"model: {got.cells} cells in the steady window (20 us to the end), latency {got.latency_ns:.1f} ns, "
+          f"worst pulse-width distortion {got.pwd_pct:.2f} %")
+    print(f"bw_err_pct = {bw_err_pct(bw_mod, bw_ref):.2f}")
+    print(f"decode_errors = {got.errors}")
+    return 0
+
+
 def main():
-    try:
-        folder, header, netlist, vddd = environment()
-        root = Path.cwd()
-        for name, text in (("model_core", core_deck), ("model_fda", fda_deck), ("model_ota", ota_deck),
-                           ("model_cmp", cmp_deck), ("model_ref", ref_deck)):
-            (folder / f"{name}.sp").write_text(text(root, header, netlist))
-            run_ngspice(folder, f"{name}.sp")
-        params, tpd, bw_fda = fit_blocks(folder, vddd)
-        print("model: fitted from this corner's block runs: "
-              f"R_T {params['r_t'] / 1e3:.2f} kohm, f0 {params['f0'] / 1e6:.2f} MHz, q {params['q']:.3f}, "
-              f"gm_sink {params['gm_sink'] * 1e6:.1f} uS, A_fda {params['a_fda']:.2f} V/V, "
-              f"fp_fda {params['fp_fda'] / 1e6:.1f} MHz (its -3 dB {bw_fda / 1e6:.1f} MHz), Gm {params['gm_ota'] * 1e9:.1f} nS, "
-              f"C_int {params['c_int'] * 1e12:.2f} pF, hysteresis {params['hyst'] * 1e3:.1f} mV, "
-              f"delay {tpd * 1e9:.2f} ns (tau_d {params['tau_d'] * 1e9:.2f} ns)")
-        poles = two_pole_poles(params["f0"], params["q"])
-        print("model: TIA poles at " + " and ".join(pole_text(p) for p in poles)
-              + f"; loop f_HP = K*Gm/(2*pi*C_int) with K = {params['gm_sink'] * params['r_t'] * params['a_fda']:.1f}: "
-              f"{params['gm_sink'] * params['r_t'] * params['a_fda'] * params['gm_ota'] / (2 * math.pi * params['c_int']) / 1e3:.1f} kHz")
-        check_startup(os.environ.get("SPICE_USERINIT_DIR"))
-        osdi = compile_model(root, folder)
-        (folder / "model_ac.sp").write_text(model_ac_deck(root, header, netlist, osdi, params))
-        run_ngspice(folder, "model_ac.sp")
-        (folder / "model_tran.sp").write_text(model_tran_deck(root, header, netlist, osdi, params))
-        run_ngspice(folder, "model_tran.sp")
-        f, h_ref = _diff(folder / "model_ref.raw", "v(xrx.op)", "v(xrx.on)")
-        bw_ref = bandwidth(f, h_ref)
-        _, h_tia = _diff(folder / "model_ref.raw", "v(xrx.tp)", "v(xrx.tn)")
-        fm, h_mod = _diff(folder / "model_ac.raw", "v(op)", "v(on)")
-        bw_mod = bandwidth(fm, h_mod)
-        ratio = abs(np.interp(F_REF, fm, np.abs(h_mod))) / abs(np.interp(F_REF, f, np.abs(h_ref)))
-        print(f"model: photocurrent to op - on, -3 dB against 1 MHz: transistors {bw_ref / 1e6:.2f} MHz "
-              f"(tp - tn {bandwidth(f, h_tia) / 1e6:.2f} MHz), model {bw_mod / 1e6:.2f} MHz; "
-              f"model/transistor gain at 1 MHz {ratio:.3f}")
-        got = decode(folder, vddd, root)
-        print(f"model: {got.cells} cells in the steady window (20 us to the end), latency {got.latency_ns:.1f} ns, "
-              f"worst pulse-width distortion {got.pwd_pct:.2f} %")
-        print(f"bw_err_pct = {bw_err_pct(bw_mod, bw_ref):.2f}")
-        print(f"decode_errors = {got.errors}")
-        return 0
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 2
+    return command("model", run)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import MeasureError, raw
+from . import MeasureError, command, raw
 
 F_TEST = 1e6
 C_PD = 0.57e-12
@@ -94,20 +94,20 @@ def ac_search(folder, header, netlist, vddd):
     return rejections(folder)
 
 
+def run():
+    folder, header, netlist, vddd = environment()
+    table = ac_search(folder, header, netlist, vddd)
+    with open(folder / "trim_sweep.csv", "w") as stream:
+        stream.write("code,rejection_db\n" + "".join(f"{c},{r:.2f}\n" for c, r in table.items()))
+    code = best(table)
+    print("trim: " + ", ".join(f"code {c} {r:.1f} dB" for c, r in table.items()))
+    print(f"best_code = {code}")
+    print(f"rejection_db = {table[code]:.2f}")
+    return 0
+
+
 def main():
-    try:
-        folder, header, netlist, vddd = environment()
-        table = ac_search(folder, header, netlist, vddd)
-        with open(folder / "trim_sweep.csv", "w") as stream:
-            stream.write("code,rejection_db\n" + "".join(f"{c},{r:.2f}\n" for c, r in table.items()))
-        code = best(table)
-        print("trim: " + ", ".join(f"code {c} {r:.1f} dB" for c, r in table.items()))
-        print(f"best_code = {code}")
-        print(f"rejection_db = {table[code]:.2f}")
-        return 0
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 2
+    return command("trim", run)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, raw, trim
+from . import MeasureError, command, raw, trim
 from .edges import crossings
 
 F_DIST = 1e6
@@ -93,24 +93,24 @@ def run_code(folder, header, netlist, code, vth):
     return math.inf if start is None else amplitude(start)
 
 
+def run():
+    folder, header, netlist, vddd = trim.environment()
+    table = trim.ac_search(folder, header, netlist, vddd)
+    workers = max(1, min(8, os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        jobs = {code: pool.submit(run_code, folder, header, netlist, code, vddd / 2) for code in trim.CODES}
+        thresholds = {code: job.result() for code, job in jobs.items()}
+    rxd_best, ac_best = best_code(thresholds), trim.best(table)
+    print("trim_rxd: amplitude at which rxd follows: " + ", ".join(
+        f"code {c} {'> %.0f mV' % (amplitude(STOP) * 1e3) if math.isinf(a) else '%.1f mV' % (a * 1e3)}" for c, a in thresholds.items()))
+    print(f"best_code_rxd = {rxd_best}")
+    print(f"best_code_ac = {ac_best}")
+    print(f"code_err = {abs(rxd_best - ac_best)}")
+    return 0
+
+
 def main():
-    try:
-        folder, header, netlist, vddd = trim.environment()
-        table = trim.ac_search(folder, header, netlist, vddd)
-        workers = max(1, min(8, os.cpu_count() or 1))
-        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            jobs = {code: pool.submit(run_code, folder, header, netlist, code, vddd / 2) for code in trim.CODES}
-            thresholds = {code: job.result() for code, job in jobs.items()}
-        rxd_best, ac_best = best_code(thresholds), trim.best(table)
-        print("trim_rxd: amplitude at which rxd follows: " + ", ".join(
-            f"code {c} {'> %.0f mV' % (amplitude(STOP) * 1e3) if math.isinf(a) else '%.1f mV' % (a * 1e3)}" for c, a in thresholds.items()))
-        print(f"best_code_rxd = {rxd_best}")
-        print(f"best_code_ac = {ac_best}")
-        print(f"code_err = {abs(rxd_best - ac_best)}")
-        return 0
-    except (MeasureError, OSError, ValueError) as error:
-        print(f"trim_rxd: {error}", file=sys.stderr)
-        return 2
+    return command("trim_rxd", run)
 
 
 if __name__ == "__main__":
