@@ -90,6 +90,10 @@ on the path), from the repository's root:
 - `make test` — installs, builds, runs the tests (pytest) and the whole sign-off
   (`signoff run signoff/boltrx.toml`). This is what CI runs (`.ci/run`).
 
+Recorded runs outside CI, each writing its result file (generated, committed):
+`make crossings` (doc/crossings.md: each block's shortest bench at ff/1.62 V and ss/1.98 V),
+`make robustness` (doc/robustness.md: rx in the dark and at 15 uA), `make plots` (doc/*.png).
+
 ## Sign-off
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and the

@@ -96,9 +96,13 @@ en low clears the sequencer at once (pwr = 0, fast = 1): the ibias input opens, 
 branch turns off, vg parks at vdda (the sink holds pd_in near vssa whatever the background),
 rxd goes low, and the kit clock gate stops the sequencer's clock while clk keeps running.
 en high is synchronised by two flops: pwr rises on the second clock edge, the offset loop runs
-in its fast mode (f_HP about 80-100 kHz) for 90 clocks, then in its slow mode (about 32-40 kHz).
-On the way, vg slews down from vdda through the ota's slew path (about 0.2 V/us) until the
-loop's error re-enters its window, and the linear loop settles the rest. A runt on en gives
+in its fast mode for 90 clocks, then in its slow mode. On the way, vg slews down from vdda
+through the ota's slew path until the loop's error re-enters its window, and the linear loop
+settles the rest. In the whole run named under the characteristics, ocl_loop gave f_HP of
+80-101 kHz (fast) and 32-41 kHz (slow) small-signal over the three corners, 79-99 kHz and
+33-45 kHz from vg's settling with data present, and a slew of vg of 0.19-0.26 V/us; rx gave a
+wake-up of 7.6-11.4 us. The slow corner at ff, 40.5 kHz small-signal and 44.6 kHz with data,
+lies a little above the plan's 25-40 kHz; the wake and distortion rows hold there. A runt on en gives
 either nothing or a clean power-down of at least one clock followed by a full wake.
 
 ## Trim procedure

@@ -108,3 +108,19 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   edge, the synchroniser's metastable case, which the model and the kit's latch resolved
   differently. The walk now keeps en's changes 3 ns or more from clock edges; the runt cases
   stay, placed in mid-cycle.
+
+## Model
+
+- **The model was not found in ngspice** (model bench, first run). Cause: `osdi` in a
+  `.control` block runs after the netlist is parsed. Fix: `pre_osdi`.
+- **The model's comparator delay came out 9.6 ns for 9.0 ns asked** (model bench, tt). Cause:
+  the closed-form delay pole ignored the latch's slow escape near its trip point. Fix: the
+  bench finds the pole by integrating the latch and the pole on the same edge.
+- **The delay still read 9.7 ns in ngspice** (a test deck). Cause: a 2 ns maximum time step.
+  Fix: 0.1 ns in the test deck and 0.5 ns in the bench; ngspice then gives 9.05 ns.
+- **The model's hysteresis read 15 mV in a test** (tests/test_model.py). Cause: at the
+  operating point the latch sits in its middle state, so its first switch has no hysteresis.
+  Fix: the test's input falls first, and the measurement starts after 1 us.
+- **A model loaded at start-up would silently replace the one compiled from source**
+  (hand run). Cause: ngspice takes the first library that defines a model type. Fix: the bench
+  compiles its own copy and refuses a start-up file that loads another.
