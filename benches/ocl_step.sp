@@ -17,10 +17,7 @@ boltrx ocl_step: the offset loop's settling after steps of the background photoc
 .include benches/receiver_env.inc
 
 Xrx vdda 0 vddd 0 pd_in pd_ret ibias pwr fast trim2 trim1 trim0 rxd boltrx
-Vpw pws 0 pwl(0 0 0.2u 0 0.2005u {vddd})
-Vfa fas 0 pwl(0 {vddd} 9.2u {vddd} 9.2005u 0)
-XBP pws 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
-XBF fas 0 0 vddd vddd fast sky130_fd_sc_hd__buf_2
+.include benches/seq_levels.inc
 * Background through the ammeter Vbg, so the raw file holds it.
 Ibg pd_ret bgn pwl(0 10u 20u 10u 20.01u 15u 45u 15u 45.01u 0 70u 0 70.01u 10u)
 Vbg bgn pd_in 0

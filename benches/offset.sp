@@ -19,10 +19,7 @@ boltrx offset: residual input-referred offset after the loop settles, one mismat
 .include benches/receiver_env.inc
 
 Xrx vdda 0 vddd 0 pd_in pd_ret ibias pwr fast trim2 trim1 trim0 rxd boltrx
-Vpw pws 0 pwl(0 0 0.2u 0 0.2005u {vddd})
-Vfa fas 0 pwl(0 {vddd} 9.2u {vddd} 9.2005u 0)
-XBP pws 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
-XBF fas 0 0 vddd vddd fast sky130_fd_sc_hd__buf_2
+.include benches/seq_levels.inc
 Ibg pd_ret pd_in dc 10u
 * Test current through the ammeter Vtst, so the raw file holds it exactly.
 Itst pd_ret tst pwl(0 0 28u 0 28.001u 250n 30.5u -250n 33u 250n 35.5u -250n 38u 250n 40.5u -250n 43u 250n)

@@ -7,10 +7,7 @@
 .include benches/receiver_env.inc
 .param ret_va=5m ret_td=15u ret_theta=-1.4607e5
 Xrx vdda 0 vddd 0 pd_in pd_ret ibias pwr fast trim2 trim1 trim0 rxd boltrx
-Vpw pws 0 pwl(0 0 0.2u 0 0.2005u {vddd})
-Vfa fas 0 pwl(0 {vddd} 9.2u {vddd} 9.2005u 0)
-XBP pws 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
-XBF fas 0 0 vddd vddd fast sky130_fd_sc_hd__buf_2
+.include benches/seq_levels.inc
 Ibg pd_ret pd_in dc 10u
 .param in_circ=5.3n ibg=10u dt_n=10n
 .param s_n={in_circ*in_circ/10e6 + 2*1.602e-19*ibg}

@@ -18,7 +18,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, loopfit, offset, raw, rx, step
+from . import MeasureError, command, loopfit, offset, raw, rx, step
 
 
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
@@ -114,11 +114,8 @@ def main(argv=None):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
-    try:
-        return {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}[args.bench](args)
-    except MeasureError as error:
-        print(f"measure {args.bench}: {error}", file=sys.stderr)
-        return 2
+    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}
+    return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
 if __name__ == "__main__":
