@@ -1,6 +1,7 @@
 boltrx ocl_step: the offset loop's settling after steps of the background photocurrent
-* Measures: the time from a step until op - on stays within 30 mV (30 nA at the input), by
-*   python3 -m boltrx.measure step from the raw file this deck writes: settle_us, the worst of
+* Measures: the time from a step until op - on stays within 30 mV (30 nA at the input) of its
+*   final value (its mean over the last 2 us of the interval: the residual offset has its own
+*   row), by python3 -m boltrx.measure step from the raw file this deck writes: settle_us, the worst of
 *   the steps into light (10 -> 15 and 0 -> 10 uA), and settle_dark_us, the step into the dark
 *   (15 -> 0 uA), where the sink's gm is lowest and the loop slowest (design review R9). A step
 *   that has not settled before the next one (a hunting slew path never does) prints its

@@ -1,11 +1,16 @@
 """Settling of the offset loop after steps of the background photocurrent.
 
 The bench steps the background (through an ammeter, so the raw file holds it) and records the
-loop's error op - on. For each step, the settling time runs from the step to the last moment,
-before the next step, at which |op - on| exceeds the threshold. An error still over the
-threshold when the next step (or the run's end) comes has not settled: it is flagged, and its
-time is the interval, a lower bound. The bench's intervals are longer than the row's limit, so
-a loop that hunts fails the row.
+loop's error op - on. For each step, the error's final value is its time-weighted mean over the
+last `tail` seconds before the next step (or the run's end); the settling time runs from the
+step to the last moment, before the next step, at which the error is further than the threshold
+from that final value. Settling is judged against the final value, not zero: a loop's residual
+offset has a row of its own, and a band around zero would be one-sided on a die with an offset.
+An error still outside the band at the interval's last point has not settled, nor has one that
+still drifts at the end (the means of the last two tail windows more than a quarter of the
+threshold apart: a slow decay would otherwise set its own final value): it is flagged, and its time is
+the interval, a lower bound. A loop that hunts swings through its own mean, so it
+never settles; the bench's intervals are longer than the row's limit, so it fails the row.
 """
 
 import dataclasses
@@ -39,7 +44,26 @@ def step_times(time, current, least=1e-6):
     return found
 
 
-def figures(time, error, current, threshold):
+TAIL = 2e-6     # s: the window at an interval's end whose mean is the final value
+
+
+def _mean(t, e, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two points between {start * 1e6:.3g} and {stop * 1e6:.3g} us")
+    t, e = t[keep], e[keep]
+    return float(np.sum((e[1:] + e[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
+
+
+def final_value(t, e, tail):
+    """(final value, drift): the time-weighted mean of e over the last `tail` seconds of t, and
+    its difference from the mean over the `tail` seconds before those."""
+    end = t[-1]
+    final = _mean(t, e, end - tail, end)
+    return final, final - _mean(t, e, end - 2 * tail, end - tail)
+
+
+def figures(time, error, current, threshold, tail=TAIL):
     time, error = np.asarray(time, float), np.asarray(error, float)
     steps = step_times(time, current)
     if not steps:
@@ -50,9 +74,13 @@ def figures(time, error, current, threshold):
         keep = (time >= at) & (time < end)
         if np.count_nonzero(keep) < 3:
             raise MeasureError(f"too few points after the step at {at * 1e6:.3g} us")
-        t, e = time[keep], np.abs(error[keep])
+        if end - at <= 2 * tail:
+            raise MeasureError(f"the interval after the step at {at * 1e6:.3g} us is too short to find its final value")
+        t, e = time[keep], error[keep]
+        final, drift = final_value(t, e, tail)
+        e = np.abs(e - final)
         over = np.nonzero(e > threshold)[0]
-        if len(over) and over[-1] == len(e) - 1:
+        if (len(over) and over[-1] == len(e) - 1) or abs(drift) > threshold / 4:
             out.append(Step(at, before, after, end - at, False))
         else:
             out.append(Step(at, before, after, (t[over[-1] + 1] - at) if len(over) else 0.0, True))
