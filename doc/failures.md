@@ -13,9 +13,11 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   and vg in the benches fed through 1 Mohm onto 10 pF, as C_int does in the receiver: 5.3 nA.
   Cost: gm_sink fell to 56 uS, so the offset loop's gain factor K is about 56, not 100, and the
   ota's Gm was raised to keep the loop's corners.
-- **in_rms_na read 1.0e5 nA** (tia_noise, tt). Cause: ngspice's integrated noise totals read
-  about 1e8 too high in this deck (not traced further). Fix: the deck integrates the output
-  spectrum itself with integ() and divides by the transimpedance.
+- **in_rms_na read 1.0e5 nA** (tia_noise, tt, first cut). Cause: not traced. This entry first
+  blamed ngspice's integrated noise totals for reading about 1e8 too high; that was wrong: the
+  deck now prints both, and at tt its own integral gives 5.2696 nA rms and ngspice's
+  inoise_total 5.2749 nA rms (tia_noise, tt), within 0.1 %. Fix: the deck integrates the
+  input-referred spectrum itself with integ() and prints ngspice's total beside it as a check.
 - **tn settled 1.9 us late after power-up** (a transient of the core, tt). Cause: a 300 kohm
   replica-gate filter. Fix: 150 kohm, which costs 0.03 nA of noise.
 - **tia_ac run voided** (tt). Cause: echoes of internal nodes that `.save` had dropped. Fix:
