@@ -59,6 +59,7 @@ def run_rx(args):
         print("rx: data was not valid by the end of the run; wake_us is only a lower bound")
     print(f"wake_us = {got.wake_us:.3f}")
     print(f"power_mw = {abs(got.power_mw):.4f}")
+    print(f"early_edges = {got.early_edges}")
     return 0
 
 

@@ -15,6 +15,9 @@ Definitions (the datasheet states them too):
 - wake_us runs from enable to the first boundary after which every cell is right and every
   pulse within the distortion limit. Where that never happens before the run ends, wake_us is
   printed as that lower bound and a line says so.
+- early_edges counts rxd edges within EARLY (1.5 us) of enable: the synchroniser's 0.2 us and
+  the bias-up budget of 1 us, with margin. Nothing valid can come out then (the loop has just
+  started to slew from power-down), so any edge there is spurious.
 """
 
 import dataclasses
@@ -27,6 +30,7 @@ from .edges import crossings
 
 PWD_LIMIT_PCT = 15.0
 WAKE_LIMIT = 20e-6
+EARLY = 1.5e-6
 
 
 @dataclasses.dataclass
@@ -40,6 +44,7 @@ class RxFigures:
     latency_ns: float
     valid: bool
     decoded: str = ""      # the steady window's cells as decoded: 1 = an edge at its start
+    early_edges: int = 0   # rxd edges within EARLY of enable
 
 
 def pattern_transitions(points):
@@ -115,12 +120,14 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     if stop <= start:
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.3g} us, too soon after enable at {t_en * 1e6:.3g} us")
     edge_times = [float(t) for t in crossings(time, rxd, vth)[0]]
+    early = sum(1 for t in edge_times if t_en <= t <= t_en + EARLY)
     k_all = range(math.ceil(t_en / UI), math.floor(stop / UI) + 1)
     k_steady = [k for k in k_all if k * UI >= start]
     steady = [t for t in edge_times if t >= start]
     power_mw = _mean(time, np.asarray(power, float), start, t_end) * 1e3
     if len(steady) < 10:
-        return RxFigures(len([k for k in k_steady]), math.nan, (t_end - t_en) * 1e6, power_mw, len(k_steady), 0, math.nan, False)
+        return RxFigures(len([k for k in k_steady]), math.nan, (t_end - t_en) * 1e6, power_mw, len(k_steady), 0, math.nan, False,
+                         early_edges=early)
     phase = np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(steady) / UI))))
     base = (phase / (2 * np.pi) % 1.0) * UI
     best = None
@@ -137,4 +144,5 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     wake = ((last_bad + 1) * UI + latency - t_en) if valid else (t_end - t_en)
     pwd = max(steady_pulses) if steady_pulses else math.nan
     decoded = "".join("1" if counts.get(k, 0) else "0" for k in k_steady)
-    return RxFigures(wrong, pwd, max(wake, 0.0) * 1e6, power_mw, len(k_steady), len(steady_pulses), latency * 1e9, valid, decoded)
+    return RxFigures(wrong, pwd, max(wake, 0.0) * 1e6, power_mw, len(k_steady), len(steady_pulses), latency * 1e9, valid, decoded,
+                     early)

@@ -17,7 +17,8 @@
 *   inp, inn    inputs, CM about 1.0 V (the fda outputs); data +-0.15 V differential
 *   out         vddd-level output; drives a sky130_fd_sc_hd__inv_1 input and 100 fF
 *   ib          10 uA sourced by the bias block into an nfet diode here (pin at about 0.75 V)
-*   pwr         1 (vddd level) = on, 0 = power-down: no current, out low, o at vdda
+*   pwr         1 (vddd level) = on, 0 = power-down: no current, out low, o at vdda; out
+*               is held low for about 0.7 us after pwr rises (start-up hold)
 *   vdda, vssa  analog supply (preamp, d2s, first inverter)
 *   vddd, vssd  digital supply (output driver)
 .subckt comparator inp inn out ib pwr vdda vssa vddd vssd
@@ -46,8 +47,24 @@ XMNB o na vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd
 * threshold a little above mid-rail, which evens out o's slightly slower fall.
 * Devices that are off in power-down and see the full supply have L = 0.25: at L = 0.15 they
 * leaked 200 nA at ff, 85 C; their W grows with L to keep the edges as they were.
-XMI1P o1 o vdda vdda sky130_fd_pr__pfet_01v8 w=2.3 l=0.25 as=0.667 ad=0.667 ps=5.18 pd=5.18
+* It is a NOR with the start-up hold (below): while hold is high, o1 is low and out low.
+* The hold pfet is in series on the supply side and wide (R_on about a tenth of XMI1P's),
+* so the threshold and the edges stay as they were; the hold nfet adds 1 fF to o1.
+XMH1P o1h hold vdda vdda sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 as=1.334 ad=1.334 ps=9.78 pd=9.78
+XMI1P o1 o o1h vdda sky130_fd_pr__pfet_01v8 w=2.3 l=0.25 as=0.667 ad=0.667 ps=5.18 pd=5.18
 XMI1N o1 o vssa vssa sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XMH1N o1 hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* Start-up hold: out stays low for about 0.7 us after pwr rises, while the bias, the fda's
+* common mode and the preamp settle (without it, rx gave a 6 ns pulse on rxd 0.11 us after
+* pwr rose, before any data). pwr through R_H = 1 Mohm (res_high_po, 0.35 x 1010 um) onto
+* C_H = 1 pF (MIM 22.4 x 22.4 um): tau 1 us, h crosses the inverter's mid-rail threshold
+* after 0.7 us. In power-down pwr = 0 discharges h through R_H (1 us): a restart is held as
+* well. The inverter is long (L = 1 um) and narrow: h rises slowly, so its crossing current
+* stays small and brief. No static current in either state.
+XRH pwr h vssa sky130_fd_pr__res_high_po w=0.35 l=1010
+XCH h vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMHP hold h vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMHN hold h vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * Driver in the vddd domain: two inverters, fan-out about 3, the last one sized for an inv_1
 * input plus 100 fF (edges under 0.5 ns).
 XMI2P o2 o1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1
@@ -73,4 +90,6 @@ Cw6 o1 vssa 2f   $ wire load estimate, dropped once drawn
 Cw7 o2 vssa 2f   $ wire load estimate, dropped once drawn
 Cw8 ib vssa 3f   $ wire load estimate, dropped once drawn
 Cw9 pwrb vssa 2f $ wire load estimate, dropped once drawn
+Cw10 hold vssa 2f $ wire load estimate, dropped once drawn
+Cw11 o1h vssa 1f $ wire load estimate, dropped once drawn
 .ends comparator

@@ -9,6 +9,8 @@ import sys
 
 import pytest
 
+from boltrx import UI, rx
+
 from conftest import ROOT
 
 
@@ -37,8 +39,12 @@ def test_ideal_receiver_gives_clean_figures(ideal):
     done = measure("rx", "--dir", str(ideal), "--vddd", "1.8")
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
-    assert sorted(got) == ["errors", "power_mw", "pwd_pct", "wake_us"]
+    assert sorted(got) == ["early_edges", "errors", "power_mw", "pwd_pct", "wake_us"]
     assert got["errors"] == 0
+    # The ideal receiver follows the data from t = 0, so the pattern's own transitions within
+    # 1.5 us of enable (1 us) count as early edges: a known answer, not zero.
+    ks, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
+    assert got["early_edges"] == sum(1 for k in ks if 1e-6 <= k * UI <= 2.5e-6)
     assert got["pwd_pct"] < 1.0
     assert got["wake_us"] < 0.2
     assert got["power_mw"] == pytest.approx(1.5, rel=1e-3)

@@ -150,3 +150,16 @@ def test_decoded_cells_are_the_pattern_transitions():
     ks = [k for k in range(0, 1000) if start <= k * UI <= LENGTH - UI]
     want = "".join("1" if k in transitions() else "0" for k in ks)
     assert got.decoded == want[: len(got.decoded)] and len(got.decoded) == got.cells
+
+
+def test_no_early_edge_on_a_clean_start():
+    assert run().early_edges == 0
+
+
+def test_a_glitch_after_enable_counts_two_early_edges_and_one_later_none():
+    # a 6 ns pulse 0.24 us after enable: two edges within 1.5 us of it
+    assert run(extra=(T_EN + 0.24e-6, T_EN + 0.246e-6)).early_edges == 2
+    # the same pulse 2 us after enable lies outside the window
+    assert run(extra=(T_EN + 2e-6, T_EN + 2.006e-6)).early_edges == 0
+    # and one before enable is not counted either
+    assert run(extra=(0.5e-6, 0.506e-6)).early_edges == 0
