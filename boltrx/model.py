@@ -7,10 +7,14 @@ $SIGNOFF_HEADER and the blocks' netlist $SIGNOFF_NETLIST). Steps, each one ngspi
 run folder, each raw file read back through boltrx.raw:
 1. Block simulations of the transistors:
    - core: the tia_ac circuit (core with the 0.57 pF photodiode at 10 uA background, the fda as
-     its load). 1 A of AC into pd_in gives Z(f) = (tp - tn) / I, fitted as
-     -R_T / (1 + s/(w0*q) + s^2/w0^2) (least squares of 1/Z, each frequency by its relative
-     error) from 100 kHz up to 1.5 x its -3 dB frequency; 1 V of AC
-     on the sink's gate gives gm_sink = |tp - tn| / (R_T * V) at 100 kHz.
+     its load), at trim code 4 as in the receiver's benches. 1 A of AC into pd_in gives
+     Z(f) = (tp - tn) / I, fitted as -R_T / (1 + s/(w0*q) + s^2/w0^2) (least squares of 1/Z,
+     each frequency by its relative error) from 100 kHz up to 1.5 x its -3 dB frequency; 1 V of
+     AC on the sink's gate gives gm_sink = |tp - tn| / (R_T * V) at 100 kHz; 1 V of AC on pd_ret
+     gives the dummy array's capacitance at this corner, c_dum = |tn| / (w * |tp / I|) at
+     100 kHz (the dummy TIA is the signal one's twin, so tp / I is its transimpedance too);
+     .noise with the pd_in source as input gives the input-referred noise over 10 kHz-10 MHz,
+     which sizes the seeded noise current of step 3 as the rx bench sizes its own.
    - fda: the fda alone, inputs through 5 kohm (the TIA's output resistance) at the TIA's
      output CM, outputs loaded by 70 fF each (the comparator's and the ota's inputs with the
      wire, as in tia_ac): A / (1 + s/wp), A its level at 100 kHz, wp from its phase by least
@@ -30,15 +34,14 @@ run folder, each raw file read back through boltrx.raw:
    -3 dB frequency of |(op - on) / I| above 1 MHz against its 1 MHz level, so the figure is the
    signal path from photocurrent to the fda output, the loop's high-pass corner (tens of kHz)
    well below. bw_err_pct = |bw_model - bw_transistors| / bw_transistors * 100.
-3. The model's transient with the rx pattern (10 uA + 0.3 uA pp, 52 us) plus the seeded noise
-   current of the rx bench (trrandom, sigma 17 nA over 10 ns steps, an estimate sized from
-   .noise). The model starts settled: its operating point is the closed loop at the pattern's
+3. The model's transient with the rx pattern (10 uA + 0.3 uA pp, 52 us) plus a seeded noise
+   current (trrandom over 10 ns steps, an estimate: this corner's .noise of the core plus the
+   background's shot noise 2qI, as in the rx bench). The model starts settled: its operating point is the closed loop at the pattern's
    first level. Its rxd is decoded by boltrx.rx with the enable taken at t = 0, so the steady
    window runs from 20 us to the end, as in rx. decode_errors counts wrong cells there.
 The model is compiled here, from model/boltrx_rx.va into the run folder, and loaded by each
 model deck (pre_osdi); a start-up file that loads another copy of it is refused, since ngspice
-would take that one. The trim code's dummy array (c_dum) is set from the code, not fitted; the
-DC levels (v_in, v_t0, v_cm, vt_sink) keep their defaults: no figure here depends on them.
+would take that one. The DC levels (v_in, v_t0, v_cm, vt_sink) keep their defaults: no figure here depends on them.
 Prints the fitted parameters as information lines, then bw_err_pct and decode_errors once each.
 Any failed run, missing or unreadable file or unmeasurable figure exits non-zero.
 """
@@ -58,9 +61,9 @@ from .trim import environment, run_ngspice
 
 C_PD = 0.57e-12
 F_REF = 1e6                 # the level against which the bandwidth is read
-TRIM_CODE = 4               # receiver_env's default code
-C_DUM = (0.46e-12 + 30e-15 * TRIM_CODE)
-SIG_N = 17e-9               # the rx bench's noise current, A rms a 10 ns step
+I_BG = 10e-6                # background of the pattern, A
+DT_N = 10e-9                # the seeded noise current's step, s (as in the rx bench)
+F_C = 1e5                   # where c_dum and gm_sink are read, Hz
 VA_SOURCE = "model/boltrx_rx.va"
 PATTERN = "benches/rx_pattern.sp"
 CMP_EDGE = 10e-9            # comparator bench: input edge, s
@@ -266,7 +269,7 @@ def core_deck(root, header, netlist):
     """The tia_ac circuit with an AC source in the sink's gate line."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
         "VA va 0 {vdd}", "RA va vdda 1", "VS vs 0 0", "RS vs vssa 1",
-        "VD vd 0 {vddd}", "RD vd vddd 1", "RR va pd_ret 1",
+        "VD vd 0 {vddd}", "RD vd vddd 1", "VR vr 0 dc {vdd} ac 0", "RR vr pd_ret 1",
         "CPD pd_in pd_ret 0.57p", "RPD pd_in pd_ret 100meg",
         "IPH pd_ret pd_in dc 10u ac 1",
         "IB1 vdda nb 10u",
@@ -277,16 +280,20 @@ def core_deck(root, header, netlist):
         "XMB4 i0 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "IB3 vdda ndg 12u", "XVG ndg ndg vssa sink", "RVG ndg vgf 1meg", "CVG vgf vssa 10p",
         "VVG vgf vg dc 0 ac 0",
-        "XDUT pd_in pd_ret tp tn vg vssd vddd vddd ibp i0 vddd vdda vssa core", "RVSSD vssd vssa 1",
+        "XDUT pd_in pd_ret tp tn vg vddd vssd vssd ibp i0 vddd vdda vssa core", "RVSSD vssd vssa 1",
         "IB5 pf vssa 10u",
         "XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XMB6 ibf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "XFDA tp tn op on ibf vddd vdda vssa fda", "CLOP op vssa 60f", "CLON on vssa 60f",
-        ".save v(tp) v(tn)",
         ".control", "set num_threads=1",
         "ac dec 50 100k 1g", "write model_core_i.raw v(tp) v(tn)",
         "alter iph acmag = 0", "alter vvg acmag = 1",
-        "ac lin 1 100k 100k", "write model_core_g.raw v(tp) v(tn)",
+        f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_g.raw v(tp) v(tn)",
+        "alter vvg acmag = 0", "alter vr acmag = 1",
+        f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_r.raw v(tp) v(tn)",
+        "alter vr acmag = 0", "alter iph acmag = 1",
+        "noise v(tp,tn) iph dec 50 10k 10meg 1", "setplot previous",
+        "write model_core_n.raw inoise_spectrum",
         ".endc", ".end"]) + "\n"
 
 
@@ -400,11 +407,11 @@ def model_ac_deck(root, header, netlist, osdi, params):
         ".endc", ".end"]) + "\n"
 
 
-def model_tran_deck(root, header, netlist, osdi, params):
+def model_tran_deck(root, header, netlist, osdi, params, sig_n):
     return "\n".join(_head("boltrx model: the model on the rx pattern", header, netlist, root) + _model_bench(osdi, params) + [
         f'.include "{root}/{PATTERN}"',
         "XPH pd_in pd_ret rx_photocurrent",
-        f"INZ pd_ret pd_in dc 0 trrandom(2 10n 0 {SIG_N:g} 0)",
+        f"INZ pd_ret pd_in dc 0 trrandom(2 {DT_N:g} 0 {sig_n:g} 0)",
         ".control", f"pre_osdi {osdi}", "set num_threads=1",
         "tran 0.1n 52u 0 0.5n", "write model_tran.raw v(rxd)",
         ".endc", ".end"]) + "\n"
@@ -423,15 +430,48 @@ def _one(path, name):
     return data["frequency"][0], data[name][0]
 
 
+def dummy_capacitance(folder):
+    """c_dum from the core's runs: |tn| per volt on pd_ret over w * |tp / I| (the dummy TIA's
+    transimpedance, its twin's) at F_C."""
+    f, z = _diff(folder / "model_core_i.raw", "v(tp)", "v(tn)")
+    data = raw.read_ac(folder / "model_core_i.raw", ["v(tp)"])
+    z_tp = abs(np.interp(F_C, data["frequency"], np.abs(data["v(tp)"])))
+    fr, tn = _one(folder / "model_core_r.raw", "v(tn)")
+    if z_tp == 0 or abs(fr - F_C) > 1:
+        raise MeasureError("the core's runs give no transimpedance at 100 kHz for c_dum")
+    c_dum = float(abs(tn) / (2 * math.pi * F_C * z_tp))
+    if not 0.3e-12 < c_dum < 1.0e-12:
+        raise MeasureError(f"c_dum = {c_dum * 1e12:.3f} pF is no dummy array of 0.46-0.67 pF")
+    return c_dum
+
+
+def input_noise(path):
+    """Input-referred rms noise (A) of a .noise run's inoise_spectrum over its whole sweep."""
+    data = raw.read(path, ["inoise_spectrum"], axis="frequency")
+    f, s = np.real(data["frequency"]), np.abs(data["inoise_spectrum"])
+    if len(f) < 10:
+        raise MeasureError(f"{path}: too few noise points")
+    return float(math.sqrt(np.sum((s[1:] ** 2 + s[:-1] ** 2) / 2 * np.diff(f))))
+
+
+def noise_sigma(in_rms, i_bg=I_BG, band=10e6, dt=DT_N):
+    """Sigma of a Gaussian held for dt whose one-sided density 2*sigma^2*dt equals the circuit's
+    input noise density (in_rms over band) plus the background's shot noise 2*q*I."""
+    density = in_rms ** 2 / band + 2 * 1.602e-19 * i_bg
+    return math.sqrt(density / (2 * dt))
+
+
 def fit_blocks(folder, vddd):
     """(parameters, comparator delay, fda -3 dB) from the block runs' raw files in folder."""
     f, z = _diff(folder / "model_core_i.raw", "v(tp)", "v(tn)")
     r_t, f0, q = fit_two_pole(f, z)
     if not r_t < 0:
         raise MeasureError("tp - tn rises with the photocurrent: the core's polarity is wrong")
-    z100 = abs(np.interp(1e5, f, np.abs(z)))
+    z100 = abs(np.interp(F_C, f, np.abs(z)))
     _, g = _diff(folder / "model_core_g.raw", "v(tp)", "v(tn)")
     gm_sink = float(abs(g[0]) / z100)
+    c_dum = dummy_capacitance(folder)
+    in_rms = input_noise(folder / "model_core_n.raw")
     f, a = _diff(folder / "model_fda.raw", "v(outp)", "v(outn)")
     a_fda, fp = fit_one_pole(f, a)
     bw_fda = bandwidth(f, a, 1e5)
@@ -446,10 +486,10 @@ def fit_blocks(folder, vddd):
     hyst = hysteresis(h["time"], h["bdiff"], h["v(bout)"], vddd / 2)
     tpd = delay(d["time"], d["adiff"], d["v(aout)"], vddd / 2)
     tau_l = TAU_L
-    params = {"r_t": -r_t, "f0": f0, "q": q, "c_dum": C_DUM, "gm_sink": gm_sink,
+    params = {"r_t": -r_t, "f0": f0, "q": q, "c_dum": c_dum, "gm_sink": gm_sink,
               "a_fda": a_fda, "fp_fda": fp, "gm_ota": gm_ota, "c_int": c_int,
               "hyst": hyst, "m_latch": M_LATCH, "tau_l": tau_l, "tau_d": delay_pole(tpd, hyst, tau_l)}
-    return params, tpd, bw_fda
+    return params, tpd, bw_fda, in_rms
 
 
 def check_startup(init_dir):
@@ -494,13 +534,15 @@ def run():
                        ("model_cmp", cmp_deck), ("model_ref", ref_deck)):
         (folder / f"{name}.sp").write_text(text(root, header, netlist))
         run_ngspice(folder, f"{name}.sp")
-    params, tpd, bw_fda = fit_blocks(folder, vddd)
+    params, tpd, bw_fda, in_rms = fit_blocks(folder, vddd)
+    sig_n = noise_sigma(in_rms)
     print("model: fitted from this corner's block runs: "
           f"R_T {params['r_t'] / 1e3:.2f} kohm, f0 {params['f0'] / 1e6:.2f} MHz, q {params['q']:.3f}, "
           f"gm_sink {params['gm_sink'] * 1e6:.1f} uS, A_fda {params['a_fda']:.2f} V/V, "
           f"fp_fda {params['fp_fda'] / 1e6:.1f} MHz (its -3 dB {bw_fda / 1e6:.1f} MHz), Gm {params['gm_ota'] * 1e9:.1f} nS, "
           f"C_int {params['c_int'] * 1e12:.2f} pF, hysteresis {params['hyst'] * 1e3:.1f} mV, "
-          f"delay {tpd * 1e9:.2f} ns (tau_d {params['tau_d'] * 1e9:.2f} ns)")
+          f"delay {tpd * 1e9:.2f} ns (tau_d {params['tau_d'] * 1e9:.2f} ns), c_dum {params['c_dum'] * 1e12:.3f} pF, "
+          f"input noise {in_rms * 1e9:.2f} nA rms (seeded noise sigma {sig_n * 1e9:.1f} nA a {DT_N * 1e9:g} ns step)")
     poles = two_pole_poles(params["f0"], params["q"])
     print("model: TIA poles at " + " and ".join(pole_text(p) for p in poles)
           + f"; loop f_HP = K*Gm/(2*pi*C_int) with K = {params['gm_sink'] * params['r_t'] * params['a_fda']:.1f}: "
@@ -509,7 +551,7 @@ def run():
     osdi = compile_model(root, folder)
     (folder / "model_ac.sp").write_text(model_ac_deck(root, header, netlist, osdi, params))
     run_ngspice(folder, "model_ac.sp")
-    (folder / "model_tran.sp").write_text(model_tran_deck(root, header, netlist, osdi, params))
+    (folder / "model_tran.sp").write_text(model_tran_deck(root, header, netlist, osdi, params, sig_n))
     run_ngspice(folder, "model_tran.sp")
     f, h_ref = _diff(folder / "model_ref.raw", "v(xrx.op)", "v(xrx.on)")
     bw_ref = bandwidth(f, h_ref)

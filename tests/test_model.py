@@ -188,3 +188,20 @@ def test_verilog_a_comparator_meets_its_hysteresis_and_delay(tmp_path):
     assert model.hysteresis(t[settled], data["xa"][settled], data["v(rxa)"][settled], 0.9) == pytest.approx(0.030, rel=0.03)
     late = t > 1.5e-6                        # B's edges: x crosses 0 at 2 and 3 us
     assert model.delay(t[late], data["xb"][late], data["v(rxb)"][late], 0.9) == pytest.approx(9e-9, rel=0.05)
+
+
+def test_noise_sigma_matches_the_rx_bench_sizing():
+    # 5.3 nA rms over 10 MHz plus the shot noise of 10 uA, held 10 ns: the rx bench's 17 nA
+    assert model.noise_sigma(5.3e-9) == pytest.approx(17.0e-9, rel=0.02)
+    # twice the circuit noise is not twice the sigma: the shot noise stays
+    assert model.noise_sigma(10.6e-9) == pytest.approx(math.sqrt((10.6e-9 ** 2 / 1e7 + 2 * 1.602e-19 * 1e-5) / 2e-8))
+
+
+def test_input_noise_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.input_noise(tmp_path / "model_core_n.raw")
+
+
+def test_dummy_capacitance_without_runs_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.dummy_capacitance(tmp_path)
