@@ -6,12 +6,22 @@
 * - the photodiode return pd_ret (cathode) held at vdda off-macro, through 1 ohm; a deck may
 *   add a 1 MHz disturbance on it (ret_va: amplitude at ret_td; ret_theta < 0 makes it grow);
 * - the photodiode model: 0.57 pF and 100 Mohm between pd_in and pd_ret (its current source is
-*   the deck's own);
+*   the deck's own); the ammeter Vpdc in series with the 0.57 pF gives the current that a
+*   disturbance on pd_ret drives through the photodiode (the trim search's single-ended
+*   reference);
 * - the trim code through 1 kohm from the vddd level, code = 4*tcode2 + 2*tcode1 + tcode0
 *   (default 4, the trim search's best code at the typical corner: the photodiode's 0.57 pF
-*   plus the signal input's own wiring and junctions);
+*   plus the signal input's own wiring and junctions); the recorded runs (make recorded) may
+*   change it while receiving: at trim_at the code becomes trim_to (1 ns edges). trim_to < 0,
+*   the default, is no change: the step's corners then lie at 1 s, past any run. Each source
+*   keeps its dc value, which the AC trim search alters;
 * - rxd loaded by a kit standard-cell input and 100 fF.
 .param tcode2=1 tcode1=0 tcode0=0
+.param trim_at=0 trim_to=-1
+.param trim_t0={trim_to<0?1:trim_at}
+.param trim_b2={trim_to<0?tcode2:floor(trim_to/4)}
+.param trim_b1={trim_to<0?tcode1:floor(trim_to/2)-2*floor(trim_to/4)}
+.param trim_b0={trim_to<0?tcode0:trim_to-2*floor(trim_to/2)}
 .param ret_va=0 ret_td=0 ret_theta=0
 Vsa sup_a 0 {vdd}
 Rsa sup_a vdda 1
@@ -26,12 +36,13 @@ XMb1 nb nb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.
 XMb2 mo nb sup_b sup_b sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Vib mo ibias 0
 * Photodiode model (its current source is in each deck).
-Cpd pd_in pd_ret 0.57p
+Cpd pd_in pdc 0.57p
+Vpdc pdc pd_ret 0
 Rpd pd_in pd_ret 100Meg
 * Trim code.
-Vt2 t2s 0 {vddd*tcode2}
-Vt1 t1s 0 {vddd*tcode1}
-Vt0 t0s 0 {vddd*tcode0}
+Vt2 t2s 0 dc {vddd*tcode2} pwl(0 {vddd*tcode2} {trim_t0} {vddd*tcode2} {trim_t0+1n} {vddd*trim_b2})
+Vt1 t1s 0 dc {vddd*tcode1} pwl(0 {vddd*tcode1} {trim_t0} {vddd*tcode1} {trim_t0+1n} {vddd*trim_b1})
+Vt0 t0s 0 dc {vddd*tcode0} pwl(0 {vddd*tcode0} {trim_t0} {vddd*tcode0} {trim_t0+1n} {vddd*trim_b0})
 Rt2 t2s trim2 1k
 Rt1 t1s trim1 1k
 Rt0 t0s trim0 1k

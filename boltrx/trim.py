@@ -4,9 +4,13 @@ A command bench (signoff runs it once a corner, in $SIGNOFF_DIR, with the corner
 $SIGNOFF_HEADER and the blocks' netlist $SIGNOFF_NETLIST). It writes one ngspice deck around the
 whole receiver (benches/trim_bench.inc), runs it once, and reads its AC raw files:
 - the reference: 1 A of AC current into pd_in gives H = (op - on) / I at 1 MHz;
-- for each code 0..7: 1 V of AC on pd_ret gives G(code) = (op - on) / V at 1 MHz.
-A single-ended receiver would see the disturbance as a current w*Cpd*V into pd_in, so the
-rejection of a code is 20*log10(w*Cpd*|H| / |G(code)|). It prints best_code and rejection_db
+- for each code 0..7: 1 V of AC on pd_ret gives G(code) = (op - on) / V at 1 MHz, and the
+  current I_pd(code) that it drives through the photodiode model (the ammeter Vpdc in series
+  with its 0.57 pF).
+A single-ended receiver would see the disturbance as that current into pd_in alone, giving
+|H| * |I_pd| at its output: the rejection of a code is 20*log10(|H| * |I_pd(code)| / |G(code)|),
+referred to that simulated single-ended response, not to a constant capacitance (the signal
+input's own wiring and junctions go to vssa, not to pd_ret, so they carry none of it). It prints best_code and rejection_db
 (at the best code), and writes trim_sweep.csv beside the deck. Any failed run or unreadable
 file exits non-zero.
 """
@@ -21,7 +25,6 @@ from pathlib import Path
 from . import MeasureError, command, raw
 
 F_TEST = 1e6
-C_PD = 0.57e-12
 CODES = range(8)
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|can't find|unable to open")
 
@@ -38,7 +41,7 @@ def deck_text(root, header, netlist, vddd):
     for code in CODES:
         bits = [(code >> n) & 1 for n in (2, 1, 0)]
         lines += [f"alter vt{2 - n} dc = {vddd * bit:g}" for n, bit in enumerate(bits)]
-        lines += [f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on)"]
+        lines += [f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on) i(vpdc)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -48,6 +51,10 @@ def _diff(path):
     return abs(complex(data["v(xrx.op)"][0] - data["v(xrx.on)"][0]))
 
 
+def _pd_current(path):
+    return abs(complex(raw.read_ac(path, ["i(vpdc)"])["i(vpdc)"][0]))
+
+
 def rejections(folder):
     """{code: rejection dB} from the raw files in folder."""
     h = _diff(folder / "trim_ref.raw")
@@ -55,8 +62,12 @@ def rejections(folder):
         raise MeasureError("the reference transimpedance is zero: the signal path is dead")
     out = {}
     for code in CODES:
-        g = _diff(folder / f"trim_c{code}.raw")
-        out[code] = math.inf if g == 0 else 20 * math.log10(2 * math.pi * F_TEST * C_PD * h / g)
+        path = folder / f"trim_c{code}.raw"
+        g = _diff(path)
+        i_pd = _pd_current(path)
+        if i_pd == 0:
+            raise MeasureError(f"{path}: no current through the photodiode: the disturbance never reached it")
+        out[code] = math.inf if g == 0 else 20 * math.log10(h * i_pd / g)
     return out
 
 

@@ -20,19 +20,38 @@ def test_best_code_in_either_order():
         trim.best({})
 
 
+I_PD = 2 * math.pi * 1e6 * 0.57e-12     # A per volt on pd_ret through 0.57 pF at 1 MHz
+
+
 def test_rejection_from_known_transfers(monkeypatch, tmp_path):
     h = 1e5
-    single = 2 * math.pi * trim.F_TEST * trim.C_PD * h    # what a single-ended receiver sees
+    single = I_PD * h                         # what a single-ended receiver sees
     values = {"trim_ref.raw": h} | {f"trim_c{c}.raw": single / 10 ** ((20 + 5 * c) / 20) for c in trim.CODES}
     monkeypatch.setattr(trim, "_diff", lambda path: values[path.name])
+    monkeypatch.setattr(trim, "_pd_current", lambda path: I_PD)
     table = trim.rejections(tmp_path)
     assert table[0] == pytest.approx(20.0)
     assert table[4] == pytest.approx(40.0)
     assert trim.best(table) == 7
 
 
+def test_rejection_follows_the_simulated_photodiode_current(monkeypatch, tmp_path):
+    # twice the current through the photodiode is twice the single-ended response: +6.02 dB
+    values = {"trim_ref.raw": 1e5} | {f"trim_c{c}.raw": I_PD * 1e5 / 100 for c in trim.CODES}
+    monkeypatch.setattr(trim, "_diff", lambda path: values[path.name])
+    monkeypatch.setattr(trim, "_pd_current", lambda path: 2 * I_PD)
+    assert trim.rejections(tmp_path)[3] == pytest.approx(40.0 + 20 * math.log10(2))
+
+
 def test_dead_signal_path_is_refused(monkeypatch, tmp_path):
     monkeypatch.setattr(trim, "_diff", lambda path: 0.0)
+    with pytest.raises(MeasureError):
+        trim.rejections(tmp_path)
+
+
+def test_no_photodiode_current_is_refused(monkeypatch, tmp_path):
+    monkeypatch.setattr(trim, "_diff", lambda path: 1.0)
+    monkeypatch.setattr(trim, "_pd_current", lambda path: 0.0)
     with pytest.raises(MeasureError):
         trim.rejections(tmp_path)
 
