@@ -1,14 +1,20 @@
 # boltrx build. Run from the project root.
 #   make rx      set up, build, and run the whole receiver at the typical corner; prints what
 #                it decoded and its figures (the main job)
-#   make test    set up, build, run pytest and the whole sign-off (what CI runs)
+#   make test    set up, build, run pytest and the whole sign-off of the drawn core and of the
+#                receiver (what CI runs)
 #   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
-#   make crossings  each block's shortest bench at ff/1.62 V and ss/1.98 V -> doc/crossings.md
+#   make crossings  each block's shortest bench at the crossings of the ranges (ff/1.62 V,
+#                ss/1.98 V, ss at 85 C, ss with res and cap low, ff with res and cap high) and rx
+#                at ss and 85 C -> doc/crossings.md (about an hour; two simulations at a time)
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
+#   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
+#                trim change while receiving -> doc/recorded.md (two simulations at a time)
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make model   the receiver's Verilog-A model compiled by OpenVAF: build/boltrx_rx.osdi (the
 #                model bench compiles its own copy from source in its run folder)
+#   make layout  draws the core with its klayout.db script: build/gds/core.gds (never committed)
 #   make all     everything that the benches need built
 #   make clean   removes build/
 
@@ -17,9 +23,9 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim model clean setup test pytest signoff rx plots crossings robustness
+.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded
 
-all: cosim model
+all: cosim model layout
 
 cosim: $(BUILD)/seq_cosim.so
 
@@ -37,6 +43,15 @@ $(BUILD)/boltrx_rx.osdi: model/boltrx_rx.va
 	mkdir -p $(BUILD)
 	openvaf model/boltrx_rx.va -o $@
 
+# The core's layout: a Python with the klayout module ($PYTHON_EXE on this machine).
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.py
+	mkdir -p $(BUILD)/gds
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
 clean:
 	rm -rf $(BUILD)
 
@@ -46,11 +61,17 @@ setup:
 pytest: setup
 	python3 -m pytest -q tests
 
+# The drawn core's own sign-off first (DRC, LVS, extraction, its bandwidth row), then the
+# receiver's. Each prints its verdict as its last line; .ci/run reads both.
+CORE_CONFIG := signoff/core.toml
+
 signoff: setup all
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 test: setup all
 	python3 -m pytest -q tests
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 rx: setup all
@@ -68,3 +89,6 @@ crossings: setup all
 
 robustness: setup all
 	bash scripts/robustness.sh
+
+recorded: setup all
+	bash scripts/recorded.sh

@@ -60,9 +60,4 @@ XND1 i0 pwrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XND2 pd_in pwrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XND3 din pwrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate, dropped once drawn (equal routes on pd_in and the dummy input)
-CW1 din vssa 5f
-CW2 pd_in vssa 5f
-CW3 pwrb vssa 2f
-CW4 ng vssa 2f
 .ends core

@@ -45,11 +45,4 @@ XN1 g1 trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 XP2 g2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XN2 g2 trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimate, dropped once drawn
-CW1 b0 vssa 1f
-CW2 b1 vssa 1f
-CW3 b2 vssa 2f
-CW4 g0 vssa 1f
-CW5 g1 vssa 1f
-CW6 g2 vssa 1f
 .ends dummy_cap

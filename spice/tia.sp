@@ -65,9 +65,4 @@ XMC nm nd vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 nf=1 ad=0.39 as=0.39 p
 XMP1 ib pwr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 nc pwr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate, dropped once drawn
-CW1 x vssa 3f
-CW2 nc vssa 3f
-CW3 nd vssa 2f
-CW4 nm vssa 1f
 .ends tia

@@ -126,3 +126,38 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - **A model loaded at start-up would silently replace the one compiled from source**
   (hand run). Cause: ngspice takes the first library that defines a model type. Fix: the bench
   compiles its own copy and refuses a start-up file that loads another.
+
+## Layout of the core
+
+- **Seven DRC items (four rules, in KLayout's deck and in Magic's) failed on the first
+  drawing** (`signoff run signoff/core.toml --only drc`, first GDS of layout/core.py).
+  Causes and fixes: a met3 track with one stub was shorter than the 0.24 um² area minimum
+  (m3.6; tracks are now at least 1 um long); the dummy array's met4 spines stood 0.395 um
+  from the 3.3 um wide unit plates, which want 0.4 um (m4.5ab, met4.5b; the spines moved to
+  0.6 um); tap contacts 0.06 um from a tap strip's end, which wants 0.12 um in one
+  direction (licon.7); the three sinks' 10 um fingers lay more than 15 um from a substrate
+  tap (LU.2; each sink has its own tap strip, tied to vssa by its own stub).
+- **The first clean layout loaded C_F and the inputs with long neighbouring tracks**
+  (`signoff sim signoff/core.toml core_ac --corner tt` on it: bw 19.6 MHz against 24.1 MHz
+  on the schematic). Cause: the pd_in track ran beside tp and beside the dummy input's
+  track over about 150 um: 15.5 fF of pd_in-tp in parallel with C_F's 63 fF, and 14.2 fF
+  between the two inputs. Fix: the sinks, the input pair, its pull-downs, R_F and the
+  capacitors moved together (the inputs' tracks about 60 um long), and a vssa shield on
+  either side of each input's track: pd_in-tp 3.6 fF, inputs 2.4 fF, bw 23.7 MHz (same
+  bench and corner).
+- **Two met2 stubs of the same net 0.035 um apart** (`--only drc` after pd_in's landing was
+  added: m2.2, via2.2). Cause: the script's stub check skipped pairs on one net. Fix: it
+  keeps any two stubs that overlap in height 0.42 um apart unless they coincide.
+- **tia_ac and tia_noise could not run with the core drawn** (`signoff sim
+  signoff/boltrx.toml tia_ac --corner tt`: "unknown subckt ... sink"). Cause: with core in
+  place of tia, dummy_cap and sink in the configuration's cells, the sink that these
+  benches place alone as vg's diode had no schematic. Fix: tia and sink stay listed as
+  cells for the benches that place them alone; the core brings its own.
+- **tia_noise gives no figure on the extracted core** (`signoff sim signoff/boltrx.toml
+  tia_noise --corner tt`: "poly resistors make no noise"). Cause: its check reads the noise
+  of xdut.xts.xrf and xdut.xtn.xrf, names that the flat extracted netlist does not have
+  (Magic renumbers the devices; R_F is four strips). Fix: the check is now a lone
+  res_high_po of R_F's size beside the fixture, whose noise must be its thermal noise (ratio
+  1.00 at tt, 0.88 at ss, 1.09 at ff against 300 K): tia_noise gives 5.22 / 4.54 / 5.85 nA
+  rms at tt / ss / ff on the extracted core (5.27 / 4.58 / 5.92 on the schematic with
+  wire-load estimates).
