@@ -18,7 +18,13 @@ boltrx rx: whole receiver on transistors, waking from power-down and receiving
 
 Xrx vdda 0 vddd 0 pd_in pd_ret ibias pwr fast trim2 trim1 trim0 rxd boltrx
 Xseq en clk pwr fast vddd 0 seq_drive
-Ven en 0 pwl(0 0 1u 0 1.0005u {vddd})
+* A runt on en for the recorded runs (make recorded): en falls at runt_at for runt_w (at half
+* level; 0.5 ns edges, so runt_w >= 1 ns) while receiving. runt_w = 0, the default, is no runt:
+* the runt's corners then lie at 1 s, past any run, and en is the plain enable step.
+.param runt_at=0 runt_w=0
+.param runt_t0={runt_w>0?runt_at:1} runt_ww={max(runt_w,1n)}
+Ven en 0 pwl(0 0 1u 0 1.0005u {vddd} {runt_t0} {vddd} {runt_t0+0.5n} 0 {runt_t0+runt_ww} 0
++ {runt_t0+runt_ww+0.5n} {vddd})
 Vclk clk 0 pulse(0 {vddd} 25n 0.5n 0.5n 49.5n 100n)
 Xph pd_in pd_ret rx_photocurrent
 * A change of the background for the recorded robustness runs (make robustness): bg_extra adds
@@ -28,17 +34,26 @@ Ixtra pd_ret pd_in dc {bg_extra}
 
 * Noise current, white over the chain's band: a Gaussian held for dt_n = 10 ns has a one-sided
 * density 2*sigma^2*dt_n, flat within 0.6 dB to 20 MHz (sinc^2). The density is the circuit's
-* input noise from tia_noise at tt (5.3 nA rms over 10 MHz) plus the background's shot noise
-* 2*q*I: sigma = 17 nA. An estimate: ngspice's devices make no noise in a transient.
+* input noise, in_circ, plus the background's shot noise 2*q*I. in_circ is this corner's own:
+* the control block has boltrx.corner_noise write tia_noise's fixture (benches/core_fixture.inc)
+* under this run's header into nz.sp, sources it as a second circuit in the same session, runs
+* its .noise (5.2 nA rms over 10 kHz-10 MHz at tt: sigma = 17 nA), and returns to this circuit
+* with in_circ set; the transient carries no copy of the fixture. An estimate: ngspice's
+* devices make no noise in a transient.
 .param in_circ=5.3n ibg={10u + bg_extra} dt_n=10n
 .param s_n={in_circ*in_circ/10e6 + 2*1.602e-19*ibg}
 .param sig_n={sqrt(s_n/(2*dt_n))}
 Inz pd_ret pd_in dc 0 trrandom(2 {dt_n} 0 {sig_n} 0)
 
-.save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b)
 .tran 1n 50u 0 10n
 .control
 set num_threads=1
+shell PYTHONPATH=$ROOT python3 -m boltrx.corner_noise run.sp $ROOT nz.sp
+source nz.sp
+setcirc 2
+alterparam in_circ = $in_nz
+reset
+save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b)
 run
 let p_tot = -v(sup_a)*i(vsa) - v(sup_d)*i(vsd) + v(sup_b)*i(vib)
 write rx.raw v(rxd) v(en) p_tot

@@ -1,10 +1,11 @@
-"""Writes the results table of README.md and doc/datasheet.md from the last whole sign-off run.
+"""Writes the results table of README.md and doc/datasheet.md from the last whole sign-off runs.
 
-    python3 doc/results.py [--run build/signoff/boltrx]
+    python3 doc/results.py [--run build/signoff/boltrx] [--core-run build/signoff/core]
 
 Reads RUN/spec/values.csv (every figure of every row at every corner and sample, as
-`signoff run signoff/boltrx.toml` leaves it) and the rows' limits from signoff/boltrx.toml and
-the locked limits it includes, and replaces the text between the markers
+`signoff run signoff/boltrx.toml` leaves it) and CORE_RUN's (`signoff run signoff/core.toml`),
+the rows' limits from each configuration and the locked limits it includes, and replaces the
+text between the markers
 <!-- results:start --> and <!-- results:end --> in both files. The table names its run (the
 commit and date given on the command line or read from git). Generated: do not edit the table
 by hand. A row with no value in the run is written as "not measured", never left out.
@@ -24,10 +25,30 @@ START, END = "<!-- results:start -->", "<!-- results:end -->"
 CORNERS = ("tt", "ss", "ff")
 
 
-def rows():
-    config = tomllib.loads((ROOT / "signoff/boltrx.toml").read_text())
+def load(name):
+    config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
     locked = tomllib.loads((ROOT / config["include"]).read_text())
-    return locked.get("spec", []) + config.get("spec", [])
+    return config, locked.get("spec", []) + config.get("spec", [])
+
+
+def holds_core(bench, drawn):
+    """Whether a bench of the receiver's configuration simulates the drawn core: a command
+    bench that lists it, or a deck that places it (directly, through the core fixture, or in
+    the whole receiver)."""
+    if not drawn:
+        return False
+    if "command" in bench:
+        return "core" in bench.get("cell", [])
+    text = (ROOT / bench["deck"]).read_text()
+    return any(key in text for key in ("benches/core_fixture.inc", "spice/boltrx.sp", "spice/core.sp"))
+
+
+def source(netlist, includes_core):
+    if netlist == "layout":
+        return "extracted"
+    if netlist == "schematic" and includes_core:
+        return "core extracted, rest schematic"
+    return netlist
 
 
 def limit(row):
@@ -39,22 +60,34 @@ def limit(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(run, commit=None):
-    path = run / "spec/values.csv"
+def read_values(path):
     if not path.is_file():
-        raise SystemExit(f"results: no {path}; run `signoff run signoff/boltrx.toml` first")
+        raise SystemExit(f"results: no {path}; run `signoff run` on both configurations first")
     values = {}
     with open(path) as stream:
         for item in csv.DictReader(stream):
             corner = item["where"].split()[0]
             values.setdefault(item["row"], {}).setdefault(corner, []).append((float(item["value"]), item["netlist"]))
+    return values
+
+
+def table(run, core_run, commit=None):
+    path = run / "spec/values.csv"
+    values = read_values(path) | read_values(core_run / "spec/values.csv")
+    config, spec = load("boltrx")
+    _, core_spec = load("core")
+    drawn = any(c.get("name") == "core" and c.get("layout") for c in config.get("cell", []))
+    benches = {b["name"]: b for b in config.get("bench", [])}
     commit = commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
-    lines = [f"From `signoff run signoff/boltrx.toml` on commit {commit or 'unknown'} ({stamp}); "
-             "worst value at each corner; source \"schematic\" means the leaf blocks' SPICE with junction "
-             "areas and estimated wire loads (no layout yet). Rows on `signoff/pending` are open.", "",
+    lines = [f"From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit "
+             f"{commit or 'unknown'} ({stamp}); worst value at each corner. Source: \"extracted\" is the "
+             "drawn core's extracted netlist (capacitance only) alone; \"core extracted, rest schematic\" "
+             "is that netlist with every other block as its SPICE schematic (junction areas and "
+             "estimated wire loads); \"schematic\" has no drawn block in its bench; \"configured\" is "
+             "the logic's bench and flow. Rows on `signoff/pending` are open.", "",
              "| row | figure | limit | tt | ss | ff | source |", "|---|---|---|---|---|---|---|"]
-    for row in rows():
+    for row in core_spec + spec:
         got = values.get(row["name"], {})
         cells = []
         for corner in CORNERS:
@@ -68,9 +101,11 @@ def table(run, commit=None):
             if len(numbers) > 1:
                 text += f" (worst of {len(numbers)})"
             cells.append(text)
-        source = sorted({n for found in got.values() for _, n in found}) or ["-"]
+        bench = benches.get(row["figure"].split(".")[0])
+        core = bench is not None and holds_core(bench, drawn)
+        names = sorted({source(n, core) for found in got.values() for _, n in found}) or ["-"]
         lines.append(f"| {row['name']} | {row['figure']} ({row.get('unit', '')}) | {limit(row)} | "
-                     + " | ".join(cells) + f" | {', '.join(source)} |")
+                     + " | ".join(cells) + f" | {', '.join(names)} |")
     return "\n".join(lines)
 
 
@@ -86,9 +121,10 @@ def replace(path, text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--run", default=str(ROOT / "build/signoff/boltrx"))
+    parser.add_argument("--core-run", default=str(ROOT / "build/signoff/core"))
     parser.add_argument("--commit", help="the commit the run was made on (default: HEAD)")
     args = parser.parse_args()
-    text = table(Path(args.run), args.commit)
+    text = table(Path(args.run), Path(args.core_run), args.commit)
     for name in ("README.md", "doc/datasheet.md"):
         replace(ROOT / name, text)
     print("results: README.md and doc/datasheet.md updated")
