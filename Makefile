@@ -6,10 +6,10 @@
 #   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
 #   make crossings  each block's shortest bench at the crossings of the ranges (ff/1.62 V,
 #                ss/1.98 V, ss at 85 C, ss with res and cap low, ff with res and cap high) and rx
-#                at ss and 85 C -> doc/crossings.md (about an hour; two simulations at a time)
+#                at ss and 85 C -> doc/crossings.md (about 15 min; two simulations at a time)
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
-#                trim change while receiving -> doc/recorded.md (two simulations at a time)
+#                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make model   the receiver's Verilog-A model compiled by OpenVAF: build/boltrx_rx.osdi (the

@@ -26,7 +26,7 @@ import math
 import numpy as np
 
 from . import UI, MeasureError
-from .edges import crossings
+from .edges import crossings, mean_between
 
 PWD_LIMIT_PCT = 15.0
 WAKE_LIMIT = 20e-6
@@ -84,15 +84,7 @@ def read_pwl(path):
     return points
 
 
-def _mean(time, wave, start, stop):
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError("the power window holds fewer than two points")
-    t, w = time[keep], wave[keep]
-    return float(np.sum((w[1:] + w[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
-
-
-def _decode(edge_times, latency, transitions, k_range):
+def decode(edge_times, latency, transitions, k_range):
     """Bad cells (set of k), pulses [(start time, end k, pwd %)] and edges a cell {k: n} for a
     given latency."""
     counts = {}
@@ -124,7 +116,7 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     k_all = range(math.ceil(t_en / UI), math.floor(stop / UI) + 1)
     k_steady = [k for k in k_all if k * UI >= start]
     steady = [t for t in edge_times if t >= start]
-    power_mw = _mean(time, np.asarray(power, float), start, t_end) * 1e3
+    power_mw = mean_between(time, power, start, t_end) * 1e3
     if len(steady) < 10:
         return RxFigures(len([k for k in k_steady]), math.nan, (t_end - t_en) * 1e6, power_mw, len(k_steady), 0, math.nan, False,
                          early_edges=early)
@@ -132,7 +124,7 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     base = (phase / (2 * np.pi) % 1.0) * UI
     best = None
     for m in range(0, 4):
-        bad, pulses, counts = _decode(edge_times, base + m * UI, transitions, k_all)
+        bad, pulses, counts = decode(edge_times, base + m * UI, transitions, k_all)
         wrong = sum(1 for k in k_steady if k in bad)
         if best is None or wrong < best[0]:
             best = (wrong, base + m * UI, bad, pulses, counts)

@@ -18,6 +18,7 @@ import dataclasses
 import numpy as np
 
 from . import MeasureError
+from .edges import mean_between
 
 
 @dataclasses.dataclass
@@ -47,20 +48,12 @@ def step_times(time, current, least=1e-6):
 TAIL = 2e-6     # s: the window at an interval's end whose mean is the final value
 
 
-def _mean(t, e, start, stop):
-    keep = (t >= start) & (t <= stop)
-    if np.count_nonzero(keep) < 2:
-        raise MeasureError(f"fewer than two points between {start * 1e6:.3g} and {stop * 1e6:.3g} us")
-    t, e = t[keep], e[keep]
-    return float(np.sum((e[1:] + e[:-1]) / 2 * np.diff(t)) / (t[-1] - t[0]))
-
-
 def final_value(t, e, tail):
     """(final value, drift): the time-weighted mean of e over the last `tail` seconds of t, and
     its difference from the mean over the `tail` seconds before those."""
     end = t[-1]
-    final = _mean(t, e, end - tail, end)
-    return final, final - _mean(t, e, end - 2 * tail, end - tail)
+    final = mean_between(t, e, end - tail, end)
+    return final, final - mean_between(t, e, end - 2 * tail, end - tail)
 
 
 def figures(time, error, current, threshold, tail=TAIL):
