@@ -1,25 +1,36 @@
-ocl_ota DC transfer, slew current, slew rate and power-down park
-* Netlist: spice/ocl_ota.sp (schematic, wire loads estimated), three instances:
-*  XS slow mode and XF fast mode, vg held at 0.8 V by a source, inputs at 1.0 V CM, each
-*     through 100 kohm; a DC sweep of inp - inn gives the current into vg.
-*     Gm is the slope at 0. The slew path is the same in both modes, so the linear path
-*     alone is (I_fast - I_slow)/2 (the two extra output units); lin_range_v is where its
-*     incremental Gm has fallen 10% (the nearer side).
-*  XT free vg (C_int only), inp - inn = -0.6 V: power-down for 5 us (vg_pdown_v, and the
-*     block's supply current in power-down), then pwr = 1: vg slews down from vdda.
+ocl_ota design bench: Gm and C_int, offset, slew currents, supply current, power-down, noise
+* Netlist: spice/ocl_ota.sp (schematic, wire loads estimated), four instances, each on its own
+* supply through 1 ohm; inputs at 1.0 V CM, each through 5 kohm (about the fda's output
+* resistance) and an ammeter; vg loaded by 0.6 pF (the sink's gate).
+*  XS slow and XF fast mode, pwr on: the DC loop is closed in the bench (the inputs' difference
+*     is vd - 0.1*(vg - 0.8 V): vg settles near 0.8 V; the loop's corner, about 60 Hz in slow
+*     mode, lies far below the 2 kHz of the AC run).
+*     - vos_mv: op - on (= inn - inp) at that operating point, the block's systematic offset as
+*       the receiver's loop sees it; amp_vos_mv: X - P, the amplifier's.
+*     - AC at 2 kHz, vd = 1 V: what flows in through inn (op) flows in R_s (and R_x) into X and
+*       on through C_int (the amplifier's input takes none), so c_int_pf = |i(inn)| /
+*       (w * |vg - X|); the integrator is vg = (on - op) * Gm / (s C_int), so gm_slow_ns /
+*       gm_fast_ns = w * C_int * |vg| / |inp - inn|.
+*     - noise: vg's output noise (.noise, XS) over 10 kHz-10 MHz; in_ota_na refers it to pd_in
+*       through gm_sink = 56 uS (an estimate: in the receiver the loop shapes it below f_HP);
+*       en_1m_nv is its density at 1 MHz.
+*     - iq_slow_ua, iq_fast_ua: the block's supply current, without the 10 uA of ib.
+*  XU slow mode, the same DC loop: vd steps to +0.6 V for 2 us at 12 us, then to -0.6 V for
+*     2 us at 20 us: islew_up_ua = c_int * dvg/dt from 13 to 14 us, islew_dn_ua from 21 to 21.5 us
+*     (the slew current, plus the linear path's 45 nA at 0.6 V).
+*  XT fast mode, vd = -0.6 V, no loop: power-down for 5 us (vg_pdown_v, ipd_na the block's
+*     supply current), then pwr = 1: ten_us, the block's own enable delay (its en node), and
+*     vg_slew_us, pwr up to vg = 0.8 V; dvg_dt_v_per_us from 0.9 V to 0.7 V (below P: above it
+*     the amplifier's own step takes vg from vdda to about P).
 * Bias currents: 10 uA each from a bench pfet_01v8_lvt mirror (the bias block's kind of
 * output); XT's reference is off in power-down, as the bias block's is.
-* Figures: gm_slow_ns, gm_fast_ns, lin_range_v, islew_ua (the smaller magnitude at +-0.6 V),
-* islew_up_ua, islew_dn_ua, ios_na and vos_mv (slow mode: current into vg at zero input,
-* and the input that nulls it), dvg_dt_v_per_us (1.4 V to 1.0 V), vg_slew_us (pwr up to
-* vg = 0.8 V), vg_pdown_v, iq_slow_ua and iq_fast_ua (the block's supply current without
-* the 10 uA of ib, which the bias block supplies), ipd_na (power-down supply current).
 
-* supplies through 1 ohm; one per instance, to read each block's current
 Vdds vs 0 {vdd}
 Rdds vs vdds 1
 Vddf vf 0 {vdd}
 Rddf vf vddf 1
+Vddu vu 0 {vdd}
+Rddu vu vddu 1
 Vddt vt 0 {vdd}
 Rddt vt vddt 1
 Vddb vb 0 {vdd}
@@ -30,6 +41,7 @@ Irs prs 0 10u
 XMRS prs prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOS ibs prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOF ibf prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMOU ibu prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Irt prt 0 pwl(0 0 5u 0 5.1u 10u)
 XMRT prt prt vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOT ibt prt vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -41,81 +53,89 @@ Vfon fon 0 {vdd}
 Vfoff foff 0 0
 Vpt pwrt 0 pwl(0 0 5u 0 5.01u {vdd})
 
-* inputs: CM 1.0 V, difference vd, each side through 100 kohm
+* inputs: CM 1.0 V; XS, XF: the DC loop through vg; XU: its steps; XT: -0.6 V
 Vcm cm 0 1.0
-Vd dd 0 0
-Bp inps 0 v = v(cm) + v(dd)/2
-Bn inns 0 v = v(cm) - v(dd)/2
-Rps inps inp 100k
-Rns inns inn 100k
-Vdt ddt 0 -0.6
-Bpt inpts 0 v = v(cm) + v(ddt)/2
-Bnt innts 0 v = v(cm) - v(ddt)/2
-Rpt inpts inpt 100k
-Rnt innts innt 100k
+Vd dd 0 dc 0 ac 1
+Bps ps 0 v = v(cm) + (v(dd) - 0.1*(v(vgs) - 0.8))/2
+Bns ns 0 v = v(cm) - (v(dd) - 0.1*(v(vgs) - 0.8))/2
+Rps ps psr 5k
+Rns ns nsr 5k
+Vaps psr inps 0
+Vans nsr inns 0
+Bpf pf 0 v = v(cm) + (v(dd) - 0.1*(v(vgf) - 0.8))/2
+Bnf nf 0 v = v(cm) - (v(dd) - 0.1*(v(vgf) - 0.8))/2
+Rpf pf pfr 5k
+Rnf nf nfr 5k
+Vapf pfr inpf 0
+Vanf nfr innf 0
+Vdu ddu 0 pwl(0 0 12u 0 12.01u 0.6 14u 0.6 14.01u 0 20u 0 20.01u -0.6 22u -0.6 22.01u 0)
+Bpu pu 0 v = v(cm) + (v(ddu) - 0.1*(v(vgu) - 0.8))/2
+Bnu nu 0 v = v(cm) - (v(ddu) - 0.1*(v(vgu) - 0.8))/2
+Rpu pu inpu 5k
+Rnu nu innu 5k
+Bpt pt 0 v = v(cm) - 0.3
+Bnt nt 0 v = v(cm) + 0.3
+Rpt pt inpt 5k
+Rnt nt innt 5k
 
-* vg held at 0.8 V (the sink's gate at about 10 uA) for the DC sweeps
-Vvgs vgs 0 0.8
-Vvgf vgf 0 0.8
+* the sink's gate on vg
+Cls vgs 0 0.6p
+Clf vgf 0 0.6p
+Clu vgu 0 0.6p
+Clt vgt 0 0.6p
 
-XS inp inn vgs foff ibs pon vdds 0 ocl_ota
-XF inp inn vgf fon ibf pon vddf 0 ocl_ota
+XS inps inns vgs foff ibs pon vdds 0 ocl_ota
+XF inpf innf vgf fon ibf pon vddf 0 ocl_ota
+XU inpu innu vgu foff ibu pon vddu 0 ocl_ota
 XT inpt innt vgt fon ibt pwrt vddt 0 ocl_ota
-
-.save v(vgt) i(vvgs) i(vvgf) i(vdds) i(vddf) i(vddt)
 
 .control
 set num_threads=1
-dc vd -0.8 0.8 0.005
-* current into vg (ngspice's source current flows from vg into the held source)
-let is = i(vvgs)
-let ifa = i(vvgf)
-let gs = deriv(is)
-let gf = deriv(ifa)
-let glin = deriv(ifa - is)/2
-meas dc gs0 find gs at=0
-meas dc gf0 find gf at=0
-meas dc gl0 find glin at=0
-let gm_slow_ns = gs0*1e9
-let gm_fast_ns = gf0*1e9
-print gm_slow_ns gm_fast_ns
-let glth = 0.9*gl0
-meas dc vlin_p when glin=$&glth fall=1
-meas dc vlin_n when glin=$&glth rise=1
-let lin_range_v = vlin_p
-if abs(vlin_n) < vlin_p
-  let lin_range_v = abs(vlin_n)
-end
-print lin_range_v
-meas dc iup find is at=0.6
-meas dc idn find is at=-0.6
-let islew_up_ua = iup*1e6
-let islew_dn_ua = -idn*1e6
-let islew_ua = islew_up_ua
-if islew_dn_ua < islew_up_ua
-  let islew_ua = islew_dn_ua
-end
-print islew_ua islew_up_ua islew_dn_ua
-meas dc is0 find is at=0
-let ios_na = is0*1e9
-let vos_mv = -is0/gs0*1e3
-print ios_na vos_mv
-meas dc iqs find i(vdds) at=0
-meas dc iqf find i(vddf) at=0
-let iq_slow_ua = -iqs*1e6
-let iq_fast_ua = -iqf*1e6
-print iq_slow_ua iq_fast_ua
+op
+let vos_mv = (v(inns) - v(inps))*1e3
+let amp_vos_mv = (v(xs.x) - v(xs.p))*1e3
+let vos_fast_mv = (v(innf) - v(inpf))*1e3
+let vg_op_v = v(vgs)
+let iq_slow_ua = -i(vdds)*1e6
+let iq_fast_ua = -i(vddf)*1e6
+print vos_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
 
-tran 10n 20u
+ac lin 1 2k 2k
+let c_int_pf = mag(i(vans)/(v(vgs) - v(xs.x)))/(2*pi*2e3)*1e12
+let c_int_fast_pf = mag(i(vanf)/(v(vgf) - v(xf.x)))/(2*pi*2e3)*1e12
+let gm_slow_ns = 2*pi*2e3*c_int_pf*1e-12*mag(v(vgs)/(v(inps) - v(inns)))*1e9
+let gm_fast_ns = 2*pi*2e3*c_int_fast_pf*1e-12*mag(v(vgf)/(v(inpf) - v(innf)))*1e9
+let gm_ratio = gm_fast_ns/gm_slow_ns
+print gm_slow_ns gm_fast_ns gm_ratio c_int_pf c_int_fast_pf
+let cint = c_int_pf*1e-12
+set cint = "$&cint"
+
+noise v(vgs) vd dec 20 10k 10meg 1
+setplot noise2
+let vno = onoise_total
+let in_ota_na = vno*56e-6*1e9
+print in_ota_na
+noise v(vgs) vd lin 1 1meg 1meg 1
+let en_1m_nv = onoise_spectrum*1e9
+print en_1m_nv
+
+tran 10n 24u
 meas tran vg_pdown_v find v(vgt) at=4.9u
 meas tran ipd avg i(vddt) from=3u to=4.9u
 let ipd_na = abs(ipd)*1e9
-print ipd_na
-meas tran t14 when v(vgt)=1.4 fall=1
-meas tran t10 when v(vgt)=1.0 fall=1
+meas tran ten when v(xt.en)=0.9 rise=1
+let ten_us = (ten - 5u)*1e6
+meas tran t09 when v(vgt)=0.9 fall=1
+meas tran t07 when v(vgt)=0.7 fall=1
 meas tran t08 when v(vgt)=0.8 fall=1
-let dvg_dt_v_per_us = 0.4/(t10 - t14)/1e6
+let dvg_dt_v_per_us = 0.2/(t07 - t09)/1e6
 let vg_slew_us = (t08 - 5u)*1e6
-print dvg_dt_v_per_us vg_slew_us
+meas tran vu1 find v(vgu) at=13u
+meas tran vu2 find v(vgu) at=14u
+meas tran vd1 find v(vgu) at=21u
+meas tran vd2 find v(vgu) at=21.5u
+let islew_up_ua = (vu2 - vu1)/1e-6*$cint*1e6
+let islew_dn_ua = (vd1 - vd2)/0.5e-6*$cint*1e6
+print ipd_na vg_pdown_v ten_us dvg_dt_v_per_us vg_slew_us islew_up_ua islew_dn_ua
 .endc
 .end

@@ -19,8 +19,12 @@ run folder, each raw file read back through boltrx.raw:
      output CM, outputs loaded by 70 fF each (the comparator's and the ota's inputs with the
      wire, as in tia_ac): A / (1 + s/wp), A its level at 100 kHz, wp from its phase by least
      squares up to 1.5 x its -3 dB frequency.
-   - ocl_ota, slow mode, vg held at 0.8 V: Gm = |I(vg)| per volt of differential input at
-     1 kHz; C_int = Im(Y(vg)) / w at 100 kHz with the input still.
+   - ocl_ota, slow mode, alone: inputs at 1.0 V CM through 5 kohm and an ammeter each, vg
+     on 0.6 pF (the sink's gate), the DC loop closed in the bench (the inputs' difference is
+     vd - 0.1 * (vg - 0.8 V), a corner near 60 Hz). At 2 kHz, what flows in through inn (op)
+     flows in R_s into the summing node X and on through C_int (the amplifier's input takes
+     none), so C_int = |i(inn)| / (w |vg - X|), the current through C_int over the voltage
+     across it; the integrator is vg = (on - op) Gm / (s C_int), so Gm = w C_int |vg| / |inp - inn|.
    - comparator: input +-0.15 V with 10 ns edges (delay from the input's zero crossing to out
      at vddd/2, mean of six edges) and a +-60 mV triangle (hysteresis from the trip points).
      The model's latch keeps m_latch = 10 and tau_l = 0.5 ns; its delay pole tau_d is found by
@@ -64,6 +68,7 @@ F_REF = 1e6                 # the level against which the bandwidth is read
 I_BG = 10e-6                # background of the pattern, A
 DT_N = 10e-9                # the seeded noise current's step, s (as in the rx bench)
 F_C = 1e5                   # where c_dum and gm_sink are read, Hz
+F_OTA = 2e3                 # where the ota's Gm and C_int are read, Hz (its bench loop: ~60 Hz)
 VA_SOURCE = "model/boltrx_rx.va"
 PATTERN = "benches/rx_pattern.sp"
 CMP_EDGE = 10e-9            # comparator bench: input edge, s
@@ -266,7 +271,8 @@ def _head(title, header, netlist, root):
 
 
 def core_deck(root, header, netlist):
-    """The tia_ac circuit with an AC source in the sink's gate line."""
+    """The tia_ac circuit (benches/core_fixture.inc, its vg diode as the sink's two kit devices)
+    with an AC source in the sink's gate line and one on pd_ret, at trim code 4."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
         "VA va 0 {vdd}", "RA va vdda 1", "VS vs 0 0", "RS vs vssa 1",
         "VD vd 0 {vddd}", "RD vd vddd 1", "VR vr 0 dc {vdd} ac 0", "RR vr pd_ret 1",
@@ -278,7 +284,9 @@ def core_deck(root, header, netlist):
         "IB2 pb vssa 2u",
         "XMB3 pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "XMB4 i0 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "IB3 vdda ndg 12u", "XVG ndg ndg vssa sink", "RVG ndg vgf 1meg", "CVG vgf vssa 10p",
+        "IB3 vdda ndg 12u",
+        "XVG1 ndg ndg nsg vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48",
+        "XVG2 nsg vssa vssa sky130_fd_pr__res_high_po w=1.41 l=48", "RVG ndg vgf 1meg", "CVG vgf vssa 10p",
         "VVG vgf vg dc 0 ac 0",
         "XDUT pd_in pd_ret tp tn vg vddd vssd vssd ibp i0 vddd vdda vssa core", "RVSSD vssd vssa 1",
         "IB5 pf vssa 10u",
@@ -322,7 +330,8 @@ def fda_deck(root, header, netlist):
 
 
 def ota_deck(root, header, netlist):
-    """ocl_ota in slow mode, vg held at 0.8 V, inputs at 1.0 V CM through 100 kohm each."""
+    """ocl_ota in slow mode with the DC loop closed in the bench: inputs at 1.0 V CM through
+    5 kohm and an ammeter each, vg on 0.6 pF; AC at F_OTA."""
     return "\n".join(_head("boltrx model: ocl_ota Gm and C_int", header, netlist, root) + [
         "Vdd vs 0 {vdd}", "Rdd vs vdda 1", "Vddb vddb 0 {vdd}",
         "Irs prs 0 10u",
@@ -330,16 +339,33 @@ def ota_deck(root, header, netlist):
         "XMOS ib prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58",
         "Vpon pons 0 {vddd}", "Rpon pons pon 1k", "Vfoff foff 0 0",
         "Vcm cm 0 1.0", "Vd dd 0 dc 0 ac 1",
-        "Ep inps cm dd 0 0.5", "En inns cm dd 0 -0.5",
-        "Rps inps inp 100k", "Rns inns inn 100k",
-        "Vvg vg 0 dc 0.8 ac 0",
+        "Bp inps 0 v = v(cm) + (v(dd) - 0.1*(v(vg) - 0.8))/2",
+        "Bn inns 0 v = v(cm) - (v(dd) - 0.1*(v(vg) - 0.8))/2",
+        "Rps inps inpr 5k", "Rns inns innr 5k", "Vap inpr inp 0", "Van innr inn 0",
+        "Cl vg 0 0.6p",
         "XS inp inn vg foff ib pon vdda 0 ocl_ota",
-        ".save i(vvg)",
+        ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
         ".control", "set num_threads=1",
-        "ac lin 1 1k 1k", "write model_ota_gm.raw i(vvg)",
-        "alter vd acmag = 0", "alter vvg acmag = 1",
-        "ac lin 1 100k 100k", "write model_ota_c.raw i(vvg)",
+        f"ac lin 1 {F_OTA:g} {F_OTA:g}", "write model_ota.raw v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
         ".endc", ".end"]) + "\n"
+
+
+def ota_fit(path):
+    """(gm_ota, c_int) from the ota deck's AC run: C_int from the current that flows in through
+    inn (all of it through C_int) per volt across C_int over w; Gm from vg per volt of the
+    inputs' difference, times w C_int."""
+    data = raw.read_ac(path, ["v(inp)", "v(inn)", "v(vg)", "v(xs.x)", "i(van)"])
+    f = float(np.real(data["frequency"][0]))
+    i_int = data["i(van)"][0]
+    v_in = data["v(inp)"][0] - data["v(inn)"][0]
+    v_c = data["v(vg)"][0] - data["v(xs.x)"][0]
+    if abs(f - F_OTA) > 1 or abs(v_in) == 0 or abs(v_c) == 0 or abs(i_int) == 0:
+        raise MeasureError(f"{path}: the ota's AC run gives no integrator current at {F_OTA:g} Hz")
+    c_int = float(abs(i_int / v_c) / (2 * math.pi * f))
+    gm_ota = float(2 * math.pi * f * c_int * abs(data["v(vg)"][0] / v_in))
+    if not (20e-9 < gm_ota < 1e-6 and 5e-12 < c_int < 50e-12):
+        raise MeasureError(f"Gm {gm_ota * 1e9:.1f} nS and C_int {c_int * 1e12:.2f} pF are no ota integrator")
+    return gm_ota, c_int
 
 
 def cmp_deck(root, header, netlist):
@@ -477,10 +503,7 @@ def fit_blocks(folder, vddd):
     bw_fda = bandwidth(f, a, 1e5)
     if not a_fda > 0:
         raise MeasureError("the fda inverts: outp - outn against inp - inn")
-    fg, ig = _one(folder / "model_ota_gm.raw", "i(vvg)")
-    fc, ic = _one(folder / "model_ota_c.raw", "i(vvg)")
-    gm_ota = float(abs(ig))
-    c_int = float(abs(np.imag(ic)) / (2 * math.pi * fc))
+    gm_ota, c_int = ota_fit(folder / "model_ota.raw")
     d = raw.read(folder / "model_cmp_d.raw", ["adiff", "v(aout)"])
     h = raw.read(folder / "model_cmp_h.raw", ["bdiff", "v(bout)"])
     hyst = hysteresis(h["time"], h["bdiff"], h["v(bout)"], vddd / 2)

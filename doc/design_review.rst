@@ -123,3 +123,65 @@ made yet.
      - ``trim`` (AC search at every corner) and the project's own row ``trim_procedure``
        (``trim_rxd``: the rxd procedure, transient with seeded noise, one run a code, must pick
        the AC search's code; at tt it does, code 4)
+
+Review of the first circuit
+---------------------------
+
+One reviewer read the first circuit's netlists, benches and measurements against the
+specification and confirmed what it could by single-bench runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - D1
+     - Offset: the ota's V_os = eps * I_t * R_eff / 2 with eps about 9.5 % (2-unit outputs on
+       44-unit diodes in weak inversion) gives 26 nA sigma at pd_in; rx at the worst of the 30
+       offset seeds (-91 nA) gave pwd_pct 28.8 % and no valid data within 50 us.
+     - blocks offset, and pwd and wake on a real die
+     - a new ``ocl_ota``: a balanced active-RC integrator whose offset is its amplifier's,
+       referenced to the fda outputs' common mode, reviewed before it was built (O1-O7 below).
+     - ``offset`` (30 seeds, tt); ``make recorded``: ``rx`` at the worst seed of each sign
+       (doc/recorded.md)
+   * - D2
+     - Trim at the corners: the MIM moves -12 % / +13 % while the photodiode stays at 0.57 pF;
+       once drawn, a pd_in route that loads the signal input alone costs about 5 dB; the trim
+       figure was referred to a constant 0.57 pF.
+     - degrades the stretch row after extraction
+     - the drawn core with matched routes and wells on both inputs, their capacitance read
+       from the extraction; the rejection referred to the simulated current through the
+       photodiode model (``boltrx.trim``).
+     - ``trim`` at every corner on the extracted core; ``core_ac`` prints both inputs'
+       extracted capacitance
+   * - D3
+     - ``ocl_step`` judged settling in a band around zero, not around the settled value: a
+       die's offset made the band one-sided.
+     - degrades margin; a figure that measured the wrong thing
+     - settling judged against each interval's final mean, with a guard against a decay
+       still running at the interval's end.
+     - ``ocl_step`` at every corner; tests/test_step.py (offsets of both signs, a slow decay)
+   * - D4
+     - The noise deck and the failure log said ngspice's integrated totals read 1e8 too high;
+       the same deck gives in_rms_na 5.2706 and inoise_total 5.2759 nA.
+     - cosmetic; a false claim
+     - comment and failure entry corrected; the deck prints ngspice's total beside its own.
+     - ``tia_noise`` (its check line)
+   * - D5
+     - The model's dummy array was fixed at 0.58 pF at every corner; rx and the model sized
+       their seeded noise from the tt noise at every corner.
+     - cosmetic now; wrong once a row uses them
+     - the model takes c_dum and the input noise from its own core runs at the corner;
+       ``rx`` sizes its noise from a .noise run of its own at the corner.
+     - ``model`` (prints c_dum and the noise it used); ``rx``
+   * - D6
+     - rxd gave a full-swing pulse of about 6 ns 0.24 us after en rose, before any data.
+     - degrades the product
+     - the comparator holds its output low for about 0.7 us after pwr rises (an RC hold into
+       its first inverter, which becomes a NOR).
+     - ``rx`` prints early_edges (rxd edges within 1.5 us of enable); ``cmp_tran`` keeps its
+       delays and skew

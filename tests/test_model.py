@@ -205,3 +205,8 @@ def test_input_noise_of_a_missing_run_fails(tmp_path):
 def test_dummy_capacitance_without_runs_fails(tmp_path):
     with pytest.raises(MeasureError):
         model.dummy_capacitance(tmp_path)
+
+
+def test_ota_fit_without_a_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model.ota_fit(tmp_path / "model_ota.raw")

@@ -63,6 +63,50 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
      settling at ss reached 20.2 us and the fast-mode phase margin fell to 81.5 deg at tt.
   Still open, on the pending list with 91.2 nA. Next: subtract the two side currents at full
   current in strong inversion, then divide with a class-AB stage.
+- **The ota redesigned for offset: a balanced active-RC (Miller) integrator referenced to the
+  fda outputs' common mode** (the attempts after 3 above; each a design run of the block or one
+  receiver bench at the corner given; the figures of the kept state are in spice/ocl_ota.sp).
+  4. The first cut: C_c 0.8 pF, R_z 31 kohm, second stage 10 uA, mirror and second stage at
+     L = 4 um: phase margin of the amplifier inside the integrator 45 deg at tt (a Tian run of a
+     probed copy of the block), ota noise 9.1 nA at pd_in (ota_dc, tt). Rejected. On the way:
+     the down path's pfet diode, idle, carried the off limiter stack's leakage and its mirror
+     copied 38 pA into X: 0.5 mV of op - on at tt (ota_dc); fixed by keeping the diode at vdda
+     with three long pfets (about 1 Mohm). One 0.42/20 pfet for this stopped ngspice at ss (the
+     kit's bin gives Pclm < 0); three 0.42/8 in series instead.
+  5. C_c 6-10 pF, mirror and second stage at L = 1: margins 75-116 deg. The regular-Vt fast-mode
+     gates (R_x's and M's) stayed off at a 1.0 V level at ss/-40 C/1.62 V: Gm fast 125-151 nS,
+     ratio 1.8-2.1 (ota_dc, ss). Fixed with lvt gates (off, they hold op/on against X or M with
+     no DC voltage across them and the gate 1 V beyond the channel).
+  6. Down path 1:2 (about 9 uA) against a 10 uA second stage: the current into X exceeded what
+     the output could sink, X rose to 1.3 V (above the pair's range) and vg rose with it
+     (ota_dc, ss), and the slew path hunted rail to rail (ocl_step, tt: never settled). Fixed: down path 1:1 from a
+     14-unit limiter (about 3 uA, ota_dc), second stage 20 uA.
+  7. C_c 10 pF: while vg slews, the Miller current C_c dvg/dt must come from the first stage, so
+     X leaves M by C_c dvg/dt / gm1 (3 mV at the up path's 37 mV/us); when the slew stops, vg
+     moves on by as much, past the window (3 mV of vg is 0.17 V of op - on), and the down path
+     fired again: ocl_step at tt never settled (25 us, a lower bound). Fixed: C_c 2.5 pF with
+     R_z 8 kohm (0.8 mV; margin 84/100/72 deg at tt/ss/ff), ocl_step 16.75 us at tt, 17.03 at ff.
+  8. ss: ocl_step does not settle (24.999 us, a lower bound, all three steps). Cause, as read
+     from design runs of ocl_step (tt with vg, X, M and the detector's nodes saved; ss with vg
+     and the detector's nodes, beside the previous block on the same deck): while op - on sits
+     at the fda's limit (+-0.85 V) during a slew, the fda's output common mode (M) moves by
+     8-12 mV; after the slew M returns with its 2.5 us and vg with it (5 mV in 1.5 us with both
+     slew paths off, where the previous block's vg stood still), past the window. Tried: M at 0.75 us (2 x
+     150 kohm): the return comes at once and bounces (ss, not settled); M at 10 us (2 x 2 Mohm):
+     clean landings but a 13 us tail that the 0 -> 10 uA step does not outlive at tt or ss
+     (25 us); R_s of 10 units (Gm +10 %, M at 10 us): tt 17.7 us, ss still open, and f_HP at ff above its
+     target (43.7 / 121.5 kHz, ocl_loop). Kept: M at 2.5 us, R_s of 11 units.
+     That state met the offset row: worst 10.0 nA of 30 fixed seeds at tt, rms 4.4 nA (offset,
+     tt, 30 seeds), and left the ocl_step row open at ss. Next: take the common mode out.
+  9. The + input balanced instead of referenced to the midpoint: on through R_sp, a copy of
+     R_s, onto C_P, a copy of C_int, so that vg = (on - op)/(s R C_int) with no common-mode
+     term; R_s doubled to 22 units for the same Gm (the integrator now takes on - op, not
+     op - M = (op - on)/2), R_x 10 units, the same SPDT on both sides; P precharged to the
+     midpoint through 2 x 40 kohm while the block's enable is low, and that enable delayed
+     2 us instead of 1 (P then lands at the common mode first). ocl_step settles in 15.5 /
+     17.6 / 15.9 us at tt / ss / ff (dark step 5.0 / 11.7 / 4.1 us); ocl_loop at tt: f_HP 35.7
+     and 108.9 kHz, phase margins 76.7 and 71.8 deg; the amplifier's offset now reaches op - on
+     once, not twice. Kept.
 - **nfet_01v8 tails at L = 32 um stopped ngspice** (ota design run). Cause: the kit's model
   bins end at L = 20 um. Fix: L = 20.
 - **Division units of another size do not ratio** (ota_dc, tt: 2/8 outputs on 1/4 diodes gave
