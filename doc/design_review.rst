@@ -185,3 +185,72 @@ specification and confirmed what it could by single-bench runs.
        its first inverter, which becomes a NOR).
      - ``rx`` prints early_edges (rxd edges within 1.5 us of enable); ``cmp_tran`` keeps its
        delays and skew
+
+Review of the new offset-cancellation integrator
+------------------------------------------------
+
+Before it was built, the proposal for the new ``ocl_ota`` (an active-RC integrator referenced
+to the fda outputs' midpoint) was given, with the specification and the plan only, to a
+reviewer who had no part in it, to break it on offset, linear range with data present, the
+corner spread of f_HP, slew at wake and hunting. The reviewer worked by hand and with a few
+single-device ngspice runs of the kit; it ran no whole-block transient. Its findings, and what
+became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - O1
+     - With R_x parked on the midpoint in slow mode, the amplifier's offset reaches op - on
+       multiplied by 2 (1 + R_s/R_x) = 5.1, not 1.
+     - blocks offset as budgeted
+     - R_x parked on X itself (no current); then the + input made the balanced twin of X
+       (R_sp onto C_P), so the offset reaches op - on once.
+     - ``offset`` (30 seeds, tt); ``ota_dc`` (vos_mv, amp_vos_mv)
+   * - O2
+     - An nfet second stage leaves the first stage's mirror at unequal drain voltages:
+       -32 mV of systematic offset at ff/85 C (about -160 nA at pd_in).
+     - blocks offset and pwd
+     - a pfet_01v8_lvt second stage at the mirror diode's L and current density.
+     - ``ota_dc`` (vos_mv at tt, ss, ff: 0.14 / 0.02 / 1.0 mV)
+   * - O3
+     - A pfet_01v8_lvt slew source on X leaks 4.6 nA at ff/85 C: 57 nA at pd_in.
+     - blocks offset and pwd
+     - regular-Vt pfet_01v8 and nfet_01v8 on X; the down path's idle diode held at vdda.
+     - ``ota_dc`` at ff (vos_mv)
+   * - O4
+     - At wake the + input starts at vdda, above the amplifier's input range: it drives vg to
+       vssa, and the weak up path needs about 15 us to return.
+     - blocks wake
+     - the block's own enable is pwr delayed by an RC (2 us); until then vg stays parked and
+       the + input is precharged to the fda outputs' common mode.
+     - ``rx`` wake_us at every corner; ``ota_dc`` (ten_us)
+   * - O5
+     - With a fast/slow ratio of 2.5 the f_HP targets (25-40 and 80-120 kHz) cannot both hold
+       over gm_sink's and the MIM's spread.
+     - degrades margin
+     - ratio 3.27 (R_s / R_x = 22 / 10 units).
+     - ``ocl_loop`` fhp_slow_khz, fhp_fast_khz at every corner
+   * - O6
+     - The amplifier's noise at vg, through gm_sink: 4.4-7 nA rms at pd_in with the proposal's
+       gm1, not 2.3.
+     - degrades margin (the row is 10 nA)
+     - a 60/2 lvt pair in weak inversion (gm1 118 uS); still 23 nV/rtHz at 1 MHz (the kit's
+       channel noise): 4.3 / 3.1 / 5.5 nA at pd_in as an estimate; the noise row's bench holds
+       the core alone with a stand-in for vg, and does not count it.
+     - ``ota_dc`` (in_ota_na, an estimate); on the pending list as noise_with_ota
+   * - O7
+     - The stated gain-bandwidth was inconsistent with the stated second pole.
+     - cosmetic
+     - C_c and R_z sized by a loop-gain run of the amplifier inside the integrator.
+     - a Tian run of a copy of the block (design run, 72-100 deg at tt, ss, ff)
+
+Found in building it: with the + input on the outputs' midpoint, the fda outputs' common mode
+reached vg at unity, and its 10 mV excursion while op - on sat at the fda's limit during a slew
+kept ``ocl_step`` from settling at ss; the balanced + input (above, O1) took it out
+(doc/failures.md).
