@@ -24,7 +24,8 @@ from . import MeasureError, command, loopfit, offset, raw, rx, step
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
 
 
-def _supply(args):
+def supply(args):
+    """vddd (V) from --vddd or $SIGNOFF_VDDD (else $SIGNOFF_VDD); refused unless a supply voltage."""
     text = args.vddd or os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
     try:
         value = float(text)
@@ -43,7 +44,7 @@ def _folder(args):
 
 
 def run_rx(args):
-    vth = _supply(args) / 2
+    vth = supply(args) / 2
     data = raw.read(_folder(args) / "rx.raw", ["v(rxd)", "v(en)", "p_tot"])
     transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
     got = rx.figures(data["time"], data["v(rxd)"], data["v(en)"], data["p_tot"], transitions, end, vth)
@@ -64,7 +65,7 @@ def run_rx(args):
 
 
 def run_offset(args):
-    vth = _supply(args) / 2
+    vth = supply(args) / 2
     data = raw.read(_folder(args) / "offset.raw", ["v(rxd)", "i(vtst)"])
     value, width, trips = offset.figures(data["time"], data["v(rxd)"], data["i(vtst)"], vth, args.start)
     print(f"offset: {trips} trips, input-referred trip width {width * 1e9:.2f} nA")

@@ -59,7 +59,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from boltrx import UI, MeasureError, command, offset, raw, rx  # noqa: E402
+from boltrx import UI, MeasureError, command, measure, offset, raw, rx  # noqa: E402
 from boltrx.edges import crossings, mean_between  # noqa: E402
 
 POWER_AVERAGE = 50e-9     # s: the supply power's averaging window for pwr_dropped
@@ -68,17 +68,6 @@ DROP = 0.1                # pwr_dropped: the averaged power below this fraction 
 SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\d+)\b")
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|can't find|unable to open"
                     r"|^\s*Undefined parameter|no such command")
-
-
-def _vddd(args):
-    text = args.vddd or os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"no usable vddd ({text!r}): give --vddd or set SIGNOFF_VDDD") from None
-    if not 0.5 < value < 5:
-        raise MeasureError(f"vddd = {value} V is not a supply voltage")
-    return value
 
 
 def _read_text(path, what):
@@ -114,7 +103,7 @@ def signed_offset(time, rxd, itest, vth, start):
 
 
 def run_offsets(args):
-    vth = _vddd(args) / 2
+    vth = measure.supply(args) / 2
     runs = Path(args.runs)
     if not runs.is_dir():
         raise MeasureError(f"{runs}: no such folder of sample runs")
@@ -357,7 +346,7 @@ def window(time, rxd, en, power, transitions, pattern_end, vth, at, runt=False):
 
 
 def run_window(args):
-    vth = _vddd(args) / 2
+    vth = measure.supply(args) / 2
     data = raw.read(Path(args.dir) / "rx.raw", ["v(rxd)", "v(en)", "p_tot"])
     transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
     # p_tot is the power drawn from the supplies, as boltrx.measure prints it (its magnitude)

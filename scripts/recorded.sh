@@ -60,6 +60,18 @@ show() {
   echo '```'
 }
 
+# event HEADING NAME: a run with an event, under its heading: what it printed, then its window.
+event() {
+  echo
+  echo "### $1"
+  echo
+  show "$2"
+  echo
+  echo '```'
+  cat "$runs/$2.window"
+  echo '```'
+}
+
 # analyse NAME [--runt]: the window after the event; its output in $runs/NAME.window.
 analyse() {
   local name=$1; shift
@@ -204,30 +216,12 @@ extracted=$(grep -h -o -E "^\* [A-Za-z0-9_]+, extracted by [A-Za-z]+" "$runs"/rx
   echo "en falls at $at for the runt's width (at half level, 0.5 ns edges). A runt must give nothing (no"
   echo "wrong cell, pwr stays up) or a clean restart (pwr drops, data valid again within the wake-up limit)."
   echo "pwr is read from the supply power (the receiver's blocks power down only with pwr)."
-  for name in rx_runt_1n rx_runt_30n; do
-    echo
-    echo "### ${name#rx_runt_} runt"
-    echo
-    show "$name"
-    echo
-    echo '```'
-    cat "$runs/$name.window"
-    echo '```'
-  done
+  for name in rx_runt_1n rx_runt_30n; do event "${name#rx_runt_} runt" "$name"; done
   echo
   echo "## Trim code changed while receiving"
   echo
   echo "The trim code steps from 4 (the default) at $at, 1 ns edges on each bit through the bench's 1 kohm."
-  for name in rx_trim_5 rx_trim_3; do
-    echo
-    echo "### 4 -> ${name#rx_trim_}"
-    echo
-    show "$name"
-    echo
-    echo '```'
-    cat "$runs/$name.window"
-    echo '```'
-  done
+  for name in rx_trim_5 rx_trim_3; do event "4 -> ${name#rx_trim_}" "$name"; done
   echo
   echo "## Misses"
   echo

@@ -205,3 +205,24 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   1.00 at tt, 0.88 at ss, 1.09 at ff against 300 K): tia_noise gives 5.22 / 4.54 / 5.85 nA
   rms at tt / ss / ff on the extracted core (5.27 / 4.58 / 5.92 on the schematic with
   wire-load estimates).
+
+## Crossings of the ranges
+
+Recorded by `make crossings` (doc/crossings.md) on the design with the drawn core and the
+balanced ocl_ota; not mended here, each on the pending list:
+
+- **ocl_step does not settle at slow and hot (ss, 85 C, 1.62 V) and at ff with res and cap
+  high** (the 0 -> 10 uA step: 24.999 us, a lower bound). The up slew (0.75 uA into 20-22 pF)
+  takes 6 us, stops 0.65 V late and leaves op - on at +0.35 / +0.47 V, just past the window;
+  the slow loop (tau about 5 us there) then needs 12-13 us more. The error at the interval's
+  end still drifts by 8 mV over 2 us, so the measure's drift guard flags it; without the guard
+  it would read about 20.3 us at slow and hot, still over the 20 us row. Cause: the up path's
+  turn-off delay at hot (its detector's long-L copies). Next: turn the up path off earlier (its
+  window edge further out) or faster.
+- **The fda's second-stage common-mode loop saturates at ss with res and cap low** (fda_loop:
+  output CM 1.40 V, stage-2 loop gain -69 dB, no unity crossing, so no phase margin). Cause, as
+  read from the stage's sizes: the reference vref (10 uA through a resistor) falls with the
+  resistor corner, the stage's input CM with it, its tails leave saturation, and its fixed
+  loads (5.2 x the pb diode) then carry more than the tails: the CMFB-driven loads cannot
+  give less than nothing. Next: a smaller fixed share (about 4.5 x) and a larger CMFB share, or
+  vref from a V_GS-referenced source.
