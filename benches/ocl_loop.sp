@@ -1,8 +1,6 @@
-boltrx ocl_loop: the offset cancellation loop's gain at vg, slow and fast mode, and its slew
+boltrx ocl_loop: the offset cancellation loop's gain at vg, slow and fast mode, and its corners with data
 * Measures: pm_slow_deg, pm_fast_deg (phase margin at the unity-gain frequency), fhp_slow_khz,
-*   fhp_fast_khz (that frequency: the loop's high-pass corner for the data), and
-*   slew_v_per_us (vg falling from 0.95 V to 0.85 V on the wake from power-down,
-*   the slew path's rate: above about 1 V the ota's amplifier takes vg from vdda in one step); and, with
+*   fhp_fast_khz (that frequency: the loop's high-pass corner for the data); and, with
 *   data present (the rx pattern), fhp_data_fast_khz and fhp_data_slow_khz: the corner from
 *   vg's settling after a 120 nA step of the background in each mode, by
 *   python3 -m boltrx.measure loop from the raw file this deck writes. A loop whose ota slews on
@@ -86,16 +84,12 @@ if phl_fast < 0
 else
   echo "ocl_loop: positive feedback in fast mode (low-frequency phase $&phl_fast deg)"
 end
-* from power-down with data present: the slew, then the steps
+* from power-down with data present: the wake, then the steps
 alterparam fast_on=1
 alterparam fast_after=0
 alterparam pw0=0
 reset
 tran 2n 45u 0 10n
-meas tran t95 when v(vgo)=0.95 fall=1
-meas tran t85 when v(vgo)=0.85 fall=1
-let slew = 0.1/((t85 - t95)*1e6)
-echo "slew_v_per_us = $&slew"
 write ocl_data.raw v(vgo) i(vstp)
 .endc
 .end

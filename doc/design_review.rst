@@ -24,8 +24,8 @@ made yet.
      - slew path in ``ocl_ota`` (extra current into C_int outside a window wider than the
        data swing, both modes); vg parks at vdda in power-down; the wake timeline counts
        bias, slew and linear settling.
-     - ``rx`` from power-down (wake_us, every corner); ``ocl_loop`` prints slew_v_per_us at
-       every corner
+     - ``rx`` from power-down (wake_us, every corner); ``ota_dc`` prints the slew currents
+       (islew_up_ua, islew_dn_ua) and vg's slew rate (dvg_dt_v_per_us) at every corner
    * - R2
      - A weak-inversion OTA is linear to about 67 mV, but op-on carries 150 mV of data: the
        OTA integrates the sign of the error and the loop runs about 7 times slower.

@@ -33,14 +33,15 @@ def load(name):
 
 def holds_core(bench, drawn):
     """Whether a bench of the receiver's configuration simulates the drawn core: a command
-    bench that lists it, or a deck that places it (directly, through the core fixture, or in
-    the whole receiver)."""
+    bench that lists it, or a deck that places it (an instance of core, of the core fixture or
+    of the whole receiver)."""
     if not drawn:
         return False
     if "command" in bench:
         return "core" in bench.get("cell", [])
     text = (ROOT / bench["deck"]).read_text()
-    return any(key in text for key in ("benches/core_fixture.inc", "spice/boltrx.sp", "spice/core.sp"))
+    placed = re.findall(r"(?im)^x\S*\s.*\s(\S+)\s*$", text)
+    return any(name.lower() in ("core", "core_fixture", "boltrx") for name in placed)
 
 
 def source(netlist, includes_core):

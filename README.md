@@ -28,7 +28,7 @@ diploma thesis "Large-diameter-APD receiver for optical wireless communication" 
             ^                |   |
             |            op  +   +  on -----> [comparator + hysteresis] -> driver -> rxd
             |                |   |
-            +---- vg ---[ocl_ota: Gm + slew path] <- C_int (MIM)    fast <-+
+            +---- vg ---[ocl_ota: RC integrator of on-op, slew path] fast <-+
                                                                           |
   clk --[kit clock gate, enabled by en]--> [seq (SystemVerilog)] ---------+--> pwr
   en  ------------------------------------> (async clear, synchronised release)
@@ -39,45 +39,56 @@ Pins: vdda/vssa, vddd/vssd, pd_in (photodiode anode, the photocurrent enters her
 (photodiode cathode, held at vdda off-macro; the dummy array's far plates), ibias (10 uA
 sourced in), clk (10 MHz), en (1 receive, 0 power-down), trim[2:0] (dummy capacitance
 0.46 pF + 30 fF x code), rxd (out). One file a block under `spice/`; the sequencer in `rtl/`.
+The core (the two TIAs, the dummy array, the sink and its replica, their bias taps and
+power-down switches: everything left of the fda above) is drawn by `layout/core.py` with
+klayout.db and signed off on its own (`signoff/core.toml`); every receiver bench that holds it
+simulates its extracted netlist (capacitance only).
+
+![the drawn core](doc/core_layout.png)
 
 ## Results
 
 <!-- results:start -->
-From `signoff run signoff/boltrx.toml` on commit 3d0780e (2026-12-20); worst value at each corner; source "schematic" means the leaf blocks' SPICE with junction areas and estimated wire loads (no layout yet). Rows on `signoff/pending` are open.
+From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit 139ec69 (2026-12-20); worst value at each corner. Source: "extracted" is the drawn core's extracted netlist (capacitance only) alone; "core extracted, rest schematic" is that netlist with every other block as its SPICE schematic (junction areas and estimated wire loads); "schematic" has no drawn block in its bench; "configured" is the logic's bench and flow. Rows on `signoff/pending` are open.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| function_typical | rx.errors (cells) | <= 0 | 0 | - | - | schematic |
-| function | rx.errors (cells) | <= 0 | 0 | 0 | 0 | schematic |
-| bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 24.12 | 19.27 | 30.87 | schematic |
-| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 5.271 | 4.579 | 5.915 | schematic |
-| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.307 | 4.317 | 3.922 | schematic |
-| offset | offset.offset_na (nA) | >= 0 and <= 30 | 90.86 (worst of 30) | - | - | schematic |
-| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.152 | - | - | schematic |
-| wake | rx.wake_us (us) | >= 0 and <= 20 | 9.443 | 7.598 | 11.4 | schematic |
-| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.5261 | schematic |
-| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 36.06 | 30.65 | 34.2 | schematic |
-| tia_stability | tia_loop.pm_deg (deg) | >= 45 | 90.33 | 90.36 | 90.29 | schematic |
+| core_bandwidth | core_ac.bw_mhz (MHz) | >= 7 | 23.51 | 18.77 | 30.05 | extracted |
+| function_typical | rx.errors (cells) | <= 0 | 0 | - | - | core extracted, rest schematic |
+| function | rx.errors (cells) | <= 0 | 0 | 0 | 0 | core extracted, rest schematic |
+| bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 23.51 | 18.77 | 30.05 | core extracted, rest schematic |
+| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 5.217 | 4.536 | 5.849 | core extracted, rest schematic |
+| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.767 | 3.672 | 3.995 | core extracted, rest schematic |
+| offset | offset.offset_na (nA) | >= 0 and <= 30 | 7.501 (worst of 30) | - | - | core extracted, rest schematic |
+| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.207 | - | - | core extracted, rest schematic |
+| wake | rx.wake_us (us) | >= 0 and <= 20 | 7.707 | 7.707 | 7.706 | core extracted, rest schematic |
+| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.6313 | core extracted, rest schematic |
+| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 51.75 | 29.66 | 38.85 | core extracted, rest schematic |
+| tia_stability | tia_loop.pm_deg (deg) | >= 45 | 90.07 | 90.06 | 90.1 | schematic |
 | fda_cmfb_stability | fda_loop.pm_deg (deg) | >= 45 | 73.24 | 86.41 | 67.07 | schematic |
-| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 87.23 | 87.97 | 86.57 | schematic |
-| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 84.67 | 86.03 | 83.33 | schematic |
-| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.47 | 1.44 | 0.34 | schematic |
-| model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | schematic |
+| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 76.69 | 74.55 | 79.21 | core extracted, rest schematic |
+| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 71.76 | 69.65 | 74.59 | core extracted, rest schematic |
+| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.02 | 4.99 | 0.51 | core extracted, rest schematic |
+| model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | core extracted, rest schematic |
 | logic_bench | seq_bench.failures (failures) | <= 0 | 0 | - | - | configured |
 | logic_routed | seq_flow.violations (violations) | <= 0 | 0 | - | - | configured |
 | logic_setup_slow | seq_flow.setup_slack_slow_ns (ns) | >= 0 | 9.479 | - | - | configured |
 | logic_hold_slow | seq_flow.hold_slack_slow_ns (ns) | >= 0 | 0.6354 | - | - | configured |
 | logic_setup_fast | seq_flow.setup_slack_fast_ns (ns) | >= 0 | 9.834 | - | - | configured |
 | logic_hold_fast | seq_flow.hold_slack_fast_ns (ns) | >= 0 | 0.1538 | - | - | configured |
-| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 17.9 | 19.74 | 17.88 | schematic |
-| trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | schematic |
+| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 15.48 | 17.63 | 15.88 | core extracted, rest schematic |
+| trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | core extracted, rest schematic |
 <!-- results:end -->
 
-Open (each on `signoff/pending` with its reason): the offset row (worst 91 nA of 30 seeds
-against 30 nA: the offset-cancellation ota's division mirrors), the drawn core and every
-extracted figure, the layout's planted fault, the routed sequencer as kit transistors in
-pdown, and recorded runs outside CI. Design failures met on the way and their fixes are in
-doc/failures.md; the design review's findings and the run that covers each are in
+Open (each on `signoff/pending` with its reason): the routed sequencer as kit transistors in
+pdown; the TIA's loop gain on the drawn core (tia_loop breaks the schematic TIA's loop); the
+ota's own noise, which the noise row's bench and rx's seeded noise leave out (an estimate is in
+the pending row); the crossings' misses (doc/crossings.md: the loop's settling after the
+dark-to-10 uA step at slow-hot and at ff with res and cap high, the fda's second-stage
+common-mode loop at ss with res and cap low); the planted fault of a long R_F in the TIA's
+schematic, which the receiver's benches no longer see (the core's LVS catches it); and the trim
+rejection at ss (29.7 dB, a stretch row). Design failures met on the way and their fixes are in
+doc/failures.md; the design reviews' findings and the run that covers each are in
 doc/design_review.rst; the datasheet is doc/datasheet.md.
 
 ## Two commands
@@ -87,31 +98,40 @@ on the path), from the repository's root:
 
 - `make rx` — installs what the project needs, builds the sequencer library, and runs the whole
   receiver at the typical corner: it prints the figures and the cells it decoded.
-- `make test` — installs, builds, runs the tests (pytest) and the whole sign-off
-  (`signoff run signoff/boltrx.toml`). This is what CI runs (`.ci/run`).
+- `make test` — installs, builds (the sequencer library, the model, the core's layout), runs the
+  tests (pytest) and the whole sign-off of the drawn core (`signoff run signoff/core.toml`) and
+  of the receiver (`signoff run signoff/boltrx.toml`). This is what CI runs (`.ci/run`).
 
 Recorded runs outside CI, each writing its result file (generated, committed):
-`make crossings` (doc/crossings.md: each block's shortest bench at ff/1.62 V and ss/1.98 V),
-`make robustness` (doc/robustness.md: rx in the dark and at 15 uA), `make plots` (doc/*.png).
+`make crossings` (doc/crossings.md: each block's shortest bench at ff/1.62 V, ss/1.98 V, ss at
+85 C, ss with res and cap low, ff with res and cap high, and rx at ss/85 C), `make robustness`
+(doc/robustness.md: rx in the dark and at 15 uA), `make recorded` (doc/recorded.md: rx at tt at
+the worst offset seed of each sign, with a 1 ns and a 30 ns runt on en, and with the trim code
+stepped 4 -> 5 and 4 -> 3 while receiving), `make plots` (doc/*.png).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command: it is the project's sign-off, and the
-project writes no check of its own for what it checks. `signoff run signoff/boltrx.toml` runs
-every bench at the corners of the locked limits (`signoff/boltrx.limits.toml`, a copy of the
-locked file) and judges each row. Its last line is the verdict: only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that fails is on the pending list,
-`signoff/pending`, which CI prints; each row there says why it is open.
+project writes no check of its own for what it checks. `signoff run signoff/core.toml` checks
+the drawn core (KLayout and Magic DRC, LVS, capacitance extraction, and its bandwidth row on
+the extracted netlist, against `signoff/core.limits.toml`); `signoff run signoff/boltrx.toml`
+runs every bench of the receiver at the corners of its locked limits
+(`signoff/boltrx.limits.toml`) and judges each row. Both limits files are copies of the locked
+ones. Each run's last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that fails is on the pending list, `signoff/pending`, which CI prints;
+each row there says why it is open.
 
 ## Layout of the repository
 
 ```
 spice/      one block a file: tia, dummy_cap, sink, core, fda, comparator, ocl_ota, bias, boltrx
 rtl/        seq.sv (the sequencer) and its d_cosim wrapper
-benches/    one ngspice deck per question; receiver_env.inc is the shared bench environment
+layout/     core.py (the core drawn with klayout.db), netcaps.py (its bench's capacitances), plot.py
+benches/    one ngspice deck per question; receiver_env.inc and core_fixture.inc are shared
 boltrx/     Python: the pattern generator and the measurements (product code, tested)
-signoff/    the configuration, the locked limits' copy, the pending list
-doc/        datasheet.md, design_review.rst, failures.md, plots
-tests/      pytest; tests/cases/ holds the inputs the project writes
-scripts/    setup.sh (the Debian and Python packages)
+model/      the receiver's Verilog-A model
+signoff/    the two configurations, the locked limits' copies, the pending list
+doc/        datasheet.md, design_review.rst, failures.md, recorded results, plots
+tests/      pytest; tests/cases/ holds the inputs the project writes (and the planted faults)
+scripts/    setup.sh, the logic's bench and flow, the recorded runs
 ```
