@@ -12,15 +12,18 @@
 *           (10 uA background + I0) through 1 Mohm onto 10 pF (a
 *           stand-in for ocl_ota's C_int: the diode sets the level, the 16 kHz low-pass keeps
 *           the diode's noise, which the receiver doesn't have, off the sink's gate); trim
-*           code 3 (011), receiving.
-.subckt core_fixture tp tn
+*           code 4*code2 + 2*code1 + code0, 3 (011) unless the instance says otherwise,
+*           receiving. VR (pd_ret) and VVG (in vg's line) carry no AC unless a deck alters
+*           them (the model's core run: @v.xNAME.vr[acmag], @v.xNAME.vvg[acmag]).
+.subckt core_fixture tp tn code2=0 code1=1 code0=1
 VA va 0 {vdd}
 RA va vdda 1
 VS vs 0 0
 RS vs vssa 1
 VD vd 0 {vddd}
 RD vd vddd 1
-RR va pd_ret 1
+VR vr 0 dc {vdd} ac 0
+RR vr pd_ret 1
 CPD pd_in pd_ret 0.57p
 RPD pd_in pd_ret 100meg
 IPH pd_ret pd_in dc 10u ac 1
@@ -33,9 +36,13 @@ XMB4 i0 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd
 IB3 vdda ndg 12u
 XVG1 ndg ndg nsg vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 XVG2 nsg vssa vssa sky130_fd_pr__res_high_po w=1.41 l=48
-RVG ndg vg 1meg
-CVG vg vssa 10p
-XDUT pd_in pd_ret tp tn vg vssd vddd vddd ibp i0 vddd vdda vssa core
+RVG ndg vgf 1meg
+CVG vgf vssa 10p
+VVG vgf vg dc 0 ac 0
+VT2 t2 vssa {vddd*code2}
+VT1 t1 vssa {vddd*code1}
+VT0 t0 vssa {vddd*code0}
+XDUT pd_in pd_ret tp tn vg t2 t1 t0 ibp i0 vddd vdda vssa core
 RVSSD vssd vssa 1
 IB5 pf vssa 10u
 XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

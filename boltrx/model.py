@@ -271,36 +271,19 @@ def _head(title, header, netlist, root):
 
 
 def core_deck(root, header, netlist):
-    """The tia_ac circuit (benches/core_fixture.inc, its vg diode as the sink's two kit devices)
-    with an AC source in the sink's gate line and one on pd_ret, at trim code 4."""
+    """The tia_ac circuit (benches/core_fixture.inc) at trim code 4, with 1 A of AC into pd_in,
+    then 1 V of AC in the sink's gate line, then 1 V of AC on pd_ret, then .noise."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
-        "VA va 0 {vdd}", "RA va vdda 1", "VS vs 0 0", "RS vs vssa 1",
-        "VD vd 0 {vddd}", "RD vd vddd 1", "VR vr 0 dc {vdd} ac 0", "RR vr pd_ret 1",
-        "CPD pd_in pd_ret 0.57p", "RPD pd_in pd_ret 100meg",
-        "IPH pd_ret pd_in dc 10u ac 1",
-        "IB1 vdda nb 10u",
-        "XMB1 nb nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XMB2 ibp nb vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "IB2 pb vssa 2u",
-        "XMB3 pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XMB4 i0 pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "IB3 vdda ndg 12u",
-        "XVG1 ndg ndg nsg vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48",
-        "XVG2 nsg vssa vssa sky130_fd_pr__res_high_po w=1.41 l=48", "RVG ndg vgf 1meg", "CVG vgf vssa 10p",
-        "VVG vgf vg dc 0 ac 0",
-        "XDUT pd_in pd_ret tp tn vg vddd vssd vssd ibp i0 vddd vdda vssa core", "RVSSD vssd vssa 1",
-        "IB5 pf vssa 10u",
-        "XMB5 pf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XMB6 ibf pf vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "XFDA tp tn op on ibf vddd vdda vssa fda", "CLOP op vssa 60f", "CLON on vssa 60f",
+        f'.include "{root}/benches/core_fixture.inc"',
+        "XF tp tn core_fixture code2=1 code1=0 code0=0",
         ".control", "set num_threads=1",
         "ac dec 50 100k 1g", "write model_core_i.raw v(tp) v(tn)",
-        "alter iph acmag = 0", "alter vvg acmag = 1",
+        "alter @i.xf.iph[acmag] = 0", "alter @v.xf.vvg[acmag] = 1",
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_g.raw v(tp) v(tn)",
-        "alter vvg acmag = 0", "alter vr acmag = 1",
+        "alter @v.xf.vvg[acmag] = 0", "alter @v.xf.vr[acmag] = 1",
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_r.raw v(tp) v(tn)",
-        "alter vr acmag = 0", "alter iph acmag = 1",
-        "noise v(tp,tn) iph dec 50 10k 10meg 1", "setplot previous",
+        "alter @v.xf.vr[acmag] = 0", "alter @i.xf.iph[acmag] = 1",
+        "noise v(tp,tn) i.xf.iph dec 50 10k 10meg 1", "setplot previous",
         "write model_core_n.raw inoise_spectrum",
         ".endc", ".end"]) + "\n"
 
@@ -459,7 +442,6 @@ def _one(path, name):
 def dummy_capacitance(folder):
     """c_dum from the core's runs: |tn| per volt on pd_ret over w * |tp / I| (the dummy TIA's
     transimpedance, its twin's) at F_C."""
-    f, z = _diff(folder / "model_core_i.raw", "v(tp)", "v(tn)")
     data = raw.read_ac(folder / "model_core_i.raw", ["v(tp)"])
     z_tp = abs(np.interp(F_C, data["frequency"], np.abs(data["v(tp)"])))
     fr, tn = _one(folder / "model_core_r.raw", "v(tn)")
