@@ -46,10 +46,15 @@ run folder, each raw file read back through boltrx.raw:
 The model is compiled here, from model/boltrx_rx.va into the run folder, and loaded by each
 model deck (pre_osdi); a start-up file that loads another copy of it is refused, since ngspice
 would take that one. The DC levels (v_in, v_t0, v_cm, vt_sink) keep their defaults: no figure here depends on them.
+The core in every deck is the one the bench's cell list gives (the drawn core's extracted netlist
+once it is drawn; core_source reads which, and the run prints it). The fitted parameters, the
+core's input noise and the seeded noise's sigma are written to model_params.json in the run
+folder, from which the long records on the model (scripts/records.py) take this corner's model.
 Prints the fitted parameters as information lines, then bw_err_pct and decode_errors once each.
 Any failed run, missing or unreadable file or unmeasurable figure exits non-zero.
 """
 
+import json
 import math
 import os
 import shutil
@@ -266,8 +271,10 @@ def pole_text(p):
 # Decks
 
 def _head(title, header, netlist, root):
-    return [title, f'.include "{header}"', f'.include "{netlist}"',
-            f'.include "{root}/spice/core.sp"']
+    # The netlist holds the core (the bench's cell list names it) as signoff gives it: its
+    # extracted netlist once drawn. spice/core.sp is not included, so no second definition
+    # of the core can stand beside it.
+    return [title, f'.include "{header}"', f'.include "{netlist}"']
 
 
 def core_deck(root, header, netlist):
@@ -497,6 +504,26 @@ def fit_blocks(folder, vddd):
     return params, tpd, bw_fda, in_rms
 
 
+def core_source(netlist):
+    """'extracted' or 'schematic': how the netlist that signoff gives this bench holds the core
+    (signoff heads an extracted cell with a comment line '* core, extracted by ...')."""
+    lines = Path(netlist).read_text().splitlines()
+    for n, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "core":
+            above = lines[n - 1].lower() if n else ""
+            return "extracted" if above.startswith("* core, extracted") else "schematic"
+    raise MeasureError(f"{netlist} holds no subcircuit core: the bench's cell list must name it")
+
+
+def write_card(folder, params, in_rms, sig_n, source):
+    """model_params.json in the run folder: the fitted parameters, the core's input noise and
+    the seeded noise's sigma, for the long records on the model (scripts/records.py)."""
+    card = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "core": source, "params": params,
+            "in_rms": in_rms, "sig_n": sig_n, "dt_n": DT_N}
+    (folder / "model_params.json").write_text(json.dumps(card, indent=1) + "\n")
+
+
 def check_startup(init_dir):
     """ngspice takes a model type from the first library that defines it: an OSDI library of
     this model loaded by the start-up file (signoff's [spice] osdi) would stand in for the one
@@ -539,8 +566,11 @@ def run():
                        ("model_cmp", cmp_deck), ("model_ref", ref_deck)):
         (folder / f"{name}.sp").write_text(text(root, header, netlist))
         run_ngspice(folder, f"{name}.sp")
+    source = core_source(netlist)
     params, tpd, bw_fda, in_rms = fit_blocks(folder, vddd)
     sig_n = noise_sigma(in_rms)
+    write_card(folder, params, in_rms, sig_n, source)
+    print(f"model: the TIA pair's parameters come from the core's {source} netlist; the other blocks from their schematics")
     print("model: fitted from this corner's block runs: "
           f"R_T {params['r_t'] / 1e3:.2f} kohm, f0 {params['f0'] / 1e6:.2f} MHz, q {params['q']:.3f}, "
           f"gm_sink {params['gm_sink'] * 1e6:.1f} uS, A_fda {params['a_fda']:.2f} V/V, "

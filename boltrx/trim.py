@@ -32,7 +32,7 @@ FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep 
 def deck_text(root, header, netlist, vddd):
     lines = [f"boltrx trim search at 1 MHz",
              f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{root}/spice/core.sp"', f'.include "{root}/spice/boltrx.sp"',
+             f'.include "{root}/spice/boltrx.sp"',
              f'.include "{root}/benches/trim_bench.inc"',
              ".control", "set num_threads=1",
              "alter @iac[acmag] = 1", "alter @vret[acmag] = 0",

@@ -77,7 +77,7 @@ def deck_text(root, header, netlist, code):
     return "\n".join([
         f"boltrx trim procedure on rxd, code {code}",
         f'.include "{header}"', f'.include "{netlist}"',
-        f'.include "{root}/spice/core.sp"', f'.include "{root}/spice/boltrx.sp"',
+        f'.include "{root}/spice/boltrx.sp"',
         f'.include "{root}/benches/trim_rxd_bench.inc"',
         f".param tcode2={bits[0]} tcode1={bits[1]} tcode0={bits[2]}",
         f".tran 1n {STOP * 1e6:g}u 0 10n",
