@@ -53,9 +53,10 @@ source nz.sp
 setcirc 2
 alterparam in_circ = $in_nz
 reset
-save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b)
+* pwr, fast, vg and the fda outputs too, for the datasheet's wake-up plot (doc/plots.py)
+save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b) v(pwr) v(fast) v(xrx.vg) v(xrx.op) v(xrx.on)
 run
 let p_tot = -v(sup_a)*i(vsa) - v(sup_d)*i(vsd) + v(sup_b)*i(vib)
-write rx.raw v(rxd) v(en) p_tot
+write rx.raw v(rxd) v(en) p_tot v(pwr) v(fast) v(xrx.vg) v(xrx.op) v(xrx.on)
 .endc
 .end

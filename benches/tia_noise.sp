@@ -25,6 +25,8 @@ set num_threads=1
 * the core's input-referred noise, kept in a variable across the check's analyses
 noise v(tp,tn) i.xf.iph dec 50 10k 10meg 1
 setplot previous
+* the spectrum itself, for the datasheet's noise density plot (doc/plots.py)
+write tia_noise.raw inoise_spectrum
 let ni = integ(inoise_spectrum^2)
 let last = length(ni) - 1
 let in_na = sqrt(ni[last]) * 1e9

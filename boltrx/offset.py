@@ -11,6 +11,8 @@ and every falling trip on the other. An rxd that toggles by itself (a loop or co
 oscillates) would give a centre with no meaning, and is refused.
 """
 
+import math
+
 import numpy as np
 
 from . import MeasureError
@@ -41,3 +43,18 @@ def figures(time, rxd, itest, vth, start):
     centre = (float(np.max(itest[keep])) + float(np.min(itest[keep]))) / 2   # the triangle's centre
     trip = (float(np.mean(i_up)) + float(np.mean(i_down))) / 2
     return abs(trip - centre), abs(float(np.mean(i_up)) - float(np.mean(i_down))), len(edges)
+
+
+def signed(time, rxd, itest, vth, start):
+    """(signed offset A, trips): figures() (which also refuses an rxd that does not
+    follow the triangle) with the sign of trip centre minus triangle centre."""
+    magnitude, _, trips = figures(time, rxd, itest, vth, start)
+    time, itest = np.asarray(time, float), np.asarray(itest, float)
+    keep = time >= start
+    t, i = time[keep], itest[keep]
+    edges, dirs = crossings(t, np.asarray(rxd, float)[keep], vth)
+    trip = (float(np.mean(np.interp(edges[dirs > 0], t, i))) + float(np.mean(np.interp(edges[dirs < 0], t, i)))) / 2
+    value = trip - (float(np.max(i)) + float(np.min(i))) / 2
+    if not math.isclose(abs(value), magnitude, rel_tol=1e-6, abs_tol=1e-15):
+        raise MeasureError(f"the signed offset {value:g} A does not match figures()'s {magnitude:g} A")
+    return value, trips

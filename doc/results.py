@@ -86,7 +86,9 @@ def table(run, core_run, commit=None):
              "drawn core's extracted netlist (capacitance only) alone; \"core extracted, rest schematic\" "
              "is that netlist with every other block as its SPICE schematic (junction areas and "
              "estimated wire loads); \"schematic\" has no drawn block in its bench; \"configured\" is "
-             "the logic's bench and flow. Rows on `signoff/pending` are open.", "",
+             "the logic's bench and flow; \"model, fitted from ...\" is the Verilog-A model with its "
+             "parameters fitted from block runs of that netlist at the same corner (model_bandwidth "
+             "compares it with the same netlist's whole receiver). Rows on `signoff/pending` are open.", "",
              "| row | figure | limit | tt | ss | ff | source |", "|---|---|---|---|---|---|---|"]
     for row in core_spec + spec:
         got = values.get(row["name"], {})
@@ -105,6 +107,8 @@ def table(run, core_run, commit=None):
         bench = benches.get(row["figure"].split(".")[0])
         core = bench is not None and holds_core(bench, drawn)
         names = sorted({source(n, core) for found in got.values() for _, n in found}) or ["-"]
+        if bench is not None and bench["name"] == "model":
+            names = [f"model, fitted from {name}" for name in names]
         lines.append(f"| {row['name']} | {row['figure']} ({row.get('unit', '')}) | {limit(row)} | "
                      + " | ".join(cells) + f" | {', '.join(names)} |")
     return "\n".join(lines)

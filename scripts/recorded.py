@@ -87,19 +87,7 @@ def seed_of(deck_path):
     return int(found[0])
 
 
-def signed_offset(time, rxd, itest, vth, start):
-    """(signed offset A, trips): boltrx.offset's figure (which also refuses an rxd that does not
-    follow the triangle) with the sign of trip centre minus triangle centre."""
-    magnitude, _, trips = offset.figures(time, rxd, itest, vth, start)
-    time, itest = np.asarray(time, float), np.asarray(itest, float)
-    keep = time >= start
-    t, i = time[keep], itest[keep]
-    edges, dirs = crossings(t, np.asarray(rxd, float)[keep], vth)
-    trip = (float(np.mean(np.interp(edges[dirs > 0], t, i))) + float(np.mean(np.interp(edges[dirs < 0], t, i)))) / 2
-    signed = trip - (float(np.max(i)) + float(np.min(i))) / 2
-    if not math.isclose(abs(signed), magnitude, rel_tol=1e-6, abs_tol=1e-15):
-        raise MeasureError(f"the signed offset {signed:g} A does not match boltrx.offset's {magnitude:g} A")
-    return signed, trips
+signed_offset = offset.signed
 
 
 def run_offsets(args):
