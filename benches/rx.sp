@@ -37,7 +37,8 @@ Ixtra pd_ret pd_in dc {bg_extra}
 * input noise, in_circ, plus the background's shot noise 2*q*I. in_circ is this corner's own:
 * the control block has boltrx.corner_noise write tia_noise's fixture (benches/core_fixture.inc)
 * under this run's header into nz.sp, sources it as a second circuit in the same session, runs
-* its .noise (5.2 nA rms over 10 kHz-10 MHz at tt: sigma = 17 nA), and returns to this circuit
+* its .noise (the core with the offset loop closed on transistors, so the ota's noise at vg is
+* in it: 6.6 nA rms over 10 kHz-10 MHz at tt, sigma = 19 nA), and returns to this circuit
 * with in_circ set; the transient carries no copy of the fixture. An estimate: ngspice's
 * devices make no noise in a transient.
 .param in_circ=5.3n ibg={10u + bg_extra} dt_n=10n

@@ -1,20 +1,33 @@
-tia_noise: input-referred noise of the core, 10 kHz to 10 MHz
+tia_noise: input-referred noise of the core with the offset loop closed, 10 kHz to 10 MHz
 * Measures: in_rms_na, the input-referred noise of v(tp,tn) with the pd_in current source
 * as input, integrated over 10 kHz-10 MHz (nA rms). The photocurrent's shot noise is
 * excluded (the source is ideal); the photodiode's 100 Mohm is counted.
-* Netlist and loads: as tia_ac (benches/core_fixture.inc; the core as extracted from its
-* layout, capacitance only).
+* Netlist and loads: core_fixture_loop of benches/core_fixture.inc (the core as extracted from
+* its layout, capacitance only, with tia_ac's surroundings), whose vg is the receiver's: the
+* offset loop closed on transistors, core -> fda -> ocl_ota (slow mode, on) -> vg -> the sink,
+* at 10 uA of background. So the ota's noise at vg is in the figure, reaching pd_in through the
+* sink, and the figure stays input-referred: a source at pd_in is high-passed by the loop as
+* the data is, and so is the core's own noise. tia_ac keeps vg's stand-in (core_fixture).
+* Operating point: the settled loop, printed on the check line (vg 0.757 / 0.837 / 0.684 V,
+* op - on 0.15 / 0.01 / 1.05 mV at tt / ss / ff). If op - on is beyond 5 mV or vg outside the
+* ota's receiving range 0.46-0.92 V, the loop has not settled: in_rms_na is not printed and
+* the run fails.
 * The integral is taken here from the spectrum (trapezoids over 50 points a decade); the
 * check line prints ngspice's own integrated total beside it (they agree within 0.1 % at tt).
 * Check: the poly resistors must make noise (kit models that mark them noiseless would
 * pass this bench silently low): a lone res_high_po of R_F's size must give its thermal
 * noise sqrt(4kTR) within -25/+30 % (300 K), or in_rms_na is not printed and the run fails. (The
 * extracted core's devices are renumbered, so R_F is not probed by name.)
+* Figures (signoff sim, this deck): 6.60 / 5.34 / 8.03 nA rms at tt / ss / ff; with the
+* stand-in for vg it gave 5.22 / 4.54 / 5.85. At 1 MHz, tt: 2.12 pA/rtHz (1.70 with the
+* stand-in), of which, in power, the core and its bias 64 % and the ota 36 % (its input pair
+* 27 %, its mirror load 7 %); read from ngspice's noise of each device in a one-point .noise
+* of this circuit at 1 MHz (a design run, not a bench).
 
 .include spice/core.sp
 .include benches/core_fixture.inc
 
-XF tp tn core_fixture
+XF tp tn core_fixture_loop
 
 * The check: a lone res_high_po of R_F's size, fed by 1 A of AC (its impedance is then |v|).
 XRC rc 0 0 sky130_fd_pr__res_high_po w=0.35 l=101
@@ -22,6 +35,13 @@ ICK 0 rc dc 0 ac 1
 
 .control
 set num_threads=1
+* the loop's operating point: settled when op - on sits at the ota's offset and vg inside
+* its receiving range
+op
+let vg_v = v(xf.vg)
+let dop_mv = (v(xf.op) - v(xf.on)) * 1e3
+set vg_op = "$&vg_v"
+set dop_op = "$&dop_mv"
 * the core's input-referred noise, kept in a variable across the check's analyses
 noise v(tp,tn) i.xf.iph dec 50 10k 10meg 1
 setplot previous
@@ -43,11 +63,18 @@ set vn_r = "$&vn"
 ac lin 1 1meg 1meg
 let r_ohm = mag(v(rc))
 let ratio = $vn_r / sqrt(4 * 1.380649e-23 * 300 * r_ohm)
+echo "check: the loop's operating point: vg $vg_op V, op - on $dop_op mV"
 echo "check: ngspice's integrated total inoise_total $tot nA rms; a lone res_high_po of $&r_ohm ohm makes $&ratio of the thermal noise of 300 K"
-if ratio > 0.75 and ratio < 1.3
-  echo "in_rms_na = $in_rms"
+let vg_chk = $vg_op
+let dop_chk = abs($dop_op)
+if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92
+  echo "error: the offset loop has not settled at the operating point (op - on beyond 5 mV or vg outside 0.46-0.92 V); no figure"
 else
-  echo "error: poly resistors make no noise (or not their thermal noise); no figure"
+  if ratio > 0.75 and ratio < 1.3
+    echo "in_rms_na = $in_rms"
+  else
+    echo "error: poly resistors make no noise (or not their thermal noise); no figure"
+  end
 end
 .endc
 .end

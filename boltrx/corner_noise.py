@@ -3,13 +3,16 @@
     python3 -m boltrx.corner_noise RUN_DECK ROOT OUT
 
 The rx deck calls this from its control block (through ngspice's shell) and then sources OUT
-in the same ngspice session, as a second circuit: the core fixture of tia_noise
-(ROOT/benches/core_fixture.inc) under the run deck's own header (the kit's models at the
-corner, its temperature and supplies, and the cells, as signoff wrote them at the top of
-RUN_DECK, up to its `.include cells.spice`). OUT's control block runs tia_noise's .noise and
-leaves the input-referred noise over 10 kHz-10 MHz, in A rms, in the ngspice variable in_nz;
-the rx deck then returns to its own circuit and sets its noise from it. So the transient does
-not carry a copy of the fixture, and the noise is this corner's, not a constant.
+in the same ngspice session, as a second circuit: the core fixture that tia_noise places
+(core_fixture_loop of ROOT/benches/core_fixture.inc: the core with the offset loop closed on
+transistors, so the ota's noise at vg is counted) under the run deck's own header (the kit's
+models at the corner, its temperature and supplies, and the cells, as signoff wrote them at the
+top of RUN_DECK, up to its `.include cells.spice`). OUT's control block checks, as tia_noise
+does, that the operating point is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
+runs tia_noise's .noise and leaves the input-referred noise over 10 kHz-10 MHz, in A rms, in
+the ngspice variable in_nz; the rx deck then returns to its own circuit and sets its noise from
+it. An unsettled loop leaves in_nz unset, and the rx deck's use of it fails. So the transient
+does not carry a copy of the fixture, and the noise is this corner's, not a constant.
 A run deck without that header, or a missing fixture, exits 2 with a line on stderr.
 """
 
@@ -19,6 +22,8 @@ from pathlib import Path
 from . import MeasureError, command
 
 CELLS = ".include cells.spice"
+# what tia_noise places: the core with the offset loop closed on transistors
+FIXTURE = "core_fixture_loop"
 
 
 def header(deck):
@@ -39,13 +44,25 @@ def deck_text(head, root):
     if not fixture.is_file():
         raise MeasureError(f"{fixture}: no such fixture")
     return "\n".join(["boltrx rx: the core fixture's noise at this corner", *head,
-                      f'.include "{fixture}"', "XNZ nzp nzn core_fixture",
+                      f'.include "{fixture}"', f"XNZ nzp nzn {FIXTURE}",
                       ".control", "set num_threads=1",
+                      "op",
+                      "let vg_v = v(xnz.vg)",
+                      "let dop_mv = (v(xnz.op) - v(xnz.on)) * 1e3",
+                      'set vg_op = "$&vg_v"',
+                      'set dop_op = "$&dop_mv"',
+                      'echo "rx: the loop of the noise fixture at its operating point: vg $vg_op V, op - on $dop_op mV"',
                       "noise v(nzp,nzn) i.xnz.iph dec 20 10k 10meg 1", "setplot previous",
                       "let ni = integ(inoise_spectrum^2)",
                       "let in_v = sqrt(ni[length(ni) - 1])",
-                      'set in_nz = "$&in_v"',
-                      "echo rx: seeded noise from the .noise of the core fixture at this corner: $in_nz A rms",
+                      "let vg_chk = $vg_op",
+                      "let dop_chk = abs($dop_op)",
+                      "if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92",
+                      '  echo "error: the offset loop of the noise fixture has not settled (op - on beyond 5 mV or vg outside 0.46-0.92 V), in_nz is not set"',
+                      "else",
+                      '  set in_nz = "$&in_v"',
+                      "  echo rx: seeded noise from the .noise of the core fixture at this corner: $in_nz A rms",
+                      "end",
                       ".endc", ".end"]) + "\n"
 
 

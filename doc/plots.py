@@ -9,8 +9,8 @@ build/signoff/boltrx.sim.BENCH/spec/BENCH/CORNER/) and the modulation record of
 `make records` (RECORDS, written by scripts/records.py). Draws:
 - tia_ac.png      the extracted core's transimpedance |tp - tn| / I(pd_in) at tt, ss and ff
                   (tia_ac: the core with the 0.57 pF photodiode, the fda as its load);
-- noise.png       its input-referred noise density at tt, ss and ff (tia_noise's .noise; the
-                  ota's own noise at vg is not in it);
+- noise.png       its input-referred noise density at tt, ss and ff (tia_noise's .noise, the
+                  offset loop closed on transistors, so the ota's noise at vg is in it);
 - rx.png          the whole receiver waking from power-down at tt: en, pwr and fast, the sink's
                   gate vg, the fda's output op - on and rxd (rx);
 - offset.png      the signed input-referred offsets of the 30 fixed-seed mismatch samples at tt
@@ -92,7 +92,7 @@ def noise(runs, out):
         ax.loglog(f, s * 1e12, label=f"{corner}: {total * 1e9:.2f} nA rms, 10 kHz-10 MHz")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input noise (pA/sqrt(Hz))")
-    ax.set_title("Input-referred noise density (tia_noise, extracted core)", fontsize=10)
+    ax.set_title("Input-referred noise density, loop closed (tia_noise, core extracted, rest schematic)", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8)
     _save(fig, out, "noise.png")

@@ -41,7 +41,7 @@ def holds_core(bench, drawn):
         return "core" in bench.get("cell", [])
     text = (ROOT / bench["deck"]).read_text()
     placed = re.findall(r"(?im)^x\S*\s.*\s(\S+)\s*$", text)
-    return any(name.lower() in ("core", "core_fixture", "boltrx") for name in placed)
+    return any(name.lower() in ("core", "core_fixture", "core_fixture_loop", "boltrx") for name in placed)
 
 
 def source(netlist, includes_core):

@@ -36,7 +36,10 @@
 * Noise: the amplifier's noise reaches vg at unity gain up to its unity-gain frequency, and pd_in
 * through gm_sink above f_HP: 23.3 / 18.2 / 27.5 nV/rtHz at 1 MHz, 4.3 / 3.1 / 5.5 nA rms at pd_in
 * over 10 kHz-10 MHz through gm_sink = 56 uS (ota_dc, tt / ss / ff; an estimate: the loop shapes
-* it below f_HP). Not the 15 nV/rtHz aimed at: the kit's nfet channel noise (about 2.2 x 4kT gm)
+* it below f_HP). With the loop closed on transistors (tia_noise) the receiver's input noise is
+* 6.60 / 5.34 / 8.03 nA rms against 5.22 / 4.54 / 5.85 with a quiet stand-in for vg: the ota's
+* share about 4.0 / 2.8 / 5.5 nA by quadrature, 36 % of the power at 1 MHz at tt (its input pair
+* 27 %). Not the 15 nV/rtHz aimed at: the kit's nfet channel noise (about 2.2 x 4kT gm)
 * on a 118 uS pair; a larger C_c would narrow the band but adds slew error (see C_c below).
 *
 * Supply current beside the 10 uA of ib: 32.2 / 32.0 / 32.4 uA (ota_dc, tt / ss / ff): tail

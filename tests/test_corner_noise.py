@@ -1,6 +1,8 @@
 """The deck that sizes rx's seeded noise at the run's corner: its header taken from a run deck,
-the fixture and the noise run added, and bad input refused."""
+the fixture that tia_noise places and the noise run added, the noise kept only when the fixture's
+offset loop has settled, and bad input refused."""
 
+import re
 import subprocess
 import sys
 
@@ -33,10 +35,29 @@ def test_deck_holds_the_fixture_and_sets_in_nz(tmp_path):
     (tmp_path / "run.sp").write_text(RUN)
     text = corner_noise.deck_text(corner_noise.header(tmp_path / "run.sp"), ROOT)
     assert f'.include "{ROOT}/benches/core_fixture.inc"' in text
-    assert "XNZ nzp nzn core_fixture" in text
+    assert "XNZ nzp nzn core_fixture_loop" in text
     assert "noise v(nzp,nzn) i.xnz.iph dec 20 10k 10meg 1" in text
     assert 'set in_nz = "$&in_v"' in text
     assert text.index(".include cells.spice") < text.index("core_fixture.inc")
+
+
+def test_it_places_what_tia_noise_places_and_the_fixture_defines_it():
+    placed = re.search(r"(?m)^XF tp tn (\S+)\s*$", (ROOT / "benches/tia_noise.sp").read_text())
+    assert placed and placed[1] == corner_noise.FIXTURE
+    fixture = (ROOT / "benches/core_fixture.inc").read_text()
+    assert re.search(rf"(?m)^\.subckt {corner_noise.FIXTURE} tp tn\b", fixture)
+
+
+def test_in_nz_is_set_only_when_the_loop_has_settled(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN)
+    lines = corner_noise.deck_text(corner_noise.header(tmp_path / "run.sp"), ROOT).splitlines()
+    at = {line.strip(): n for n, line in enumerate(lines)}
+    check = at["if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92"]
+    assert at["op"] < at["noise v(nzp,nzn) i.xnz.iph dec 20 10k 10meg 1"] < check
+    assert "v(xnz.vg)" in lines[at["op"] + 1] and "v(xnz.op) - v(xnz.on)" in lines[at["op"] + 2]
+    assert lines[check + 1].strip().startswith('echo "error:')
+    assert check + 2 == at["else"] < at['set in_nz = "$&in_v"'] < at["end"]
+    assert sum('set in_nz' in line for line in lines) == 1
 
 
 def test_a_deck_without_the_cells_line_fails(tmp_path):

@@ -141,6 +141,17 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   chain), maximum step 10 ns, the kit's default tolerances: 1200 points a microsecond, about
   6 minutes a corner. Still over the 5 minute aim; not closed.
 
+- **A fixture parameter that picks vg's source stopped every core bench** (tia_ac and
+  tia_noise at tt, `signoff sim`, first try of the noise row with the ota driving vg): an
+  `.if` on a fixture parameter in benches/core_fixture.inc. Cause: with an `.if` in a deck,
+  ngspice no longer drops the models that the circuit does not use, and the kit's unused models
+  then fail to evaluate (undefined parameters crdlp1, rrdl, cp1f and others). Fix: no `.if`;
+  the fixture is three subcircuits, core_surround with the shared parts and two forms that
+  differ only in vg's source (core_fixture, the stand-in, for tia_ac and the model's core run;
+  core_fixture_loop, the ota in slow mode, for tia_noise and rx's seeded noise). The noise row
+  then reads 6.60 / 5.34 / 8.03 nA rms at tt / ss / ff (was 5.22 / 4.54 / 5.85 without the
+  ota's noise).
+
 ## Sequencer bench
 
 - **Unknown outputs in the reset test** (seq_bench, first run). Cause: the bench started en
