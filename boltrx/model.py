@@ -13,8 +13,10 @@ run folder, each raw file read back through boltrx.raw:
      AC on the sink's gate gives gm_sink = |tp - tn| / (R_T * V) at 100 kHz; 1 V of AC on pd_ret
      gives the dummy array's capacitance at this corner, c_dum = |tn| / (w * |tp / I|) at
      100 kHz (the dummy TIA is the signal one's twin, so tp / I is its transimpedance too);
-     .noise with the pd_in source as input gives the input-referred noise over 10 kHz-10 MHz,
-     which sizes the seeded noise current of step 3 as the rx bench sizes its own.
+     .noise of tia_noise's circuit (the same core with the offset loop closed on transistors,
+     placed beside it in the same deck) with its pd_in source as input gives the input-referred
+     noise over 10 kHz-10 MHz, which sizes the seeded noise current of step 3 as the rx bench
+     sizes its own.
    - fda: the fda alone, inputs through 5 kohm (the TIA's output resistance) at the TIA's
      output CM, outputs loaded by 70 fF each (the comparator's and the ota's inputs with the
      wire, as in tia_ac): A / (1 + s/wp), A its level at 100 kHz, wp from its phase by least
@@ -278,11 +280,14 @@ def _head(title, header, netlist, root):
 
 
 def core_deck(root, header, netlist):
-    """The tia_ac circuit (benches/core_fixture.inc) at trim code 4, with 1 A of AC into pd_in,
-    then 1 V of AC in the sink's gate line, then 1 V of AC on pd_ret, then .noise."""
+    """The tia_ac circuit (benches/core_fixture.inc, vg's stand-in) at trim code 4, with 1 A of
+    AC into pd_in, then 1 V of AC in the sink's gate line, then 1 V of AC on pd_ret; beside it,
+    as its own circuit, tia_noise's (core_fixture_loop, the offset loop closed on transistors)
+    for the .noise, so the seeded noise holds the ota's noise at vg as rx's does."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
         f'.include "{root}/benches/core_fixture.inc"',
         "XF tp tn core_fixture code2=1 code1=0 code0=0",
+        "XL tpl tnl core_fixture_loop code2=1 code1=0 code0=0",
         ".control", "set num_threads=1",
         "ac dec 50 100k 1g", "write model_core_i.raw v(tp) v(tn)",
         "alter @i.xf.iph[acmag] = 0", "alter @v.xf.vvg[acmag] = 1",
@@ -290,7 +295,7 @@ def core_deck(root, header, netlist):
         "alter @v.xf.vvg[acmag] = 0", "alter @v.xf.vr[acmag] = 1",
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_r.raw v(tp) v(tn)",
         "alter @v.xf.vr[acmag] = 0", "alter @i.xf.iph[acmag] = 1",
-        "noise v(tp,tn) i.xf.iph dec 50 10k 10meg 1", "setplot previous",
+        "noise v(tpl,tnl) i.xl.iph dec 50 10k 10meg 1", "setplot previous",
         "write model_core_n.raw inoise_spectrum",
         ".endc", ".end"]) + "\n"
 
