@@ -13,8 +13,11 @@
 *   pwr         1 (vddd level) = on, 0 = power-down: every branch off, outputs at vdda
 *   vdda, vssa  analog supply
 *
-* Measured (schematic, fda_ac and fda_loop at tt/ss/ff): 20.4/20.8/19.9 dB, -3 dB at
-* 76/73/83 MHz, output CM 1.02/0.96/1.06 V, 291/281/300 uA, CM loop phase margin 73/86/67 deg.
+* Measured (schematic, fda_ac and fda_loop at tt/ss/ff): 20.4/20.7/19.9 dB, -3 dB at
+* 76/74/83 MHz, output CM 1.01/0.99/1.04 V, 291/282/299 uA, CM loop phase margin 70/80/64 deg.
+* At the crossings of scripts/crossings.toml (ss_rc_low/ss_hot/ff_rc_high): 19.9/19.9/20.9 dB,
+* 91/69/66 MHz, output CM 0.95/0.99/1.11 V, 280/287/301 uA, phase margin 83/80/62 deg; ff at
+* 1.62 V and ss at 1.98 V: output CM 0.97/1.07 V, phase margin 72/69 deg.
 *
 * The two stages and the bias are helper subcircuits of this file so that the fda_loop bench
 * can put a Tian probe between a stage's CM sense (cm) and its CMFB input (cmi); inside fda
@@ -30,14 +33,24 @@
 * The pin sits at 0.73-0.80 V.
 XMB0 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 10 uA copy into a pfet diode (pb: gate line of the fixed loads), mirrored 1:1 into the
-* reference resistor.
+* CM reference branch.
 XMB1 pb ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * pfet_01v8_lvt diode, L = 1 for mirror accuracy; V_SG about 0.75 V.
 XMPR pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMPR2 vref pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* CM reference: 10 uA x 100 kohm = 1.0 V (res_high_po, about 1.03 kohm/um at w = 0.35; the
-* res corners move it by +-0.1 V). 1.0 V leaves the lvt pairs downstream V_S of about 0.35 V.
-XRREF vref vssa vssa sky130_fd_pr__res_high_po w=0.35 l=97
+* CM reference: vref = V_GS of an nfet_01v8 diode at the tails' density + 10 uA x 24 kohm
+* (0.76 + 0.25 V at tt). An lvt pair at a CM of vref (the stages' CMFB pairs, stage 2's input
+* pair; the comparator's and the OTA's pairs see the fda's output CM, close to vref) then
+* leaves its nfet_01v8 tail a V_DS of about V_GS(nfet_01v8) - V_GS(lvt) + 0.25 V, which
+* tracks the tail's saturation voltage over corners. The resistor's corners and temperature
+* move only the 0.25 V part, and its rise with heat offsets V_GS's fall: vref 0.96-1.07 V
+* over the sign-off corners and the crossings (ss 1.036 V, ss at 85 C 1.028 V; operating
+* point of fda_ac's circuit). 10 uA x 100 kohm alone moved 0.76-1.31 V:
+* at 0.76 V (ss, res low, -40 C) stage 1's CMFB tail and stage 2's tails went into triode and
+* stage 2's CM loop saturated.
+* Resistor res_high_po 0.35 x 23.3 um (about 1.03 kohm/um); diode 4/2, as XMB0.
+XRREF vref vrd vssa sky130_fd_pr__res_high_po w=0.35 l=23.3
+XMRD vrd vrd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Power-down inverter, vdda domain (pwr comes at the vddd level, same value).
 XMI1 pwrb pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMI2 pwrb pwr vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -80,7 +93,7 @@ XRL2 outn cm vssa sky130_fd_pr__res_high_po w=0.69 l=54
 * CMFB amplifier: lvt pair comparing cmi (= cm) with vref, 20 uA tail (2x the 4/2 diode);
 * the vref side feeds the pfet diode (10 uA at balance) that sets the variable loads 1:1.
 * cm up -> less current in the diode -> pg up -> loads source less -> cm down.
-* Loop gain 17-20 dB, unity gain 120-140 MHz (fda_loop).
+* Loop gain 16-20 dB, unity gain 134-142 MHz at tt/ss/ff (fda_loop).
 XMC1 pg vref sc vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMC2 pq cmi sc vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCT sc nb vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
@@ -108,7 +121,9 @@ Cw8 pq vssa 2f   $ wire load estimate, dropped once drawn
 * ---------------------------------------------------------------------------------------------
 * Stage 2: gain about 1.9, 64 uA a side, drives the comparator and OTA inputs (about 100 fF).
 .subckt fda_s2 inp inn outp outn cm cmi nb pb vref pwr vdda vssa
-* Input pair at CM = vref (about 1.0 V): sources at 0.26-0.46 V over corners.
+* Input pair at CM = stage 1's output CM (vref and that loop's error, 0.97-1.14 V): sources at
+* 0.27-0.50 V over the sign-off corners and the crossings (operating point of fda_ac's
+* circuit; 0.27 V at ss, res low, -40 C, where the tails saturate at about 0.15 V).
 XM1 outn inp sp vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
 XM2 outp inn sn vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
 * Degeneration, 4 kohm.

@@ -237,3 +237,18 @@ balanced ocl_ota; not mended here, each on the pending list:
   loads (5.2 x the pb diode) then carry more than the tails: the CMFB-driven loads cannot
   give less than nothing. Next: a smaller fixed share (about 4.5 x) and a larger CMFB share, or
   vref from a V_GS-referenced source.
+- **Mended, first attempt: vref from a V_GS-referenced source.** The operating point of
+  fda_ac's circuit at ss_rc_low (printed device by device) showed the chain starting in stage
+  1: vref = 10 uA x 100 kohm fell to 0.76 V (res low, -40 C), stage 1's CMFB pair (lvt, V_GS
+  0.70 V) left its tail 66 mV (triode: 12 of 20 uA), so stage 1's output CM sat 40 mV under
+  vref, at 0.72 V; stage 2's pair sources then sat at 77 mV, its tails in triode at 42 uA,
+  its fixed loads pushed to their edge at the same 42 uA, the CMFB-driven loads off and the
+  outputs at 1.40 V. A fixed share of 4.5 x (45 uA) would still outrun those 42 uA. Fix in
+  spice/fda.sp: vref = V_GS of an nfet_01v8 diode at the tails' density (4/2 at 10 uA) + 10
+  uA x 24 kohm, so every lvt pair on vref keeps its tail's V_DS over corners; same current,
+  no other device changed. vref in the same operating point: 0.96-1.07 V over tt, ss, ff, the
+  three crossings' corners and ff at 1.62 V / ss at 1.98 V (was 0.76-1.31 V); stage 2's
+  tails at V_DS 0.27 V at ss_rc_low. `signoff sim` fda_loop and fda_ac, each at one of those
+  eight corners (the crossings through scripts/crossings.toml): at ss_rc_low output CM 0.945
+  V, phase margin 83.1 deg (stage 2: 87.0 deg, loop gain 16.3 dB); worst phase margin 62.4
+  deg, at ff_rc_high; gain 19.2-21.2 dB, -3 dB 66-91 MHz, 280-301 uA over the eight.
