@@ -10,6 +10,9 @@
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
 #                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
+#   make seq-netlist  the stock flow on rtl/seq.sv into build/seq_flow (a few minutes, every
+#                core), then spice/seq.sp (committed: the routed sequencer in the kit's cells,
+#                which pdown simulates) from its result by scripts/seq_netlist.py
 #   make setup   installs the Debian and Python packages (scripts/setup.sh)
 #   make cosim   the sequencer as a Verilator library for ngspice d_cosim: build/seq_cosim.so
 #   make model   the receiver's Verilog-A model compiled by OpenVAF: build/boltrx_rx.osdi (the
@@ -23,7 +26,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded
+.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded seq-netlist
 
 all: cosim model layout
 
@@ -92,3 +95,7 @@ robustness: setup all
 
 recorded: setup all
 	bash scripts/recorded.sh
+
+seq-netlist:
+	bash scripts/seq_flow.sh
+	python3 scripts/seq_netlist.py build/seq_flow/orfs/results/sky130hd/seq/base -o spice/seq.sp
