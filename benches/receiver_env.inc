@@ -10,13 +10,13 @@
 *   disturbance on pd_ret drives through the photodiode (the trim search's single-ended
 *   reference);
 * - the trim code through 1 kohm from the vddd level, code = 4*tcode2 + 2*tcode1 + tcode0
-*   (default 4, the trim search's best code at the typical corner: the photodiode's 0.57 pF
-*   plus the signal input's own wiring and junctions); the recorded runs (make recorded) may
+*   (default 3, the trim search's best code at the typical corner on the drawn core: the
+*   photodiode's 0.57 pF against the dummy array with its wiring); the recorded runs (make recorded) may
 *   change it while receiving: at trim_at the code becomes trim_to (1 ns edges). trim_to < 0,
-*   the default, is no change: the step's corners then lie at 1 s, past any run. Each source
-*   keeps its dc value, which the AC trim search alters;
+*   the default, is no change: the step's corners then lie at 1 s, past any run. The AC trim
+*   search sets the code through tcode2..tcode0 (alterparam, then reset);
 * - rxd loaded by a kit standard-cell input and 100 fF.
-.param tcode2=1 tcode1=0 tcode0=0
+.param tcode2=0 tcode1=1 tcode0=1
 .param trim_at=0 trim_to=-1
 .param trim_t0={trim_to<0?1:trim_at}
 .param trim_b2={trim_to<0?tcode2:floor(trim_to/4)}

@@ -7,7 +7,7 @@ $SIGNOFF_HEADER and the blocks' netlist $SIGNOFF_NETLIST). Steps, each one ngspi
 run folder, each raw file read back through boltrx.raw:
 1. Block simulations of the transistors:
    - core: the tia_ac circuit (core with the 0.57 pF photodiode at 10 uA background, the fda as
-     its load), at trim code 4 as in the receiver's benches. 1 A of AC into pd_in gives
+     its load), at trim code 3 as in the receiver's benches. 1 A of AC into pd_in gives
      Z(f) = (tp - tn) / I, fitted as -R_T / (1 + s/(w0*q) + s^2/w0^2) (least squares of 1/Z,
      each frequency by its relative error) from 100 kHz up to 1.5 x its -3 dB frequency; 1 V of
      AC on the sink's gate gives gm_sink = |tp - tn| / (R_T * V) at 100 kHz; 1 V of AC on pd_ret
@@ -33,7 +33,7 @@ run folder, each raw file read back through boltrx.raw:
      integrating the latch and the pole on the same 10 ns edge (model_delay) until the model's
      delay equals the transistors'.
    - the reference: the whole receiver on transistors (benches/trim_bench.inc: boltrx.sp with
-     every leaf block, the loop closed in slow mode, 10 uA background, trim code 4), 1 A of AC
+     every leaf block, the loop closed in slow mode, 10 uA background, trim code 3), 1 A of AC
      into pd_in: (op - on) / I.
 2. The model's AC in the same photodiode bench (0.57 pF and 100 Mohm from pd_in to pd_ret, rxd
    into a kit inverter and 100 fF): (op - on) / I. The bandwidth of each is the
@@ -280,14 +280,14 @@ def _head(title, header, netlist, root):
 
 
 def core_deck(root, header, netlist):
-    """The tia_ac circuit (benches/core_fixture.inc, vg's stand-in) at trim code 4, with 1 A of
+    """The tia_ac circuit (benches/core_fixture.inc, vg's stand-in) at trim code 3, with 1 A of
     AC into pd_in, then 1 V of AC in the sink's gate line, then 1 V of AC on pd_ret; beside it,
     as its own circuit, tia_noise's (core_fixture_loop, the offset loop closed on transistors)
     for the .noise, so the seeded noise holds the ota's noise at vg as rx's does."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
         f'.include "{root}/benches/core_fixture.inc"',
-        "XF tp tn core_fixture code2=1 code1=0 code0=0",
-        "XL tpl tnl core_fixture_loop code2=1 code1=0 code0=0",
+        "XF tp tn core_fixture code2=0 code1=1 code0=1",
+        "XL tpl tnl core_fixture_loop code2=0 code1=1 code0=1",
         ".control", "set num_threads=1",
         "ac dec 50 100k 1g", "write model_core_i.raw v(tp) v(tn)",
         "alter @i.xf.iph[acmag] = 0", "alter @v.xf.vvg[acmag] = 1",

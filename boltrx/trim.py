@@ -13,6 +13,19 @@ referred to that simulated single-ended response, not to a constant capacitance 
 input's own wiring and junctions go to vssa, not to pd_ret, so they carry none of it). It prints best_code and rejection_db
 (at the best code), and writes trim_sweep.csv beside the deck. Any failed run or unreadable
 file exits non-zero.
+
+The operating point. Each AC analysis starts from an operating point of the whole receiver
+with its loop closed, and that DC problem has a second solution: with C_int open at DC, the
+slew path's current can flow into the integrator's summing node X through R_s alone, with
+op - on at about -0.85 V, where no transient would stay. Left to itself, ngspice's search
+(Newton, gmin and source stepping) landed there at some codes, and those codes gave rejections
+of no meaning (54.8 dB at codes 0, 6 and 7 at tt, with rejections of 15-43 dB between them);
+nodesets from a good operating point did not hold it either. So the deck finds every
+operating point by ngspice's transient op alone (optran 0 0 0 100n 60u 0: no Newton from
+scratch, no stepping; 60 us of the powered circuit, the loop's slow mode settling with it), and
+before each AC analysis it prints the loop's state, vg and op - on. A code whose loop is not
+settled (|op - on| over 5 mV, or vg outside 0.46-0.92 V, the ota's receiving range) fails the
+bench.
 """
 
 import math
@@ -29,19 +42,37 @@ CODES = range(8)
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|can't find|unable to open")
 
 
+OP_MAX_MV = 5.0              # |op - on| of a settled loop (the ota's offset: under 1.1 mV)
+VG_RANGE = (0.46, 0.92)      # vg while receiving, dark to 15 uA (spice/core.sp)
+OPTRAN = "optran 0 0 0 100n 60u 0"   # operating points by a 60 us transient only (see above)
+OP_LINE = re.compile(r"^trim_op (\S+): vg = (\S+) dop_mv = (\S+)$", re.M)
+
+
+def _head(root, header, netlist):
+    return [f'.include "{header}"', f'.include "{netlist}"',
+            f'.include "{root}/spice/boltrx.sp"',
+            f'.include "{root}/benches/trim_bench.inc"']
+
+
+def _op_print(name):
+    return ["op", "let trim_vg = v(xrx.vg)", "let trim_dop = (v(xrx.op) - v(xrx.on)) * 1e3",
+            f'echo "trim_op {name}: vg = $&trim_vg dop_mv = $&trim_dop"']
+
+
 def deck_text(root, header, netlist, vddd):
-    lines = [f"boltrx trim search at 1 MHz",
-             f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{root}/spice/boltrx.sp"',
-             f'.include "{root}/benches/trim_bench.inc"',
-             ".control", "set num_threads=1",
-             "alter @iac[acmag] = 1", "alter @vret[acmag] = 0",
-             f"ac lin 1 {F_TEST:g} {F_TEST:g}", "write trim_ref.raw v(xrx.op) v(xrx.on)",
-             "alter @iac[acmag] = 0", "alter @vret[acmag] = 1"]
+    lines = [f"boltrx trim search at 1 MHz", *_head(root, header, netlist),
+             ".control", "set num_threads=1", OPTRAN,
+             "alter @iac[acmag] = 1", "alter @vret[acmag] = 0", *_op_print("ref"),
+             f"ac lin 1 {F_TEST:g} {F_TEST:g}", "write trim_ref.raw v(xrx.op) v(xrx.on)"]
     for code in CODES:
+        # the code through the bench's parameters (its sources are PWL, whose time-0 value the
+        # transient op takes, not an altered dc); reset rebuilds the circuit with them, and the
+        # AC magnitudes are set again after it
         bits = [(code >> n) & 1 for n in (2, 1, 0)]
-        lines += [f"alter vt{2 - n} dc = {vddd * bit:g}" for n, bit in enumerate(bits)]
-        lines += [f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on) i(vpdc)"]
+        lines += [f"alterparam tcode{2 - n} = {bit}" for n, bit in enumerate(bits)]
+        lines += ["reset", "alter @iac[acmag] = 0", "alter @vret[acmag] = 1"]
+        lines += [*_op_print(f"c{code}"),
+                  f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on) i(vpdc)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -98,10 +129,26 @@ def run_ngspice(folder, deck):
         raise MeasureError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
 
 
+def check_ops(log_text):
+    """Every operating point the sweep printed (ref and codes 0..7) is the settled loop."""
+    found = {name: (float(vg), float(dop)) for name, vg, dop in OP_LINE.findall(log_text)}
+    wanted = ["ref"] + [f"c{code}" for code in CODES]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"the sweep printed no operating point for {', '.join(missing)}")
+    for name in wanted:
+        vg, dop = found[name]
+        if abs(dop) > OP_MAX_MV or not VG_RANGE[0] <= vg <= VG_RANGE[1]:
+            raise MeasureError(f"the operating point at {name} is no settled loop: vg {vg:.3f} V, "
+                               f"op - on {dop:.2f} mV")
+    return found
+
+
 def ac_search(folder, header, netlist, vddd):
     """{code: rejection dB} of the AC sweep, run in folder."""
     (folder / "trim.sp").write_text(deck_text(Path.cwd(), header, netlist, vddd))
     run_ngspice(folder, "trim.sp")
+    check_ops((folder / "trim.log").read_text())
     return rejections(folder)
 
 

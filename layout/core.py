@@ -223,20 +223,24 @@ def mim(name, w, l):
     return d
 
 
-def dummy_array(name):
-    """The dummy input's 0.46 pF: the fixed 15 x 15 um plate in the middle, the 30 fF units
-    in a column on either side of it. Each bit's units sit point-symmetric about the plate's
+def dummy_array(name, plate=14.5):
+    """The dummy input's fixed plate (plate x plate um) in the middle, the 30 fF units in a
+    column on either side of it. Each bit's units sit point-symmetric about the plate's
     centre (common centroid): bit 2 in the four corners, bit 1 at left-second and
     right-third, bit 0 at left-third (its mirror place stays empty). Top plates (the dummy
     input) are joined on met4; the units' bottom plates leave sideways on met3 to met2 lines
-    beside the columns, which run to the channel."""
+    beside the columns, which run to the channel. The plate is 14.5 um, not the 15 um of a
+    0.46 pF plate alone: the dummy input's own wiring to pd_ret (about 21 fF, core_ac) and the
+    off units' share through the bit lines' coupling make up the rest, which the photodiode's
+    side does not have (spice/dummy_cap.sp gives the trim runs)."""
     d, unit, gap = Dev(name), 3.72, 1.6
-    mim_plate(d, 0, 0, 15, 15)
-    rows = [snap(7.5 - (4 * unit + 3 * gap) / 2 + k * (unit + gap)) for k in range(4)][::-1]  # top first
-    left, right = -gap - unit, 15 + gap
+    p = plate
+    mim_plate(d, 0, 0, p, p)
+    rows = [snap(p / 2 - (4 * unit + 3 * gap) / 2 + k * (unit + gap)) for k in range(4)][::-1]  # top first
+    left, right = -gap - unit, snap(p + gap)
     places = {("L", 0): "b2", ("L", 1): "b1", ("L", 2): "b0", ("L", 3): "b2",
               ("R", 0): "b2", ("R", 2): "b1", ("R", 3): "b2"}
-    lines = {"L": {"b2": -7.0, "b1": -7.6, "b0": -8.2}, "R": {"b2": 22.0, "b1": 22.6}}
+    lines = {"L": {"b2": -7.0, "b1": -7.6, "b0": -8.2}, "R": {"b2": snap(p + 7.0), "b1": snap(p + 7.6)}}
     lowest = {}
     for (side, k), bit in places.items():
         x, y = (left if side == "L" else right), rows[k]
@@ -253,21 +257,21 @@ def dummy_array(name):
         if side == "L":
             d.box("m4", x + unit - 0.5, yc - 0.5, -0.4, yc + 0.5)
         else:
-            d.box("m4", 15.4, yc - 0.5, x + 0.5, yc + 0.5)
+            d.box("m4", snap(p + 0.4), yc - 0.5, x + 0.5, yc + 0.5)
     # met4 spines in the gaps, 0.6 um from the plates' met4 (wide metal wants 0.4)
     top = rows[0] + unit
-    for sx in (-1.2, 15.4):
+    for sx in (-1.2, snap(p + 0.4)):
         d.box("m4", sx, rows[-1] + 0.3, sx + 0.8, top - 0.3)
     d.box("m4", -1.2, 5.0, 0.5, 6.0)
-    d.box("m4", 14.5, 5.0, 16.2, 6.0)
+    d.box("m4", snap(p - 0.5), 5.0, snap(p + 1.2), 6.0)
     for (side, bit), y in lowest.items():
         x = lines[side][bit]
         d.box("m2", x - STUB / 2, y - 0.185, x + STUB / 2, top + 0.3)
         d.pin(f"{bit}{side}", x, top + 0.3, "m2")
     # bottom plate of the fixed part (pd_ret) and the top plate (dummy input)
-    d.box("m3", 5.6, 15.0, 6.6, 16.0)
-    d.pin("bot", 6.1, 15.6, "m3")
-    d.pins["top"] = top_tap(d, 9.5, 15)
+    d.box("m3", 5.6, p, 6.6, snap(p + 1.0))
+    d.pin("bot", 6.1, snap(p + 0.6), "m3")
+    d.pins["top"] = top_tap(d, 9.5, p)
     return d
 
 

@@ -10,7 +10,7 @@
 #      models and seed, after a check that the two decks draw the same mismatch);
 #   2. rx at tt with a runt on en of 1 ns and of 30 ns at 25 us while receiving (benches/rx.sp:
 #      runt_at, runt_w), and the window after it (scripts/recorded.py window --runt);
-#   3. rx at tt with the trim code changed from 4 to 5 and from 4 to 3 at 25 us
+#   3. rx at tt with the trim code changed from 3 to 4 and from 3 to 2 at 25 us
 #      (benches/receiver_env.inc: trim_at, trim_to), and the window after it.
 # Every run has its own folder under build/recorded/; two simulations at most run at once.
 # The script exits 1 when a run or an analysis gave no figures (the file still records it);
@@ -113,15 +113,15 @@ if [ $record_only = 0 ]; then
   sim rx_runt_1n rx --corner tt --at runt_at="$at" --at runt_w=1n &
   sim rx_runt_30n rx --corner tt --at runt_at="$at" --at runt_w=30n &
   wait
-  sim rx_trim_5 rx --corner tt --at trim_at="$at" --at trim_to=5 &
-  sim rx_trim_3 rx --corner tt --at trim_at="$at" --at trim_to=3 &
+  sim rx_trim_4 rx --corner tt --at trim_at="$at" --at trim_to=4 &
+  sim rx_trim_2 rx --corner tt --at trim_at="$at" --at trim_to=2 &
   wait
   echo $(( ($(date +%s) - started + 59) / 60 )) > "$runs/minutes"
   echo "$(date -u +%Y-%m-%d), commit $(git rev-parse --short HEAD)$(dirty), with \`signoff sim $config\`" > "$runs/made"
   [ "$(sources)" = "$before" ] || sed -i "s/\$/; the sources changed while the runs ran (digest $before before, $(sources) after), so the runs may not be of one state/" "$runs/made"
 fi
 for name in rx_runt_1n rx_runt_30n; do analyse "$name" --runt; done
-for name in rx_trim_5 rx_trim_3; do analyse "$name"; done
+for name in rx_trim_4 rx_trim_2; do analyse "$name"; done
 minutes=$(cat "$runs/minutes" 2>/dev/null || echo "?")
 
 # ---- the record
@@ -133,7 +133,7 @@ failures() {
   [ "$offsets_rc" = 0 ] || echo "worst offset seeds: $(tail -n 1 "$runs/offsets.txt")"
   grep -h ": not measured: " "$runs/offsets.txt" | sed 's/^offsets: /offset sample /'
 
-  for name in rx_tt offset rx_runt_1n rx_runt_30n rx_trim_5 rx_trim_3; do
+  for name in rx_tt offset rx_runt_1n rx_runt_30n rx_trim_4 rx_trim_2; do
     line=$(grep -h -E "^(rx|offset) " "$runs/$name.log" 2>/dev/null | head -n 1)
     if [ -z "$line" ]; then echo "$name: no result ($(tail -n 1 "$runs/$name.log" 2>/dev/null))"
     elif ! echo "$line" | grep -q -E ": [A-Za-z_][A-Za-z0-9_]*="; then echo "$name: $line"; fi
@@ -142,7 +142,7 @@ failures() {
     [ "$(cat "$runs/$name.rc" 2>/dev/null)" = 0 ] || echo "$name: no result ($(tail -n 1 "$runs/$name.log" 2>/dev/null || echo 'not run'))"
     [ ! -f "$runs/$name.rows" ] || grep -q "^row " "$runs/$name.rows" || echo "$name: rows not judged ($(tail -n 1 "$runs/$name.rows"))"
   done
-  for name in rx_runt_1n rx_runt_30n rx_trim_5 rx_trim_3; do
+  for name in rx_runt_1n rx_runt_30n rx_trim_4 rx_trim_2; do
     grep -q "^wrong_cells = " "$runs/$name.window" 2>/dev/null || echo "$name: no window figures ($(tail -n 1 "$runs/$name.window" 2>/dev/null))"
   done
 }
@@ -152,9 +152,9 @@ misses() {
   grep -h "^row " "$runs/offset.log" | grep -v ", met" | sed 's/^/offset: /'
   for sign in pos neg; do grep -h "^row " "$runs/rx_seed_$sign.rows" 2>/dev/null | grep -v ", met" | sed "s/^/rx at the worst $sign seed: /"; done
   for name in rx_runt_1n rx_runt_30n; do grep -h "^outcome: neither" "$runs/$name.window" 2>/dev/null | sed "s/^outcome: /${name#rx_runt_} runt: /"; done
-  for name in rx_trim_5 rx_trim_3; do
+  for name in rx_trim_4 rx_trim_2; do
     n=$(sed -n 's/^wrong_cells = //p' "$runs/$name.window" 2>/dev/null)
-    if [ -n "$n" ] && [ "$n" != 0 ]; then echo "trim 4 -> ${name#rx_trim_}: $n wrong cells after the change"; fi
+    if [ -n "$n" ] && [ "$n" != 0 ]; then echo "trim 3 -> ${name#rx_trim_}: $n wrong cells after the change"; fi
   done
   failures
 }
@@ -220,8 +220,8 @@ extracted=$(grep -h -o -E "^\* [A-Za-z0-9_]+, extracted by [A-Za-z]+" "$runs"/rx
   echo
   echo "## Trim code changed while receiving"
   echo
-  echo "The trim code steps from 4 (the default) at $at, 1 ns edges on each bit through the bench's 1 kohm."
-  for name in rx_trim_5 rx_trim_3; do event "4 -> ${name#rx_trim_}" "$name"; done
+  echo "The trim code steps from 3 (the default) at $at, 1 ns edges on each bit through the bench's 1 kohm."
+  for name in rx_trim_4 rx_trim_2; do event "3 -> ${name#rx_trim_}" "$name"; done
   echo
   echo "## Misses"
   echo

@@ -16,8 +16,14 @@
 * sit at the switches' n-well level through the junctions).
 .subckt dummy_cap in pd_ret trim2 trim1 trim0 vdda vssa
 
-* Fixed plate: 15 x 15 um, 459 fF (the kit model: 403 / 459 / 518 fF at ff / tt / ss).
-XC0 in pd_ret sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Fixed plate: 14.5 x 14.5 um, 429 fF (the kit model: 377 / 429 / 484 fF at ff / tt / ss).
+* Not the 459 fF of a 15 um plate: drawn, the dummy input carries about 21 fF of its own wiring
+* to pd_ret (core_ac) that pd_in does not, and its off units reach pd_ret a little through the
+* bit lines' coupling (extracted: 12-15 fF between bit lines, 12 fF from bit 2's to pd_ret).
+* With 15 um the best code at ss lay below code 0 (trim: 29.7 dB at code 0). With 14.5 um the
+* best codes are 3 / 1 / 6 at tt / ss / ff (trim, extracted core: 39.9 / 37.9 / 42.1 dB), each
+* corner's best between two codes inside 0..7: the range is centred on the corners' spread.
+XC0 in pd_ret sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * Unit: 3.72 x 3.72 um, 30 fF (the kit model at tt).
 XC10 in b0 sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72

@@ -64,7 +64,10 @@ def test_missing_sweep_file_is_refused(tmp_path):
 def test_deck_sets_every_code():
     text = trim.deck_text(ROOT, "h.spice", "n.spice", 1.8)
     assert text.count("ac lin 1 1e+06 1e+06") == 9
-    assert "alter vt2 dc = 1.8" in text and "alter vt0 dc = 0" in text
+    # code 5 = 101: through the bench's parameters, then the circuit rebuilt
+    five = text.split('echo "trim_op c4')[1].split('echo "trim_op c5')[0]
+    assert "alterparam tcode2 = 1" in five and "alterparam tcode1 = 0" in five and "alterparam tcode0 = 1" in five
+    assert five.index("alterparam tcode0 = 1") < five.index("reset") < five.index("alter @vret[acmag] = 1")
     assert "write trim_c7.raw" in text
 
 
@@ -81,3 +84,40 @@ def test_ac_reader_on_a_real_file(tmp_path):
     (tmp_path / "cut.raw").write_bytes((tmp_path / "ac.raw").read_bytes()[:-8])
     with pytest.raises(MeasureError):
         raw.read_ac(tmp_path / "cut.raw", ["v(op)"])
+
+
+def _op_log(**bad):
+    lines = []
+    for name in ["ref"] + [f"c{c}" for c in range(8)]:
+        vg, dop = bad.get(name, (0.7545, 0.149))
+        lines.append(f"trim_op {name}: vg = {vg} dop_mv = {dop}")
+    return "\n".join(lines) + "\n"
+
+
+def test_settled_operating_points_pass():
+    assert len(trim.check_ops(_op_log())) == 9
+
+
+def test_an_unsettled_code_fails_the_sweep():
+    # the loop left unsettled: op - on at the DC analysis's second solution, or vg at a rail
+    with pytest.raises(MeasureError, match="at c6 is no settled loop"):
+        trim.check_ops(_op_log(c6=(0.7545, 180.0)))
+    with pytest.raises(MeasureError, match="at c0 is no settled loop"):
+        trim.check_ops(_op_log(c0=(1.8, 0.1)))
+
+
+def test_a_missing_operating_point_fails_the_sweep():
+    text = _op_log().replace("trim_op c3:", "something else:")
+    with pytest.raises(MeasureError, match="no operating point for c3"):
+        trim.check_ops(text)
+
+
+def test_every_operating_point_comes_from_the_transient_op_and_is_printed():
+    text = trim.deck_text(ROOT, "h.spice", "n.spice", 1.8)
+    control = text.split(".control", 1)[1].splitlines()
+    assert trim.OPTRAN in control
+    assert control.index(trim.OPTRAN) < min(n for n, line in enumerate(control) if line.startswith("ac "))
+    # one printed operating point before each AC analysis: the reference and eight codes
+    prints = [line for line in control if line.startswith('echo "trim_op ')]
+    acs = [line for line in control if line.startswith("ac ")]
+    assert len(prints) == len(acs) == 9

@@ -152,6 +152,17 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   then reads 6.60 / 5.34 / 8.03 nA rms at tt / ss / ff (was 5.22 / 4.54 / 5.85 without the
   ota's noise).
 
+- **pdown with the routed sequencer read 0.608 uA once, with one clock pulse through the
+  clock gate in power-down** (pdown, ff, the sequencer as kit transistors; a by-hand copy with
+  the sequencer on a supply of its own showed it: the clock gate's latch settled in its other
+  state during one clk edge at 2.43 us, and vddd's share was 660 nA instead of about 250 nA).
+  Cause: the time step inside clk's 0.5 ns edges, a numerical flip, not the circuit (a 0.2 ns
+  or 0.1 ns step cap gave no flip). Fix: `.option trtol=1` in pdown (steps inside the edges
+  cut to about a third, same CPU time): 0.638 uA, of which the routed sequencer leaks 7.4 nA
+  at ff/85 C; its clock tree does not toggle (gclk under 1 mV). The switching current of
+  the clk input stage is good to about +-15 % with this step control (329 and 305 nA of vddd
+  with 0.2 and 0.1 ns caps), against a row with about 3x margin.
+
 ## Sequencer bench
 
 - **Unknown outputs in the reset test** (seq_bench, first run). Cause: the bench started en
@@ -216,6 +227,33 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   1.00 at tt, 0.88 at ss, 1.09 at ff against 300 K): tia_noise gives 5.22 / 4.54 / 5.85 nA
   rms at tt / ss / ff on the extracted core (5.27 / 4.58 / 5.92 on the schematic with
   wire-load estimates).
+
+- **The trim rejection at ss: 29.7 dB, under the 30 dB stretch row, and the trim search's
+  operating points** (trim, extracted core; three attempts, each run with `signoff sim
+  signoff/boltrx.toml trim --corner tt,ss,ff`). With the 15 um fixed plate the best code at ss
+  was the bottom one and the rejection still rose towards it: the drawn dummy input carries
+  about 21 fF of its own wiring to pd_ret that pd_in does not (core_ac).
+  1. A smaller fixed plate, 14.35 um: 54.6 / 30.3 / 37.7 dB at tt / ss / ff, with codes 3, 4
+     and 5 within a few dB at tt, and other plates (14.2, 14.5) giving best codes that did not
+     move with the plate. Cause, found from the sweeps' logs: the search's AC analyses start
+     from operating points of the whole receiver, and that DC problem has a second solution
+     (with C_int open at DC the slew path's current flows into X through R_s alone, op - on
+     at about -0.85 V); ngspice's Newton, gmin and source stepping landed there at some codes
+     and the bench read the result as a rejection (the 15 um runs at tt logged the same stepping
+     failures; which codes they left on the second solution was not checked).
+  2. Nodesets from one good operating point, and off units' far plates held at vssa by three
+     nfets (on the suspicion, from the extracted 12-15 fF between the bit lines, that floating
+     off units made the steps uneven): codes still landed on the second solution. The nfets
+     were taken out again: with the bench mended (3.) the floating off units give clean,
+     monotonic sweeps, and held off units would load the dummy input with up to 210 fF that the
+     signal input does not have.
+  3. Fix: every operating point by ngspice's transient op alone (`optran 0 0 0 100n 60u 0`),
+     the code set through the bench's parameters and a reset (the transient op reads the trim
+     sources' PWL, not an altered dc), and the loop's state printed and checked before each
+     AC analysis (|op - on| <= 5 mV, vg in 0.46-0.92 V), so a code whose loop is not settled
+     fails the bench. With that, the fixed plate at 14.5 um centres the range on the corners'
+     spread: best codes 3 / 1 / 6, rejection 39.9 / 37.9 / 42.1 dB at tt / ss / ff. The
+     default code of the receiver's benches is now 3 (was 4).
 
 ## Crossings of the ranges
 
