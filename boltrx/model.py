@@ -68,7 +68,7 @@ import numpy as np
 
 from . import MeasureError, command, raw, rx
 from .edges import crossings
-from .trim import environment, run_ngspice
+from .trim import OPTRAN, check_ops, environment, op_print, run_ngspice
 
 C_PD = 0.57e-12
 F_REF = 1e6                 # the level against which the bandwidth is read
@@ -399,11 +399,13 @@ def cmp_deck(root, header, netlist):
 
 
 def ref_deck(root, header, netlist):
-    """The whole receiver on transistors, 1 A of AC into pd_in."""
+    """The whole receiver on transistors, 1 A of AC into pd_in. Its operating point as the trim
+    search finds its own (boltrx.trim: the loop's DC problem has a second solution, so a 60 us
+    transient op alone), printed for ref_settled."""
     return "\n".join(_head("boltrx model: the receiver's AC on transistors", header, netlist, root) + [
         f'.include "{root}/spice/boltrx.sp"', f'.include "{root}/benches/trim_bench.inc"',
-        ".control", "set num_threads=1",
-        "alter @iac[acmag] = 1",
+        ".control", "set num_threads=1", OPTRAN,
+        "alter @iac[acmag] = 1", *op_print("ref"),
         "ac dec 50 100k 1g", "write model_ref.raw v(xrx.op) v(xrx.on) v(xrx.tp) v(xrx.tn)",
         ".endc", ".end"]) + "\n"
 
@@ -593,6 +595,7 @@ def run():
     run_ngspice(folder, "model_ac.sp")
     (folder / "model_tran.sp").write_text(model_tran_deck(root, header, netlist, osdi, params, sig_n))
     run_ngspice(folder, "model_tran.sp")
+    check_ops((folder / "model_ref.log").read_text(), ["ref"])
     f, h_ref = _diff(folder / "model_ref.raw", "v(xrx.op)", "v(xrx.on)")
     bw_ref = bandwidth(f, h_ref)
     _, h_tia = _diff(folder / "model_ref.raw", "v(xrx.tp)", "v(xrx.tn)")

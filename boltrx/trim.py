@@ -54,7 +54,7 @@ def _head(root, header, netlist):
             f'.include "{root}/benches/trim_bench.inc"']
 
 
-def _op_print(name):
+def op_print(name):
     return ["op", "let trim_vg = v(xrx.vg)", "let trim_dop = (v(xrx.op) - v(xrx.on)) * 1e3",
             f'echo "trim_op {name}: vg = $&trim_vg dop_mv = $&trim_dop"']
 
@@ -62,7 +62,7 @@ def _op_print(name):
 def deck_text(root, header, netlist, vddd):
     lines = [f"boltrx trim search at 1 MHz", *_head(root, header, netlist),
              ".control", "set num_threads=1", OPTRAN,
-             "alter @iac[acmag] = 1", "alter @vret[acmag] = 0", *_op_print("ref"),
+             "alter @iac[acmag] = 1", "alter @vret[acmag] = 0", *op_print("ref"),
              f"ac lin 1 {F_TEST:g} {F_TEST:g}", "write trim_ref.raw v(xrx.op) v(xrx.on)"]
     for code in CODES:
         # the code through the bench's parameters (its sources are PWL, whose time-0 value the
@@ -71,7 +71,7 @@ def deck_text(root, header, netlist, vddd):
         bits = [(code >> n) & 1 for n in (2, 1, 0)]
         lines += [f"alterparam tcode{2 - n} = {bit}" for n, bit in enumerate(bits)]
         lines += ["reset", "alter @iac[acmag] = 0", "alter @vret[acmag] = 1"]
-        lines += [*_op_print(f"c{code}"),
+        lines += [*op_print(f"c{code}"),
                   f"ac lin 1 {F_TEST:g} {F_TEST:g}", f"write trim_c{code}.raw v(xrx.op) v(xrx.on) i(vpdc)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -129,13 +129,14 @@ def run_ngspice(folder, deck):
         raise MeasureError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
 
 
-def check_ops(log_text):
-    """Every operating point the sweep printed (ref and codes 0..7) is the settled loop."""
+def check_ops(log_text, wanted=None):
+    """Every operating point the run printed (op_print; by default the sweep's: ref and codes
+    0..7) is the settled loop."""
     found = {name: (float(vg), float(dop)) for name, vg, dop in OP_LINE.findall(log_text)}
-    wanted = ["ref"] + [f"c{code}" for code in CODES]
+    wanted = wanted or ["ref"] + [f"c{code}" for code in CODES]
     missing = [name for name in wanted if name not in found]
     if missing:
-        raise MeasureError(f"the sweep printed no operating point for {', '.join(missing)}")
+        raise MeasureError(f"the run printed no operating point for {', '.join(missing)}")
     for name in wanted:
         vg, dop = found[name]
         if abs(dop) > OP_MAX_MV or not VG_RANGE[0] <= vg <= VG_RANGE[1]:
