@@ -49,8 +49,18 @@ Vstp stp pd_in 0
 
 .control
 set num_threads=1
-* slow mode
+* slow mode. The operating point first, checked: the loop's DC problem has a second solution
+* (op - on near -0.85 V, the slew path's current into X through R_s alone; boltrx/trim.py),
+* and a loop gain taken there would mean nothing. Settled: |op - on| <= 5 mV, vg in 0.46-0.92 V.
+op
+let dop_s = abs(v(op) - v(on)) * 1e3
+let vg_s = v(vgo)
+echo "check: slow mode's operating point: vg $&vg_s V, |op - on| $&dop_s mV"
+set dop_s_op = "$&dop_s"
+set vg_s_op = "$&vg_s"
 ac dec 40 10 100meg
+let dop_s = $dop_s_op
+let vg_s = $vg_s_op
 let t = -v(vgo)/v(vgs)
 let tm = mag(t)
 let tph = 180/pi*cph(t)
@@ -59,17 +69,29 @@ meas ac fhp_s when tm=1 fall=1
 meas ac ph_s find tph at=fhp_s
 let pm_slow = 180 + ph_s
 let fhs = fhp_s/1e3
-if phl_slow < 0
-  echo "pm_slow_deg = $&pm_slow"
-  echo "fhp_slow_khz = $&fhs"
+if dop_s > 5 or vg_s < 0.46 or vg_s > 0.92
+  echo "error: the loop is not settled at slow mode's operating point; no figure"
 else
-  echo "ocl_loop: positive feedback in slow mode (low-frequency phase $&phl_slow deg)"
+  if phl_slow < 0
+    echo "pm_slow_deg = $&pm_slow"
+    echo "fhp_slow_khz = $&fhs"
+  else
+    echo "ocl_loop: positive feedback in slow mode (low-frequency phase $&phl_slow deg)"
+  end
 end
 * fast mode
 alterparam fast_on=1
 alterparam fast_after=1
 reset
+op
+let dop_f = abs(v(op) - v(on)) * 1e3
+let vg_f = v(vgo)
+echo "check: fast mode's operating point: vg $&vg_f V, |op - on| $&dop_f mV"
+set dop_f_op = "$&dop_f"
+set vg_f_op = "$&vg_f"
 ac dec 40 10 100meg
+let dop_f = $dop_f_op
+let vg_f = $vg_f_op
 let t = -v(vgo)/v(vgs)
 let tm = mag(t)
 let tph = 180/pi*cph(t)
@@ -78,11 +100,15 @@ meas ac fhp_f when tm=1 fall=1
 meas ac ph_f find tph at=fhp_f
 let pm_fast = 180 + ph_f
 let fhf = fhp_f/1e3
-if phl_fast < 0
-  echo "pm_fast_deg = $&pm_fast"
-  echo "fhp_fast_khz = $&fhf"
+if dop_f > 5 or vg_f < 0.46 or vg_f > 0.92
+  echo "error: the loop is not settled at fast mode's operating point; no figure"
 else
-  echo "ocl_loop: positive feedback in fast mode (low-frequency phase $&phl_fast deg)"
+  if phl_fast < 0
+    echo "pm_fast_deg = $&pm_fast"
+    echo "fhp_fast_khz = $&fhf"
+  else
+    echo "ocl_loop: positive feedback in fast mode (low-frequency phase $&phl_fast deg)"
+  end
 end
 * from power-down with data present: the wake, then the steps
 alterparam fast_on=1
