@@ -10,6 +10,9 @@
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
 #                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
+#   make records  long records on the model: 100,000 cells at tt, ss and ff, ambient-light
+#                modulation at tt, and rx on transistors against the model at two points
+#                -> doc/records.md (about 50 min; two simulations at a time)
 #   make seq-netlist  the stock flow on rtl/seq.sv into build/seq_flow (a few minutes, every
 #                core), then spice/seq.sp (committed: the routed sequencer in the kit's cells,
 #                which pdown simulates) from its result by scripts/seq_netlist.py
@@ -26,7 +29,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded seq-netlist
+.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded records seq-netlist
 
 all: cosim model layout
 
@@ -99,3 +102,6 @@ recorded: setup all
 seq-netlist:
 	bash scripts/seq_flow.sh
 	python3 scripts/seq_netlist.py build/seq_flow/orfs/results/sky130hd/seq/base -o spice/seq.sp
+
+records: setup all
+	python3 scripts/records.py run
