@@ -76,8 +76,9 @@ made yet.
      - blocks powerdown, hidden
      - the kit clock gate on clk, enabled by en; ``pdown`` runs with clk toggling and the gate
        as kit transistors; the synthesised sequencer as kit transistors once the flow exists.
-     - ``pdown`` with clk toggling (clock gate as kit transistors); the synthesised sequencer
-       in ``pdown`` is pending with the flow
+     - ``pdown`` with clk toggling: the kit clock gate and the routed sequencer as kit
+       transistors (``spice/seq.sp``, from the stock flow by ``make seq-netlist``); the design
+       bench ``seq_gates`` checks the gates' sequence (pwr after 2 clocks, fast for 90)
    * - R9
      - Dark wake (0 uA): the sink's gm drops 3.7 times, the loop settles in 50-80 us, and a
        count-based ready flag would rise on an unsettled loop.

@@ -242,8 +242,42 @@ def main(argv=None):
     return 0
 
 
+CHECK_ROW = re.compile(r"^\| ambient \| .*?ambient ([0-9.]+) (Hz|kHz|MHz) at d = ([0-9.]+) %.*?"
+                       r"\| (core extracted, rest schematic|model \([^|]*\)) \| (\d+) \| (\d+) \|", re.M)
+UNIT = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6}
+
+
 def modulation(path, out):
-    raise MeasureError(f"{path}: the modulation plot is not written yet")
+    """The ambient records (doc/records_modulation.csv, written by scripts/records.py, its first
+    line a comment) and the transistor check of one point (doc/records.md beside it)."""
+    with open(path) as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    if not rows:
+        raise MeasureError(f"{path}: no ambient records")
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner in sorted({r["corner"] for r in rows}):
+        mine = sorted((r for r in rows if r["corner"] == corner), key=lambda r: float(r["f_hz"]))
+        f = [float(r["f_hz"]) for r in mine]
+        d = [float(r["depth_pct"]) for r in mine]
+        ax.loglog(f, d, "o-", label=f"model, {corner}")
+        for r in mine:
+            if r["result"].startswith(">="):
+                ax.annotate("", (float(r["f_hz"]), float(r["depth_pct"]) * 1.6), (float(r["f_hz"]), float(r["depth_pct"])),
+                            arrowprops={"arrowstyle": "->", "color": "grey"})
+    checks = CHECK_ROW.findall((path.parent / "records.md").read_text())
+    if not checks:
+        raise MeasureError(f"{path.parent / 'records.md'}: no transistor check of an ambient point")
+    for freq, unit, depth, source, cells, wrong in checks:
+        if source.startswith("core extracted"):
+            ax.plot([float(freq) * UNIT[unit]], [float(depth)], "x", color="tab:red", markersize=9,
+                    label=f"transistors at the model's depth: {wrong} wrong cells")
+    ax.set_ylim(top=250)
+    ax.set_xlabel("frequency of the ambient sine (Hz)")
+    ax.set_ylabel("largest depth with no wrong cell (%)")
+    ax.set_title("Ambient-light modulation on 10 uA (make records; model, one point on transistors)", fontsize=9)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=8)
+    _save(fig, out, "modulation.png")
 
 
 if __name__ == "__main__":
