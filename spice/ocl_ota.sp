@@ -12,12 +12,13 @@
 * C_int from X to vg; P, its + input, takes on through the twin R_sp (and R_xp) with C_P = C_int
 * to vssa. The two-stage amplifier holds X = P, so
 *   vg = (on - op)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
-* and the fda outputs' common mode does not reach vg. Gm = 1/R: 73.6 / 68.5 / 81.1 nS slow,
-* 240.6 / 224.1 / 264.8 nS fast at tt / ss / ff (ratio 3.27), C_int 19.4 / 21.7 / 17.2 pF
+* and the fda outputs' common mode does not reach vg. Gm = 1/R: 73.6 / 68.5 / 81.0 nS slow,
+* 240.6 / 224.1 / 264.8 nS fast at tt / ss / ff (ratio 3.27), C_int 19.4 / 21.7 / 17.1 pF
 * (ota_dc: C_int from the current through it over the voltage across it, Gm from vg, 2 kHz, the
 * DC loop closed in the bench). Only resistors change with the mode. The loop's corner
 * f_HP = K Gm/(2 pi C_int), K = gm_sink R_T A_FDA ~ 56: 35.7 kHz slow and 108.9 kHz fast at tt,
-* phase margin 76.7 and 71.8 deg (ocl_loop, tt). At DC no current flows in R_s or R_sp, so the
+* phase margin 76.7 / 74.7 / 79.2 deg slow and 71.8 / 69.8 / 74.6 deg fast at tt / ss / ff
+* (ocl_loop). At DC no current flows in R_s or R_sp, so the
 * loop settles where op - on = V_os + R_s I_X, V_os the amplifier's offset and I_X what leaks
 * into X.
 *
@@ -28,8 +29,9 @@
 *   pair MA1/MA2 (120 um^2 each): 0.50 mV a device, 0.70 mV the pair                  0.7 nA
 *   mirror MLD/MLO (4 um^2 each): 7.7 mV the pair / 3                                  2.5 nA
 *   second stage: divided by the first stage's gain (about 80)                       < 0.1 nA
-*   systematic (op - on at balance, mismatch off): 0.14 / 0.02 / 1.0 mV (tt/ss/ff)    <= 1.0 nA
-*     (at ff/85 C mostly leakage into X, about 70 pA through R_s)
+*   systematic (op - on at balance, mismatch off): 0.14 / 0.02 / 1.3 mV (tt/ss/ff)    <= 1.3 nA
+*     (at ff/85 C mostly leakage into X, about 90 pA through R_s; 70 pA before the
+*     detector's keep-alive, which raises the slew outputs' idle gates: 45 to 60 mV at ss_hot)
 *   the comparator's offset (not cancelled: the loop senses the fda output)          2.5 nA
 *   root sum of squares                                                              ~ 3.7 nA
 *
@@ -42,10 +44,11 @@
 * 27 %). Not the 15 nV/rtHz aimed at: the kit's nfet channel noise (about 2.2 x 4kT gm)
 * on a 118 uS pair; a larger C_c would narrow the band but adds slew error (see C_c below).
 *
-* Supply current beside the 10 uA of ib: 32.2 / 32.0 / 32.4 uA (ota_dc, tt / ss / ff): tail
-* 10, second stage 20, window detector about 2. Power-down: 1.4 nA at tt, 0.19 uA at ff/85 C
-* (ota_dc), vg at vdda. Slew currents: up 0.72 / 0.68 / 0.74 uA, down 3.0 / 2.7 / 2.9 uA
-* (ota_dc; vg falls at 0.17 / 0.15 / 0.19 V/us from 0.9 to 0.7 V on the wake).
+* Supply current beside the 10 uA of ib: 33.2 / 33.0 / 33.5 uA (ota_dc, tt / ss / ff): tail
+* 10, second stage 20, window detector about 3 (1.0 of it the keep-alive and its copies).
+* Power-down: 1.4 nA at tt, 0.19 uA at ff/85 C (ota_dc), vg at vdda. Slew currents: up 0.72 /
+* 0.68 / 0.74 uA, down 3.1 / 2.8 / 3.0 uA (ota_dc; vg falls at 0.16 / 0.14 / 0.18 V/us from 0.9
+* to 0.7 V on the wake).
 *
 * Wake: en, pwr delayed by 2.1 / 2.6 / 1.6 us (the RC below; ota_dc), parks vg at vdda while P is
 * precharged to the fda outputs' common mode; when it rises the amplifier takes vg from vdda to
@@ -232,7 +235,7 @@ XMPDA da en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=
 XCI x vg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* --- slew path: the window detector of the previous block, unchanged ---
+* --- slew path: the window detector of the previous block, with a keep-alive in its diodes ---
 * Degenerated nfet_01v8_lvt pair (R_deg = 1 Mohm, 0.5 uA tails), each side current copied at
 * 1/2 twice and compared with the other side's less I_off (0.27 uA): the excess is zero inside
 * |op - on| < ~0.3 V. Its outputs now steer into X, and a current into X flows on through C_int.
@@ -246,6 +249,25 @@ XMP1 d1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=44 mult=44 as=0.29 ad
 XMP2 d2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=44 mult=44 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPD1 d1 pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMPD2 d2 pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* Keep-alive MNK1/MNK2: half a bias unit (2/16 against the 2/8 unit, about 0.25 uA) drawn
+* through each side's diode, so the side that a slew turns off keeps its diode and copies biased.
+* Without it that diode node (3 pF of long-L copies) climbed 0.24 V toward vdda during the 7 us up
+* slew at ss/85 C/1.62 V, res and cap high, and came back only after op - on had crossed the
+* window: the up path still sank 0.63 uA at op - on = -0.19 V and 0.25 uA at +0.17 V, stopped
+* 0.65 V late, and the 0 -> 10 uA step did not settle in 25 us (ocl_step, ss_hot and ff with res
+* and cap high; a design run of ocl_step's deck with the detector's nodes saved, ss_hot). With it
+* the node moves 65 mV, and the step settles in 15.0 / 16.2 / 13.8 us at tt / ss / ff, 18.1 us at
+* ss_hot and 18.6 us at ff with res and cap high (ocl_step). Both sides carry the same current
+* (0.26 uA, the detector's operating point at tt), so it cancels in the comparison: the window's
+* edges move by 0.2 mV (a DC sweep of the detector alone, a design run, tt: -0.325 / +0.325 V).
+* The cost: the dark step's up-path return (after its down slew overshoots) now stops near the
+* window's edge too, where the dark loop is slowest: that step takes 13.4 / 16.6 / 10.9 us at tt /
+* ss / ff (5.0 / 12.2 / 4.1 before) and does not settle in 25 us at ss_hot (ocl_step's
+* settle_dark_us, not a row). 0.5 uA loses it at ff with res and cap high as well; 0.06 and
+* 0.12 uA leave the late stop at ss_hot (Design failures met on the way, "Crossings of the
+* ranges").
+XMNK1 d1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNK2 d2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPR1 x1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPR2 x2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPC1 c1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -290,3 +290,55 @@ balanced ocl_ota; not mended here, each on the pending list:
   eight corners (the crossings through scripts/crossings.toml): at ss_rc_low output CM 0.945
   V, phase margin 83.1 deg (stage 2: 87.0 deg, loop gain 16.3 dB); worst phase margin 62.4
   deg, at ff_rc_high; gain 19.2-21.2 dB, -3 dB 66-91 MHz, 280-301 uA over the eight.
+- **Mended: ocl_step at slow-hot and at ff with res and cap high** (three attempts; each a
+  design run of ocl_step's deck as `signoff sim` writes it for the corner, with the ocl_ota
+  subcircuit swapped and vg, X, the detector's nodes and the currents into X saved; the kept
+  state then by `signoff sim` at the eight corners). Cause, read from that design run at
+  ss_hot on the unchanged block: during the 7 us up slew the detector's op side carries
+  nothing, so its pfet diode node (88 long-L units of 1/4) climbs 0.24 V towards vdda (1.25 to
+  1.48 V) and its nfet copy's diode falls 0.22 V; when op - on comes back both must be
+  recharged before that side's copy cancels the other. The up path still sank 0.63 uA at
+  op - on = -0.19 V and 0.25 uA at +0.17 V. After it stopped, op - on rose about 0.2 V more
+  (R_s and R_sp, 22 res_high_po units each with their substrate capacitance, deliver the
+  slew's error for about 2 us; the up limiter's source node charges from X; X returns to P),
+  landing at +0.38 V (ss_hot; +0.48 V at ff_rc_high, where the down path fired once).
+  1. Faster: a keep-alive current through each side's diode (ib-biased nfets: eight and four
+     2/8 bias units in series, about 0.06 and 0.12 uA; 1.5/16; 2/16, 0.26 uA in the detector's
+     operating point; one 2/8 unit, about 0.5 uA). 0.06 and 0.12 uA: the 0 -> 10 uA step at
+     ss_hot still not settled (24.999 us). 2/16: the node moves 65 mV; light steps 18.13 /
+     18.60 us at ss_hot / ff_rc_high, 15.02 / 16.19 at tt / ss; the dark step (15 -> 0 uA, not
+     a row) at ss_hot not settled in 25 us (15.08 us before): its down slew overshoots to
+     -0.63 V and the up path's return now stops at -0.24 V, near the window's edge, where it
+     stopped at -0.15 V before, and the dark loop (time constant about 9 us there) does not
+     close the rest in 20 us. 1.5/16: 18.43 / 18.80 us, dark at ss_hot still not settled;
+     0.5 uA: 17.49 / 18.18 us, dark not settled at both crossings. Kept: 2/16 (below).
+  2. Earlier: the up side's I_off raised (0.31, 0.35, 0.40 uA for 0.27; the up edge further
+     out). 0.31 and 0.35 uA: neither ss_hot step into light settled. 0.40 uA: light steps
+     7.9-18.2 us at the eight corners, but the dark step not settled at ss, ss_hot, ff_rc_high
+     and both supply crossings (the up path's return stops at the far edge). With the
+     keep-alive: 16.20 us at ss_hot, dark not settled. With the keep-alive and a proportional
+     down path (x16 for x40: about 2 uA, below its limiter) every step settled at every corner
+     (light 8.2-16.1 us, dark 13.3-17.6 us), but the planted strong up path then settled too
+     (9.2 / 9.7 us at tt / ss): the soft down path stops the hunting that the row catches.
+     Rejected.
+  3. Faster still: the detector's pfet units at 0.5/2 for 1/4 (a quarter of the diode node's
+     capacitance) with the 0.25 uA keep-alive: light 10.1-17.5 us at the eight corners, dark
+     not settled at ss_hot and ff_rc_high; with the up side's I_off lowered to 0.21 uA as well
+     both crossings settled (light 17.72 / 18.06, dark 16.84 / 16.29 us), but the up edge moves
+     in to -0.21 to -0.27 V (DC sweeps of the detector alone, tt to ff_rc_high; -0.30 to -0.38 V
+     before), towards the data's +-0.15 V and the offset bench's +-250 nA triangle, with twice
+     the units' mismatch. Rejected.
+  Kept: 1 with 2/16 (MNK1/MNK2; the window's edges move by 0.2 mV in the DC sweep at tt).
+  `signoff sim` ocl_step, settle_us / settle_dark_us: tt 15.00 / 13.39, ss 16.16 / 16.59, ff
+  13.76 / 10.89, ss_hot 18.06 / 25.00 (dark not settled, a lower bound), ff_rc_high 18.58 /
+  17.10, ff at 1.62 V 13.88 / 13.05, ss at 1.98 V 16.00 / 15.59, ss_rc_low 11.16 / 9.64 (before,
+  the same runs on the unchanged block: 15.48 / 4.96, 17.71 / 12.16, 15.89 / 4.11, 24.999 /
+  15.08, 24.999 / 11.22, 10.52 / 5.64, 16.48 / 10.61, 12.44 / 3.72; those ran with the benches'
+  trim code 4, the kept block's with code 3, the benches' default since: the unchanged block
+  with code 3 gives 24.999 / 15.08 and 24.999 / 11.22 at ss_hot and ff_rc_high). The dark step
+  takes longer at every corner (9.6-17.1 us where it settles; the up path's return no longer
+  stops late, as read at ss_hot), and at slow-hot it does not settle in the bench's 25 us:
+  still open. ocl_loop phase margins 76.7 / 74.7 / 79.2 deg slow and 71.8 / 69.8 / 74.6 deg fast
+  at tt / ss / ff; rx at tt: 0 errors, pwd 3.84 %, wake 7.16 us; offset at tt, 30 seeds:
+  0.33-5.42 nA (sigma 1.47 nA); the planted strong up path still misses the row (ocl_step at
+  tt in a patched copy: 24.999 us).
