@@ -12,7 +12,7 @@ cmp_tran: hysteresis, propagation delays and delay skew of the comparator
 * (means over three edges each), skew_ns (magnitude of their difference), idd_ua (XB, static,
 * vdda + vddd), and in power-down idd_pd_na (XB, vdda + vddd) and out_pd_v.
 .option num_threads=1
-* input common mode (the fda output CM, 0.92-1.03 V over corners); --at cmin=... moves it
+* input common mode (the fda output CM, 0.95-1.11 V over the corners and their crossings, fda_ac); --at cmin=... moves it
 .param cmin=1.0
 * input edge, 0 to 100% (linear); --at te=... moves it
 .param te=10n

@@ -1,7 +1,7 @@
 * ocl_ota: offset-cancellation integrator of the loop: a balanced active-RC (Miller) integrator
 * of on - op, with the window detector's slew path steering into its summing node.
 *
-* inp, inn  in   the fda's on and op (CM about 1.0 V: 1.02 / 0.96 / 1.06 V at tt / ss / ff).
+* inp, inn  in   the fda's on and op (CM about 1.0 V: 1.01 / 0.99 / 1.04 V at tt / ss / ff, fda_ac).
 * vg        out  the sink's gate: rises while on > op (more light); 0.46..0.92 V receiving; vdda
 *                while parked. Driven by the amplifier (low impedance), C_int inside the block.
 * fast      in   1 (vddd level) = fast mode (wake), 0 = slow.
