@@ -36,34 +36,34 @@ supplies through 1 ohm, ibias from a pfet mirror, clk and en through kit inverte
 ## Electrical characteristics
 
 <!-- results:start -->
-From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit 139ec69 (2026-12-20); worst value at each corner. Source: "extracted" is the drawn core's extracted netlist (capacitance only) alone; "core extracted, rest schematic" is that netlist with every other block as its SPICE schematic (junction areas and estimated wire loads); "schematic" has no drawn block in its bench; "configured" is the logic's bench and flow. Rows on `signoff/pending` are open.
+From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit d208387 (2026-12-21); worst value at each corner. Source: "extracted" is the drawn core's extracted netlist (capacitance only) alone; "core extracted, rest schematic" is that netlist with every other block as its SPICE schematic (junction areas and estimated wire loads); "schematic" has no drawn block in its bench; "configured" is the logic's bench and flow; "model, fitted from ..." is the Verilog-A model with its parameters fitted from block runs of that netlist at the same corner (model_bandwidth compares it with the same netlist's whole receiver). Rows on `signoff/pending` are open.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
-| core_bandwidth | core_ac.bw_mhz (MHz) | >= 7 | 23.51 | 18.77 | 30.05 | extracted |
+| core_bandwidth | core_ac.bw_mhz (MHz) | >= 7 | 23.5 | 18.76 | 30.03 | extracted |
 | function_typical | rx.errors (cells) | <= 0 | 0 | - | - | core extracted, rest schematic |
 | function | rx.errors (cells) | <= 0 | 0 | 0 | 0 | core extracted, rest schematic |
-| bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 23.51 | 18.77 | 30.05 | core extracted, rest schematic |
-| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 5.217 | 4.536 | 5.849 | core extracted, rest schematic |
-| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.767 | 3.672 | 3.995 | core extracted, rest schematic |
-| offset | offset.offset_na (nA) | >= 0 and <= 30 | 7.501 (worst of 30) | - | - | core extracted, rest schematic |
-| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.207 | - | - | core extracted, rest schematic |
-| wake | rx.wake_us (us) | >= 0 and <= 20 | 7.707 | 7.707 | 7.706 | core extracted, rest schematic |
-| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.6313 | core extracted, rest schematic |
-| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 51.75 | 29.66 | 38.85 | core extracted, rest schematic |
-| tia_stability | tia_loop.pm_deg (deg) | >= 45 | 90.07 | 90.06 | 90.1 | schematic |
-| fda_cmfb_stability | fda_loop.pm_deg (deg) | >= 45 | 73.24 | 86.41 | 67.07 | schematic |
-| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 76.69 | 74.55 | 79.21 | core extracted, rest schematic |
-| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 71.76 | 69.65 | 74.59 | core extracted, rest schematic |
-| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.02 | 4.99 | 0.51 | core extracted, rest schematic |
-| model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | core extracted, rest schematic |
+| bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 23.5 | 18.76 | 30.03 | core extracted, rest schematic |
+| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 6.593 | 5.331 | 8.029 | core extracted, rest schematic |
+| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.838 | 3.686 | 4.188 | core extracted, rest schematic |
+| offset | offset.offset_na (nA) | >= 0 and <= 30 | 5.416 (worst of 30) | - | - | core extracted, rest schematic |
+| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.209 | - | - | core extracted, rest schematic |
+| wake | rx.wake_us (us) | >= 0 and <= 20 | 7.164 | 6.73 | 7.163 | core extracted, rest schematic |
+| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.6746 | core extracted, rest schematic |
+| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 39.92 | 37.87 | 42.08 | core extracted, rest schematic |
+| tia_stability | tia_loop.pm_deg (deg) | >= 45 | 91.51 | 92.14 | 90.58 | core extracted, rest schematic |
+| fda_cmfb_stability | fda_loop.pm_deg (deg) | >= 45 | 69.77 | 79.51 | 64.46 | schematic |
+| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 76.7 | 74.74 | 79.16 | core extracted, rest schematic |
+| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 71.77 | 69.83 | 74.55 | core extracted, rest schematic |
+| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.41 | 2.08 | 0.31 | model, fitted from core extracted, rest schematic |
+| model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | model, fitted from core extracted, rest schematic |
 | logic_bench | seq_bench.failures (failures) | <= 0 | 0 | - | - | configured |
 | logic_routed | seq_flow.violations (violations) | <= 0 | 0 | - | - | configured |
 | logic_setup_slow | seq_flow.setup_slack_slow_ns (ns) | >= 0 | 9.479 | - | - | configured |
 | logic_hold_slow | seq_flow.hold_slack_slow_ns (ns) | >= 0 | 0.6354 | - | - | configured |
 | logic_setup_fast | seq_flow.setup_slack_fast_ns (ns) | >= 0 | 9.834 | - | - | configured |
 | logic_hold_fast | seq_flow.hold_slack_fast_ns (ns) | >= 0 | 0.1538 | - | - | configured |
-| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 15.48 | 17.63 | 15.88 | core extracted, rest schematic |
+| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 15 | 16.16 | 13.76 | core extracted, rest schematic |
 | trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | core extracted, rest schematic |
 <!-- results:end -->
 
