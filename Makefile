@@ -3,7 +3,8 @@
 #                it decoded and its figures (the main job)
 #   make test    set up, build, run pytest and the whole sign-off of the drawn core and of the
 #                receiver (what CI runs)
-#   make plots   reruns tia_ac, trim (tt, ss, ff) and rx (tt) and draws doc/*.png from them
+#   make plots   draws doc/*.png (doc/plots.py) from the last whole sign-off run
+#                (build/signoff/boltrx) and the records (doc/records_modulation.csv)
 #   make crossings  each block's shortest bench at the crossings of the ranges (ff/1.62 V,
 #                ss/1.98 V, ss at 85 C, ss with res and cap low, ff with res and cap high) and rx
 #                at ss and 85 C -> doc/crossings.md (about 15 min; two simulations at a time)
@@ -84,10 +85,7 @@ rx: setup all
 	signoff sim $(CONFIG) rx --corner tt
 	@cat build/signoff/boltrx.sim.rx/spec/rx/tt/post.log
 
-plots: setup all
-	signoff sim $(CONFIG) tia_ac --corner tt,ss,ff
-	signoff sim $(CONFIG) trim --corner tt,ss,ff
-	signoff sim $(CONFIG) rx --corner tt
+plots:
 	python3 doc/plots.py
 
 crossings: setup all

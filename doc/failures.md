@@ -258,7 +258,9 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 ## Crossings of the ranges
 
 Recorded by `make crossings` (doc/crossings.md) on the design with the drawn core and the
-balanced ocl_ota; not mended here, each on the pending list:
+balanced ocl_ota. Both misses were mended later (the entries after them); `make crossings` on
+1ee9eba has no miss left (the step into the dark at slow and hot, which is no row, stays on the
+pending list):
 
 - **ocl_step does not settle at slow and hot (ss, 85 C, 1.62 V) and at ff with res and cap
   high** (the 0 -> 10 uA step: 24.999 us, a lower bound). The up slew (0.75 uA into 20-22 pF)
