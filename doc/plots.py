@@ -64,6 +64,14 @@ class Runs:
         return found
 
 
+def _finish(ax, xlabel, ylabel, title, fontsize=10, legend=None):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=fontsize)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=legend)
+
+
 def _save(fig, out, name):
     fig.tight_layout()
     fig.savefig(out / name, dpi=DPI)
@@ -75,11 +83,8 @@ def tia_ac(runs, out):
     for corner in CORNERS:
         data = raw.read_ac(runs.folder("tia_ac", corner) / "tia_ac.raw", ["v(tp)", "v(tn)"])
         ax.semilogx(data["frequency"], 20 * np.log10(np.abs(data["v(tp)"] - data["v(tn)"])), label=corner)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("|tp - tn| / I(pd_in) (dB ohm)")
-    ax.set_title("Transimpedance, 0.57 pF photodiode (tia_ac, extracted core)", fontsize=10)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
+    _finish(ax, "frequency (Hz)", "|tp - tn| / I(pd_in) (dB ohm)",
+            "Transimpedance, 0.57 pF photodiode (tia_ac, extracted core)")
     _save(fig, out, "tia_ac.png")
 
 
@@ -90,11 +95,8 @@ def noise(runs, out):
         f, s = np.real(data["frequency"]), np.abs(data["inoise_spectrum"])
         total = math.sqrt(np.sum((s[1:] ** 2 + s[:-1] ** 2) / 2 * np.diff(f)))
         ax.loglog(f, s * 1e12, label=f"{corner}: {total * 1e9:.2f} nA rms, 10 kHz-10 MHz")
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input noise (pA/sqrt(Hz))")
-    ax.set_title("Input-referred noise density, loop closed (tia_noise, core extracted, rest schematic)", fontsize=9)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
+    _finish(ax, "frequency (Hz)", "input noise (pA/sqrt(Hz))",
+            "Input-referred noise density, loop closed (tia_noise, core extracted, rest schematic)", 9, 8)
     _save(fig, out, "noise.png")
 
 
@@ -210,11 +212,8 @@ def trim_sweep(runs, out):
             rows = list(csv.DictReader(stream))
         ax.plot([int(r["code"]) for r in rows], [float(r["rejection_db"]) for r in rows], "o-", label=corner)
     ax.axhline(30, color="grey", linestyle="--", linewidth=1)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("rejection of 1 MHz on pd_ret (dB)")
-    ax.set_title("Trim search (trim, core extracted, rest schematic); dashed: 30 dB", fontsize=10)
-    ax.grid(True, alpha=0.3)
-    ax.legend()
+    _finish(ax, "trim code", "rejection of 1 MHz on pd_ret (dB)",
+            "Trim search (trim, core extracted, rest schematic); dashed: 30 dB")
     _save(fig, out, "trim.png")
 
 
@@ -272,11 +271,8 @@ def modulation(path, out):
             ax.plot([float(freq) * UNIT[unit]], [float(depth)], "x", color="tab:red", markersize=9,
                     label=f"transistors at the model's depth: {wrong} wrong cells")
     ax.set_ylim(top=250)
-    ax.set_xlabel("frequency of the ambient sine (Hz)")
-    ax.set_ylabel("largest depth with no wrong cell (%)")
-    ax.set_title("Ambient-light modulation on 10 uA (make records; model, one point on transistors)", fontsize=9)
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
+    _finish(ax, "frequency of the ambient sine (Hz)", "largest depth with no wrong cell (%)",
+            "Ambient-light modulation on 10 uA (make records; model, one point on transistors)", 9, 8)
     _save(fig, out, "modulation.png")
 
 

@@ -268,7 +268,8 @@ def read_verilog(path):
 
 # The placed instances (DEF COMPONENTS).
 
-def def_name(text):
+def unescape(text):
+    """A name as DEF and SPEF write it, with its escapes (backslash before a character) undone."""
     return re.sub(r"\\(.)", r"\1", text)
 
 
@@ -284,7 +285,7 @@ def read_def(path):
         line = start + found[2][:found[2].find(chunk)].count("\n")
         if len(words) < 3 or words[0] != "-":
             raise Bad(f"{where(path, line)}: unparsable component {' '.join(words[:4])}")
-        components.append((def_name(words[1]), words[2], line))
+        components.append((unescape(words[1]), words[2], line))
     if found[2].split(";")[-1].strip():
         raise Bad(f"{path}: COMPONENTS ends with an unfinished statement")
     if len(components) != int(found[1]):
@@ -293,10 +294,6 @@ def read_def(path):
 
 
 # The extracted wires (SPEF): each net's total capacitance.
-
-def spef_name(text):
-    return re.sub(r"\\(.)", r"\1", text)
-
 
 def read_spef(path):
     text = read(path, "SPEF")
@@ -325,7 +322,7 @@ def read_spef(path):
                 raise Bad(f"{where(path, number)}: unreadable *D_NET line")
             if unit is None:
                 raise Bad(f"{where(path, number)}: *D_NET before *C_UNIT")
-            name = names.get(words[1], words[1]) if words[1].startswith("*") else spef_name(words[1])
+            name = names.get(words[1], words[1]) if words[1].startswith("*") else unescape(words[1])
             if name.startswith("*"):
                 raise Bad(f"{where(path, number)}: {words[1]} is not in the *NAME_MAP")
             try:
@@ -339,7 +336,7 @@ def read_spef(path):
         elif section == "*NAME_MAP" and key.startswith("*") and key[1:].isdigit():
             if len(words) != 2:
                 raise Bad(f"{where(path, number)}: unreadable *NAME_MAP entry")
-            names[key] = spef_name(words[1])
+            names[key] = unescape(words[1])
         elif key.startswith("*") and not key[1:].isdigit() and section not in ("*CONN", "*CAP", "*RES", "*INDUC"):
             section = None  # another header keyword
         elif section in ("*CONN", "*CAP", "*RES", "*INDUC", "*PORTS"):
