@@ -80,16 +80,15 @@ From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on co
 | trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | core extracted, rest schematic |
 <!-- results:end -->
 
-Open (each on `signoff/pending` with its reason): the routed sequencer as kit transistors in
-pdown; the TIA's loop gain on the drawn core (tia_loop breaks the schematic TIA's loop); the
-ota's own noise, which the noise row's bench and rx's seeded noise leave out (an estimate is in
-the pending row); the crossings' misses (doc/crossings.md: the loop's settling after the
-dark-to-10 uA step at slow-hot and at ff with res and cap high, the fda's second-stage
-common-mode loop at ss with res and cap low); the planted fault of a long R_F in the TIA's
-schematic, which the receiver's benches no longer see (the core's LVS catches it); and the trim
-rejection at ss (29.7 dB, a stretch row). Design failures met on the way and their fixes are in
-doc/failures.md; the design reviews' findings and the run that covers each are in
-doc/design_review.rst; the datasheet is doc/datasheet.md.
+Open (each on `signoff/pending` with its reason): the planted fault of a long R_F in the TIA's
+schematic, which the receiver's benches no longer see (the core's LVS catches it); the model's
+optimism about ambient-light modulation above the offset loop's corner (at 100 kHz and the
+model's largest clean depth, rx on transistors decoded 48 wrong cells of 266, doc/records.md);
+and the step of the background into the dark at the crossing ss/85 C/1.62 V with res and cap
+high, which does not settle within the bench's 25 us (no row). Every row of the specification is
+met at every corner (above), and at the crossings of the ranges (doc/crossings.md). Design
+failures met on the way and their fixes are in doc/failures.md; the design reviews' findings and
+the run that covers each are in doc/design_review.rst; the datasheet is doc/datasheet.md.
 
 ## Two commands
 
