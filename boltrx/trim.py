@@ -59,7 +59,7 @@ def op_print(name):
             f'echo "trim_op {name}: vg = $&trim_vg dop_mv = $&trim_dop"']
 
 
-def deck_text(root, header, netlist, vddd):
+def deck_text(root, header, netlist):
     lines = [f"boltrx trim search at 1 MHz", *_head(root, header, netlist),
              ".control", "set num_threads=1", OPTRAN,
              "alter @iac[acmag] = 1", "alter @vret[acmag] = 0", *op_print("ref"),
@@ -145,17 +145,17 @@ def check_ops(log_text, wanted=None):
     return found
 
 
-def ac_search(folder, header, netlist, vddd):
+def ac_search(folder, header, netlist):
     """{code: rejection dB} of the AC sweep, run in folder."""
-    (folder / "trim.sp").write_text(deck_text(Path.cwd(), header, netlist, vddd))
+    (folder / "trim.sp").write_text(deck_text(Path.cwd(), header, netlist))
     run_ngspice(folder, "trim.sp")
     check_ops((folder / "trim.log").read_text())
     return rejections(folder)
 
 
 def run():
-    folder, header, netlist, vddd = environment()
-    table = ac_search(folder, header, netlist, vddd)
+    folder, header, netlist, _ = environment()
+    table = ac_search(folder, header, netlist)
     with open(folder / "trim_sweep.csv", "w") as stream:
         stream.write("code,rejection_db\n" + "".join(f"{c},{r:.2f}\n" for c, r in table.items()))
     code = best(table)

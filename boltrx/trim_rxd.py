@@ -95,7 +95,7 @@ def run_code(folder, header, netlist, code, vth):
 
 def run():
     folder, header, netlist, vddd = trim.environment()
-    table = trim.ac_search(folder, header, netlist, vddd)
+    table = trim.ac_search(folder, header, netlist)
     workers = max(1, min(8, os.cpu_count() or 1))
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         jobs = {code: pool.submit(run_code, folder, header, netlist, code, vddd / 2) for code in trim.CODES}

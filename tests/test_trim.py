@@ -62,7 +62,7 @@ def test_missing_sweep_file_is_refused(tmp_path):
 
 
 def test_deck_sets_every_code():
-    text = trim.deck_text(ROOT, "h.spice", "n.spice", 1.8)
+    text = trim.deck_text(ROOT, "h.spice", "n.spice")
     assert text.count("ac lin 1 1e+06 1e+06") == 9
     # code 5 = 101: through the bench's parameters, then the circuit rebuilt
     five = text.split('echo "trim_op c4')[1].split('echo "trim_op c5')[0]
@@ -113,7 +113,7 @@ def test_a_missing_operating_point_fails_the_sweep():
 
 
 def test_every_operating_point_comes_from_the_transient_op_and_is_printed():
-    text = trim.deck_text(ROOT, "h.spice", "n.spice", 1.8)
+    text = trim.deck_text(ROOT, "h.spice", "n.spice")
     control = text.split(".control", 1)[1].splitlines()
     assert trim.OPTRAN in control
     assert control.index(trim.OPTRAN) < min(n for n, line in enumerate(control) if line.startswith("ac "))
