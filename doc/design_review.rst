@@ -85,8 +85,7 @@ made yet.
      - degrades margin
      - pedestal I0 of about 2 uA; no count-based ready pin.
      - ``make robustness`` (recorded, doc/robustness.md): ``rx`` at tt in the dark and at 15 uA,
-       no wrong cell, wake 8.8 and 9.4 us (made before the fda's, the ota's and the trim's later
-       changes: not rerun); ``ocl_step`` steps into and out of the dark at every corner (into
+       no wrong cell, wake 6.9 and 6.7 us (on 850d185); ``ocl_step`` steps into and out of the dark at every corner (into
        the dark 13.4 / 16.6 / 10.9 us at tt / ss / ff; at the crossing ss/85 C/1.62 V with res
        and cap high it does not settle in 25 us, on the pending list)
    * - R10
