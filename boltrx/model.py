@@ -294,7 +294,7 @@ def core_deck(root, header, netlist):
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_g.raw v(tp) v(tn)",
         "alter @v.xf.vvg[acmag] = 0", "alter @v.xf.vr[acmag] = 1",
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_r.raw v(tp) v(tn)",
-        "alter @v.xf.vr[acmag] = 0", "alter @i.xf.iph[acmag] = 1",
+        "alter @v.xf.vr[acmag] = 0", "alter @i.xf.iph[acmag] = 1", *op_print("noise", "xl"),
         "noise v(tpl,tnl) i.xl.iph dec 50 10k 10meg 1", "setplot previous",
         "write model_core_n.raw inoise_spectrum",
         ".endc", ".end"]) + "\n"
@@ -401,7 +401,7 @@ def cmp_deck(root, header, netlist):
 def ref_deck(root, header, netlist):
     """The whole receiver on transistors, 1 A of AC into pd_in. Its operating point as the trim
     search finds its own (boltrx.trim: the loop's DC problem has a second solution, so a 60 us
-    transient op alone), printed for ref_settled."""
+    transient op alone), printed for boltrx.trim.check_ops."""
     return "\n".join(_head("boltrx model: the receiver's AC on transistors", header, netlist, root) + [
         f'.include "{root}/spice/boltrx.sp"', f'.include "{root}/benches/trim_bench.inc"',
         ".control", "set num_threads=1", OPTRAN,
@@ -574,6 +574,7 @@ def run():
         (folder / f"{name}.sp").write_text(text(root, header, netlist))
         run_ngspice(folder, f"{name}.sp")
     source = core_source(netlist)
+    check_ops((folder / "model_core.log").read_text(), ["noise"])
     params, tpd, bw_fda, in_rms = fit_blocks(folder, vddd)
     sig_n = noise_sigma(in_rms)
     write_card(folder, params, in_rms, sig_n, source)

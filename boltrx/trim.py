@@ -54,8 +54,10 @@ def _head(root, header, netlist):
             f'.include "{root}/benches/trim_bench.inc"']
 
 
-def op_print(name):
-    return ["op", "let trim_vg = v(xrx.vg)", "let trim_dop = (v(xrx.op) - v(xrx.on)) * 1e3",
+def op_print(name, inst="xrx"):
+    """ngspice lines that find the operating point and print the loop's state in instance inst
+    (the receiver, or a core fixture with the loop closed): vg and op - on, for check_ops."""
+    return ["op", f"let trim_vg = v({inst}.vg)", f"let trim_dop = (v({inst}.op) - v({inst}.on)) * 1e3",
             f'echo "trim_op {name}: vg = $&trim_vg dop_mv = $&trim_dop"']
 
 
