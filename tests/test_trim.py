@@ -121,3 +121,10 @@ def test_every_operating_point_comes_from_the_transient_op_and_is_printed():
     prints = [line for line in control if line.startswith('echo "trim_op ')]
     acs = [line for line in control if line.startswith("ac ")]
     assert len(prints) == len(acs) == 9
+
+
+def test_operating_point_lines_follow_the_instance():
+    lines = trim.op_print("noise", "xl")
+    assert lines[0] == "op" and "v(xl.vg)" in lines[1] and "v(xl.op) - v(xl.on)" in lines[2]
+    log = "trim_op noise: vg = 0.757465 dop_mv = 0.157274\n"
+    assert trim.check_ops(log, ["noise"]) == {"noise": (0.757465, 0.157274)}
