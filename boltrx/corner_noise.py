@@ -20,6 +20,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, command
+from .trim import OP_MAX_MV, VG_RANGE
 
 CELLS = ".include cells.spice"
 # what tia_noise places: the core with the offset loop closed on transistors
@@ -57,8 +58,9 @@ def deck_text(head, root):
                       "let in_v = sqrt(ni[length(ni) - 1])",
                       "let vg_chk = $vg_op",
                       "let dop_chk = abs($dop_op)",
-                      "if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92",
-                      '  echo "error: the offset loop of the noise fixture has not settled (op - on beyond 5 mV or vg outside 0.46-0.92 V), in_nz is not set"',
+                      f"if dop_chk > {OP_MAX_MV:g} or vg_chk < {VG_RANGE[0]:g} or vg_chk > {VG_RANGE[1]:g}",
+                      '  echo "error: the offset loop of the noise fixture has not settled (op - on beyond '
+                      f'{OP_MAX_MV:g} mV or vg outside {VG_RANGE[0]:g}-{VG_RANGE[1]:g} V), in_nz is not set"',
                       "else",
                       '  set in_nz = "$&in_v"',
                       "  echo rx: seeded noise from the .noise of the core fixture at this corner: $in_nz A rms",

@@ -90,7 +90,7 @@ def deck_text(root, header, netlist):
         ".endc", ".end"]) + "\n"
 
 
-def loop_gain(f, v_in, v_gin, i_vt):
+def loop_gain(v_in, v_gin, i_vt):
     """T(f) from the two runs (Tian): Tv = -v_in/v_gin, i_f = -i(VT) (out of the probe into
     the gates, the injected 1 A splitting into i_f and i_r = 1 - i_f), Ti = i_r/i_f."""
     tv = -np.asarray(v_in) / np.asarray(v_gin)
@@ -128,7 +128,7 @@ def run():
     if len(v["frequency"]) != len(i["frequency"]) or not np.allclose(v["frequency"], i["frequency"]):
         raise MeasureError("the two runs' frequencies differ")
     f = np.real(v["frequency"])
-    t = loop_gain(f, v["v(xf.pd_in)"], v["v(xf.xs.xdut.gin)"], i["i(v.xf.xs.xdut.vt)"])
+    t = loop_gain(v["v(xf.pd_in)"], v["v(xf.xs.xdut.gin)"], i["i(v.xf.xs.xdut.vt)"])
     pm, fc, t0 = phase_margin(f, t)
     print(f"tia_loop: {moved} input-device fingers gated through the probe; loop gain {20 * math.log10(t0):.1f} dB "
           f"at {f[0] / 1e3:g} kHz, unity at {fc / 1e6:.1f} MHz")

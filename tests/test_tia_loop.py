@@ -68,7 +68,7 @@ def test_tian_arithmetic_recovers_a_known_loop():
     v_gin = np.ones(2)
     v_in = -tp * v_gin
     i_f = 1 / (1 + tp)                      # Ti = (1 - i_f)/i_f = T'
-    t = loop_gain(None, v_in, v_gin, -i_f)
+    t = loop_gain(v_in, v_gin, -i_f)
     assert np.allclose(t, (tp - 1) / 2)
 
 
