@@ -6,7 +6,8 @@ cmp_tran: hysteresis, propagation delays and delay skew of the comparator
 *   XB: slow triangle, +-60 mV differential in 20 us each way; trip points read at the pins.
 * Inputs are driven through 7 kohm a side (the fda's output resistance). Load on each out: a
 * kit sky130_fd_sc_hd__inv_1 input (powered from the bench's vddd source, so that its own
-* leakage is not counted as the comparator's) and 100 fF. ib: 10 uA from a bench pfet_01v8_lvt mirror;
+* leakage is not counted as the comparator's) and 100 fF; on each decn (the decision for the
+* ota): 10 fF of wire. ib: 10 uA from a bench pfet_01v8_lvt mirror;
 * supplies through 1 ohm; pwr from vddd through 1 kohm.
 * Prints hyst_mv (full width), off_mv (centre of the trip points), tpd_rise_ns, tpd_fall_ns
 * (means over three edges each), skew_ns (magnitude of their difference), idd_ua (XB, static,
@@ -48,7 +49,8 @@ Vcma ap ap_s {cmin}
 Vcmb an an_s {cmin}
 Rap ap ainp 7k
 Ran an ainn 7k
-XA ainp ainn aout iba pwr vddaa_m vssa vddda vssd comparator
+XA ainp ainn aout adec iba pwr vddaa_m vssa vddda vssd comparator
+CDA adec vssa 10f
 XLA aout vssd vssd vsd vsd aload sky130_fd_sc_hd__inv_1
 CLA aout vssd 100f
 
@@ -60,7 +62,8 @@ Vcmc bp bp_s {cmin}
 Vcmd bn bn_s {cmin}
 Rbp bp binp 7k
 Rbn bn binn 7k
-XB binp binn bout ibb pwr vddab_m vssa vdddb_m vssd comparator
+XB binp binn bout bdec ibb pwr vddab_m vssa vdddb_m vssd comparator
+CDB bdec vssa 10f
 XLB bout vssd vssd vsd vsd bload sky130_fd_sc_hd__inv_1
 CLB bout vssd 100f
 

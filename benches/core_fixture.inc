@@ -51,7 +51,7 @@ IPH pd_ret pd_in dc 10u ac 1
 IB4 pbo vssa 10u
 XMB7 pbo pbo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMB8 ibo pbo vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=5 mult=5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XOTA on op vgo vssa ibo vddd vdda vssa ocl_ota
+XOTA on op vgo vssa vddd ibo vddd vdda vssa ocl_ota
 CWVG vgo vssa 15f
 VVG vgo vg dc 0 ac 0
 XS tp tn op on vg pd_in pd_ret vr vdda vssa vddd core_surround code2={code2} code1={code1}

@@ -20,14 +20,15 @@ boltrx ocl_loop: the offset cancellation loop's gain at vg, slow and fast mode, 
 Xbias ibias pwr ibp i0 ib_fda ib_cmp ib_ota vdda 0 bias
 Xcore pd_in pd_ret tp tn vgs trim2 trim1 trim0 ibp i0 pwr vdda 0 core
 Xfda  tp tn op on ib_fda pwr vdda 0 fda
-Xota  on op vgo fast ib_ota pwr vdda 0 ocl_ota
-Xcmp  on op rxd ib_cmp pwr vdda 0 vddd 0 comparator
+Xota  on op vgo fast decn ib_ota pwr vdda 0 ocl_ota
+Xcmp  on op rxd decn ib_cmp pwr vdda 0 vddd 0 comparator
 Vinj  vgs vgo dc 0 ac 1
 Cw_tp tp 0 10f
 Cw_tn tn 0 10f
 Cw_op op 0 10f
 Cw_on on 0 10f
 Cw_vg vgo 0 15f
+Cw_dec decn 0 10f
 Cw_ibp ibp 0 20f
 Cw_i0 i0 0 20f
 Cw_ibf ib_fda 0 20f
@@ -51,7 +52,9 @@ Vstp stp pd_in 0
 set num_threads=1
 * slow mode. The operating point first, checked: the loop's DC problem has a second solution
 * (op - on near -0.85 V, the slew path's current into X through R_s alone; boltrx/trim.py),
-* and a loop gain taken there would mean nothing. Settled: |op - on| <= 5 mV, vg in 0.46-0.92 V.
+* and a loop gain taken there would mean nothing. Settled: |op - on| <= 150 mV (in slow mode the
+* loop rests at +-R_s I_dd without data, the decision-directed restoration's level, 76 mV at tt),
+* vg in 0.46-0.92 V.
 op
 let dop_s = abs(v(op) - v(on)) * 1e3
 let vg_s = v(vgo)
@@ -69,7 +72,7 @@ meas ac fhp_s when tm=1 fall=1
 meas ac ph_s find tph at=fhp_s
 let pm_slow = 180 + ph_s
 let fhs = fhp_s/1e3
-if dop_s > 5 or vg_s < 0.46 or vg_s > 0.92
+if dop_s > 150 or vg_s < 0.46 or vg_s > 0.92
   echo "error: the loop is not settled at slow mode's operating point; no figure"
 else
   if phl_slow < 0
@@ -100,7 +103,7 @@ meas ac fhp_f when tm=1 fall=1
 meas ac ph_f find tph at=fhp_f
 let pm_fast = 180 + ph_f
 let fhf = fhp_f/1e3
-if dop_f > 5 or vg_f < 0.46 or vg_f > 0.92
+if dop_f > 150 or vg_f < 0.46 or vg_f > 0.92
   echo "error: the loop is not settled at fast mode's operating point; no figure"
 else
   if phl_fast < 0

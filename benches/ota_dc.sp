@@ -1,12 +1,16 @@
-ocl_ota design bench: Gm and C_int, offset, slew currents, supply current, power-down, noise
-* Netlist: spice/ocl_ota.sp (schematic, wire loads estimated), four instances, each on its own
+ocl_ota design bench: Gm and C_int, offset and the restoration's level, slew currents, supply current, power-down, noise
+* Netlist: spice/ocl_ota.sp (schematic, wire loads estimated), five instances, each on its own
 * supply through 1 ohm; inputs at 1.0 V CM, each through 5 kohm (about the fda's output
 * resistance) and an ammeter; vg loaded by 0.6 pF (the sink's gate).
-*  XS slow and XF fast mode, pwr on: the DC loop is closed in the bench (the inputs' difference
-*     is vd - 0.1*(vg - 0.8 V): vg settles near 0.8 V; the loop's corner, about 60 Hz in slow
-*     mode, lies far below the 2 kHz of the AC run).
-*     - vos_mv: op - on (= inn - inp) at that operating point, the block's systematic offset as
-*       the receiver's loop sees it; amp_vos_mv: X - P, the amplifier's.
+*  XS and XD slow mode, XF fast mode, pwr on; the decision decn held low at XS (d = +1: I_dd
+*     into X) and high at XD (d = -1: into P). The DC loop is closed in the bench through a
+*     1000 s low-pass of vg: the inputs' difference is vd - (vgl - 0.8 V), vgl = vg low-passed,
+*     so at DC vg settles near 0.8 V and in AC and noise runs the block is open.
+*     - vos_mv: op - on (= inn - inp) at XS and XD's operating points, averaged: the block's
+*       systematic offset as the receiver's loop sees it with data (d averages zero);
+*       dd_mv: half their difference, R_s I_dd, the restoration's level (the data's half swing
+*       at op - on is about 157 mV at tt); vos_fast_mv: XF's op - on (I_dd to vssa);
+*       amp_vos_mv: XF's X - P, the amplifier's.
 *     - AC at 2 kHz, vd = 1 V: what flows in through inn (op) flows in R_s (and R_x) into X and
 *       on through C_int (the amplifier's input takes none), so c_int_pf = |i(inn)| /
 *       (w * |vg - X|); the integrator is vg = (on - op) * Gm / (s C_int), so gm_slow_ns /
@@ -15,9 +19,10 @@ ocl_ota design bench: Gm and C_int, offset, slew currents, supply current, power
 *       through gm_sink = 56 uS (an estimate: in the receiver the loop shapes it below f_HP);
 *       en_1m_nv is its density at 1 MHz.
 *     - iq_slow_ua, iq_fast_ua: the block's supply current, without the 10 uA of ib.
-*  XU slow mode, the same DC loop: vd steps to +0.6 V for 2 us at 12 us, then to -0.6 V for
-*     2 us at 20 us: islew_up_ua = c_int * dvg/dt from 13 to 14 us, islew_dn_ua from 21 to 21.5 us
-*     (the slew current, plus the linear path's 45 nA at 0.6 V).
+*  XU slow mode, a DC loop of unit gain (inputs' difference vd - (vg - 0.8 V)): vd steps to
+*     +0.6 V for 2 us at 12 us, then to -0.6 V for 2 us at 20 us: islew_up_ua = c_int * dvg/dt
+*     from 13 to 14 us, islew_dn_ua from 21 to 21.5 us (the slew current, plus the linear path's
+*     0.5 uA at 0.6 V).
 *  XT fast mode, vd = -0.6 V, no loop: power-down for 5 us (vg_pdown_v, ipd_na the block's
 *     supply current), then pwr = 1: ten_us, the block's own enable delay (its en node), and
 *     vg_slew_us, pwr up to vg = 0.8 V; dvg_dt_v_per_us from 0.9 V to 0.7 V (below P: above it
@@ -27,6 +32,8 @@ ocl_ota design bench: Gm and C_int, offset, slew currents, supply current, power
 
 Vdds vs 0 {vdd}
 Rdds vs vdds 1
+Vddd2 vdq 0 {vdd}
+Rddd2 vdq vddq 1
 Vddf vf 0 {vdd}
 Rddf vf vddf 1
 Vddu vu 0 {vdd}
@@ -40,6 +47,7 @@ Rddb vb vddb 1
 Irs prs 0 10u
 XMRS prs prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOS ibs prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMOQ ibq prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOF ibf prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMOU ibu prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Irt prt 0 pwl(0 0 5u 0 5.1u 10u)
@@ -51,26 +59,38 @@ Rprt prt vddb 10meg
 Vpon pon 0 {vdd}
 Vfon fon 0 {vdd}
 Vfoff foff 0 0
+Vdlo dlo 0 0
+Vdhi dhi 0 {vdd}
 Vpt pwrt 0 pwl(0 0 5u 0 5.01u {vdd})
 
-* inputs: CM 1.0 V; XS, XF: the DC loop through vg; XU: its steps; XT: -0.6 V
+* inputs: CM 1.0 V; XS, XD, XF: the DC loop through vg low-passed; XU: its steps; XT: -0.6 V
 Vcm cm 0 1.0
 Vd dd 0 dc 0 ac 1
-Bps ps 0 v = v(cm) + (v(dd) - 0.1*(v(vgs) - 0.8))/2
-Bns ns 0 v = v(cm) - (v(dd) - 0.1*(v(vgs) - 0.8))/2
+Rls vgs vgsl 1g
+Cls2 vgsl 0 1u
+Rlq vgq vgql 1g
+Clq2 vgql 0 1u
+Rlf vgf vgfl 1g
+Clf2 vgfl 0 1u
+Bps ps 0 v = v(cm) + (v(dd) - (v(vgsl) - 0.8))/2
+Bns ns 0 v = v(cm) - (v(dd) - (v(vgsl) - 0.8))/2
 Rps ps psr 5k
 Rns ns nsr 5k
 Vaps psr inps 0
 Vans nsr inns 0
-Bpf pf 0 v = v(cm) + (v(dd) - 0.1*(v(vgf) - 0.8))/2
-Bnf nf 0 v = v(cm) - (v(dd) - 0.1*(v(vgf) - 0.8))/2
+Bpq pq 0 v = v(cm) + (v(dd) - (v(vgql) - 0.8))/2
+Bnq nq 0 v = v(cm) - (v(dd) - (v(vgql) - 0.8))/2
+Rpq pq inpq 5k
+Rnq nq innq 5k
+Bpf pf 0 v = v(cm) + (v(dd) - (v(vgfl) - 0.8))/2
+Bnf nf 0 v = v(cm) - (v(dd) - (v(vgfl) - 0.8))/2
 Rpf pf pfr 5k
 Rnf nf nfr 5k
 Vapf pfr inpf 0
 Vanf nfr innf 0
 Vdu ddu 0 pwl(0 0 12u 0 12.01u 0.6 14u 0.6 14.01u 0 20u 0 20.01u -0.6 22u -0.6 22.01u 0)
-Bpu pu 0 v = v(cm) + (v(ddu) - 0.1*(v(vgu) - 0.8))/2
-Bnu nu 0 v = v(cm) - (v(ddu) - 0.1*(v(vgu) - 0.8))/2
+Bpu pu 0 v = v(cm) + (v(ddu) - (v(vgu) - 0.8))/2
+Bnu nu 0 v = v(cm) - (v(ddu) - (v(vgu) - 0.8))/2
 Rpu pu inpu 5k
 Rnu nu innu 5k
 Bpt pt 0 v = v(cm) - 0.3
@@ -80,25 +100,30 @@ Rnt nt innt 5k
 
 * the sink's gate on vg
 Cls vgs 0 0.6p
+Clq vgq 0 0.6p
 Clf vgf 0 0.6p
 Clu vgu 0 0.6p
 Clt vgt 0 0.6p
 
-XS inps inns vgs foff ibs pon vdds 0 ocl_ota
-XF inpf innf vgf fon ibf pon vddf 0 ocl_ota
-XU inpu innu vgu foff ibu pon vddu 0 ocl_ota
-XT inpt innt vgt fon ibt pwrt vddt 0 ocl_ota
+XS inps inns vgs foff dlo ibs pon vdds 0 ocl_ota
+XD inpq innq vgq foff dhi ibq pon vddq 0 ocl_ota
+XF inpf innf vgf fon dlo ibf pon vddf 0 ocl_ota
+XU inpu innu vgu foff dhi ibu pon vddu 0 ocl_ota
+XT inpt innt vgt fon dlo ibt pwrt vddt 0 ocl_ota
 
 .control
 set num_threads=1
 op
-let vos_mv = (v(inns) - v(inps))*1e3
-let amp_vos_mv = (v(xs.x) - v(xs.p))*1e3
+let vos_lo = (v(inns) - v(inps))*1e3
+let vos_hi = (v(innq) - v(inpq))*1e3
+let vos_mv = (vos_lo + vos_hi)/2
+let dd_mv = (vos_hi - vos_lo)/2
+let amp_vos_mv = (v(xf.x) - v(xf.p))*1e3
 let vos_fast_mv = (v(innf) - v(inpf))*1e3
 let vg_op_v = v(vgs)
 let iq_slow_ua = -i(vdds)*1e6
 let iq_fast_ua = -i(vddf)*1e6
-print vos_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
+print vos_mv dd_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
 
 ac lin 1 2k 2k
 let c_int_pf = mag(i(vans)/(v(vgs) - v(xs.x)))/(2*pi*2e3)*1e12

@@ -325,8 +325,9 @@ def fda_deck(root, header, netlist):
 
 
 def ota_deck(root, header, netlist):
-    """ocl_ota in slow mode with the DC loop closed in the bench: inputs at 1.0 V CM through
-    5 kohm and an ammeter each, vg on 0.6 pF; AC at F_OTA."""
+    """ocl_ota in slow mode with the DC loop closed in the bench through a 1000 s low-pass of vg
+    (open in AC), its decision input held high (the restoration's current into P): inputs at
+    1.0 V CM through 5 kohm and an ammeter each, vg on 0.6 pF; AC at F_OTA."""
     return "\n".join(_head("boltrx model: ocl_ota Gm and C_int", header, netlist, root) + [
         "Vdd vs 0 {vdd}", "Rdd vs vdda 1", "Vddb vddb 0 {vdd}",
         "Irs prs 0 10u",
@@ -334,11 +335,12 @@ def ota_deck(root, header, netlist):
         "XMOS ib prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58",
         "Vpon pons 0 {vddd}", "Rpon pons pon 1k", "Vfoff foff 0 0",
         "Vcm cm 0 1.0", "Vd dd 0 dc 0 ac 1",
-        "Bp inps 0 v = v(cm) + (v(dd) - 0.1*(v(vg) - 0.8))/2",
-        "Bn inns 0 v = v(cm) - (v(dd) - 0.1*(v(vg) - 0.8))/2",
+        "Rlp vg vgl 1g", "Clp vgl 0 1u",
+        "Bp inps 0 v = v(cm) + (v(dd) - (v(vgl) - 0.8))/2",
+        "Bn inns 0 v = v(cm) - (v(dd) - (v(vgl) - 0.8))/2",
         "Rps inps inpr 5k", "Rns inns innr 5k", "Vap inpr inp 0", "Van innr inn 0",
         "Cl vg 0 0.6p",
-        "XS inp inn vg foff ib pon vdda 0 ocl_ota",
+        "XS inp inn vg foff pon ib pon vdda 0 ocl_ota",
         ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
         ".control", "set num_threads=1",
         f"ac lin 1 {F_OTA:g} {F_OTA:g}", "write model_ota.raw v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
@@ -383,12 +385,12 @@ def cmp_deck(root, header, netlist):
         "Vda vda 0 pwl(" + " ".join(pts) + ")",
         "Eap ap vcm vda 0 0.5", "Ean an vcm vda 0 -0.5", "Vcm vcm 0 1.0",
         "Rap ap ainp 7k", "Ran an ainn 7k",
-        "XA ainp ainn aout iba pwr vdda 0 vddd 0 comparator",
+        "XA ainp ainn aout adec iba pwr vdda 0 vddd 0 comparator", "CDA adec 0 10f",
         "XLA aout 0 0 vsd vsd aload sky130_fd_sc_hd__inv_1", "CLA aout 0 100f",
         "Vdb vdb 0 pwl(0 -0.06 10u 0.06 20u -0.06)",
         "Ebp bp vcm vdb 0 0.5", "Ebn bn vcm vdb 0 -0.5",
         "Rbp bp binp 7k", "Rbn bn binn 7k",
-        "XB binp binn bout ibb pwr vdda 0 vddd 0 comparator",
+        "XB binp binn bout bdec ibb pwr vdda 0 vddd 0 comparator", "CDB bdec 0 10f",
         "XLB bout 0 0 vsd vsd bload sky130_fd_sc_hd__inv_1", "CLB bout 0 100f",
         ".control", "set num_threads=1",
         "save ainp ainn aout", "tran 0.05n 1.2u",

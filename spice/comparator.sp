@@ -16,12 +16,14 @@
 * Ports:
 *   inp, inn    inputs, CM about 1.0 V (the fda outputs); data +-0.15 V differential
 *   out         vddd-level output; drives a sky130_fd_sc_hd__inv_1 input and 100 fF
+*   decn        the decision at the vdda level, low while inp > inn (out high): ocl_ota's
+*               decision-directed restoration takes it (a few fF of gates and 100 um of wire)
 *   ib          10 uA sourced by the bias block into an nfet diode here (pin at about 0.75 V)
 *   pwr         1 (vddd level) = on, 0 = power-down: no current, out low, o at vdda; out
 *               is held low for about 0.7 us after pwr rises (start-up hold)
 *   vdda, vssa  analog supply (preamp, d2s, first inverter)
 *   vddd, vssd  digital supply (output driver)
-.subckt comparator inp inn out ib pwr vdda vssa vddd vssd
+.subckt comparator inp inn out decn ib pwr vdda vssa vddd vssd
 * Bias: 4/1 nfet diode at 10 uA; the tail copies it 4x (40 uA).
 XMB0 ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMT s ib vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32
@@ -65,6 +67,10 @@ XRH pwr h vssa sky130_fd_pr__res_high_po w=0.35 l=1010
 XCH h vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMHP hold h vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMHN hold h vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* The decision for ocl_ota: one minimum inverter on vdda from o1, so that o1 sees 1 fF more
+* and the wire to the ota hangs on decn.
+XMDNP decn o1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDNN decn o1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * Driver in the vddd domain: two inverters, fan-out about 3, the last one sized for an inv_1
 * input plus 100 fF (edges under 0.5 ns).
 XMI2P o2 o1 vddd vddd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 ps=3.1 pd=3.1

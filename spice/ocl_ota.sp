@@ -1,63 +1,40 @@
-* ocl_ota: offset-cancellation integrator of the loop: a balanced active-RC (Miller) integrator
-* of on - op, with the window detector's slew path steering into its summing node.
+* ocl_ota: offset-cancellation integrator of the loop: a balanced active-RC integrator of
+* on - op, less the decided data (decision-directed restoration), with the window detector's
+* slew path steering into its summing node.
 *
 * inp, inn  in   the fda's on and op (CM about 1.0 V: 1.01 / 0.99 / 1.04 V at tt / ss / ff, fda_ac).
 * vg        out  the sink's gate: rises while on > op (more light); 0.46..0.92 V receiving; vdda
-*                while parked. Driven by the amplifier (low impedance), C_int inside the block.
-* fast      in   1 (vddd level) = fast mode (wake), 0 = slow.
+*                while parked. Driven by a one-stage amplifier whose output is referred to vssa.
+* fast      in   1 (vddd level) = fast mode (acquisition, the wake), 0 = slow (receiving).
+* decn      in   the comparator's decision at the vdda level, low while on > op (rxd high).
 * ib        in   10 uA sourced by the bias block into the nfet diode MNB (0.6-0.9 V).
 * pwr       in   1 = on; 0 = every branch off, vg parked at vdda, no node floating.
 *
 * Integrator: X, the amplifier's - input, takes op through R_s (and R_x in fast mode), with
 * C_int from X to vg; P, its + input, takes on through the twin R_sp (and R_xp) with C_P = C_int
-* to vssa. The two-stage amplifier holds X = P, so
-*   vg = (on - op)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
-* and the fda outputs' common mode does not reach vg. Gm = 1/R: 73.6 / 68.5 / 81.0 nS slow,
-* 240.6 / 224.1 / 264.8 nS fast at tt / ss / ff (ratio 3.27), C_int 19.4 / 21.7 / 17.1 pF
-* (ota_dc: C_int from the current through it over the voltage across it, Gm from vg, 2 kHz, the
-* DC loop closed in the bench). Only resistors change with the mode. The loop's corner
-* f_HP = K Gm/(2 pi C_int), K = gm_sink R_T A_FDA ~ 56: 35.7 kHz slow and 108.9 kHz fast at tt,
-* phase margin 76.7 / 74.7 / 79.2 deg slow and 71.8 / 69.8 / 74.6 deg fast at tt / ss / ff
-* (ocl_loop). At DC no current flows in R_s or R_sp, so the
-* loop settles where op - on = V_os + R_s I_X, V_os the amplifier's offset and I_X what leaks
-* into X.
+* to vssa. The amplifier holds X = P, so
+*   vg = (on - op - R I_dd d)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
+* and the fda outputs' common mode does not reach vg. d = +1 while the comparator decides on > op,
+* -1 otherwise; I_dd is steered into X for +1 and into P for -1 in slow mode, and to vssa in fast
+* mode (below).
 *
-* Offset budget (sigma at pd_in; 1 mV of op - on is 0.97 nA at pd_in). Pair and mirror by hand
-* from the kit's mismatch coefficients (sigma(V_T) = 5.46 mV um / sqrt(W L mult) for
-* nfet_01v8_lvt, 10.9 for pfet_01v8_lvt; gm1/gm_p about 3, an estimate); systematic and leakage
-* from ota_dc; the total from the receiver's offset bench:
-*   pair MA1/MA2 (120 um^2 each): 0.50 mV a device, 0.70 mV the pair                  0.7 nA
-*   mirror MLD/MLO (4 um^2 each): 7.7 mV the pair / 3                                  2.5 nA
-*   second stage: divided by the first stage's gain (about 80)                       < 0.1 nA
-*   systematic (op - on at balance, mismatch off): 0.14 / 0.02 / 1.3 mV (tt/ss/ff)    <= 1.3 nA
-*     (at ff/85 C mostly leakage into X, about 90 pA through R_s; 70 pA before the
-*     detector's keep-alive, which raises the slew outputs' idle gates: 45 to 60 mV at ss_hot)
-*   the comparator's offset (not cancelled: the loop senses the fda output)          2.5 nA
-*   root sum of squares                                                              ~ 3.7 nA
-*
-* Noise: the amplifier's noise reaches vg at unity gain up to its unity-gain frequency, and pd_in
-* through gm_sink above f_HP: 23.3 / 18.2 / 27.5 nV/rtHz at 1 MHz, 4.3 / 3.1 / 5.5 nA rms at pd_in
-* over 10 kHz-10 MHz through gm_sink = 56 uS (ota_dc, tt / ss / ff; an estimate: the loop shapes
-* it below f_HP). With the loop closed on transistors (tia_noise) the receiver's input noise is
-* 6.60 / 5.34 / 8.03 nA rms against 5.22 / 4.54 / 5.85 with a quiet stand-in for vg: the ota's
-* share about 4.0 / 2.8 / 5.5 nA by quadrature, 36 % of the power at 1 MHz at tt (its input pair
-* 27 %). Not the 15 nV/rtHz aimed at: the kit's nfet channel noise (about 2.2 x 4kT gm)
-* on a 118 uS pair; a larger C_c would narrow the band but adds slew error (see C_c below).
-*
-* Supply current beside the 10 uA of ib: 33.2 / 33.0 / 33.5 uA (ota_dc, tt / ss / ff): tail
-* 10, second stage 20, window detector about 3 (1.0 of it the keep-alive and its copies).
-* Power-down: 1.4 nA at tt, 0.19 uA at ff/85 C (ota_dc), vg at vdda. Slew currents: up 0.72 /
-* 0.68 / 0.74 uA, down 3.1 / 2.8 / 3.0 uA (ota_dc; vg falls at 0.16 / 0.14 / 0.18 V/us from 0.9
-* to 0.7 V on the wake).
-*
-* Wake: en, pwr delayed by 2.1 / 2.6 / 1.6 us (the RC below; ota_dc), parks vg at vdda while P is
-* precharged to the fda outputs' common mode; when it rises the amplifier takes vg from vdda to
-* about P in one step (X starts near vdda, C_int holds ~0 V: the wake's direction) and the down
-* slew path takes it the rest of the way.
-*
-* Mismatch: an array of m units also carries mult = m, the kit's own scaling of the V_T draw, so
-* that one instance varies as the mean of its m units does.
-.subckt ocl_ota inp inn vg fast ib pwr vdda vssa
+* Why decision-directed. The loop's corner must be high for lamp flicker: a sine of 2 % of 10 uA
+* at 100 kHz leaves a residual of about I_mod f/f_c at op - on, under 50 nA only for f_c above
+* about 400 kHz. A linear loop that fast droops the data's longest runs (3 UI in the preambles)
+* by 1 - exp(-2 pi f_c 326 ns), over 70 % at 1 MHz. So the integrator takes the error less half
+* the decided data, R I_dd = 0.5 A with A the data's half swing at op - on (0.15 uA x R_T x
+* A_fda, 157 mV at tt): the data's share of the error falls to about a half at any corner (I_dd
+* comes from ib, R from the same res_high_po as the TIAs' R_F, so R I_dd tracks A over the
+* resistors' corners, and the fda's gain is a resistor ratio). Half and not all of it: without
+* data the loop rests at op - on = +-R I_dd (the comparator held on one side, rxd quiet), and a
+* signal whose half swing exceeds R I_dd plus the comparator's half hysteresis (about 0.6 A over
+* the corners) still pulls it out; at the full A a signal weaker than A would stay stuck there.
+* A behavioural study of the loop (first-order loop, the chain as two poles, the comparator's
+* hysteresis and delay, the seeded noise; a design run outside the benches) gave pwd 4-7 % of UI
+* with flicker of 10 % at 10 kHz, 5 % at 40 kHz and 2 % at 100 kHz for f_c from 0.6 to 1.5 MHz
+* and R I_dd from 0.4 to 0.6 A; the linear loop met them only between 0.5 and 0.7 MHz and lost
+* cells at 1 MHz.
+.subckt ocl_ota inp inn vg fast decn ib pwr vdda vssa
 
 * --- control (vdda domain; pwr and fast come at the same supply value) ---
 XMIP1 pwrb pwr vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -88,64 +65,34 @@ XMNBPD ib pwrb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 
 XMNEP ib en nb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMNEC nb enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
+
 * --- the + input P: the balanced twin of X ---
 * R_sp from inp (on) to P and C_P from P to vssa are copies of R_s and C_int, so the + input is
 * on low-passed by the same time constant R_s C_int that X integrates op with; the amplifier
 * holds X = P, and
 *   vg = P (1 + 1/(s R C_int)) - op/(s R C_int) = (on - op)/(s R C_int),   P = on/(1 + s R C_int)
 * exactly when R_sp C_P = R C_int: the integrator takes on - op alone, and the fda outputs'
-* common mode does not reach vg (it did, at unity, in the previous cut of this block, which
-* referenced X to the outputs' midpoint: the common mode moves by about 10 mV while op - on sits
-* at the fda's limit during a slew, and vg followed it back past the window, so ocl_step did not
-* settle at ss; doc/failures.md). At DC no current flows in R_sp and R_s: P = on and X = op, so
-* op - on = V_os, the amplifier's offset, once (the midpoint gave it twice).
-* R_sp: 22 units as R_s; R_xp: 10 units as R_x, with the same SPDT (fast -> on, slow -> P).
-* C_P: 11 x 30x30 um MIM as C_int (its bottom plate on vssa).
+* common mode does not reach vg. At DC no current flows in R_sp and R_s but I_dd's: P = on and
+* X = op, so op - on = V_os, the amplifier's offset, with data (whose d averages zero).
+* R_sp: 2 units as R_s; R_xp: 4 units as R_x, with the same SPDT (fast -> on, slow -> P).
+* C_P: 5 x 32x32 um MIM as C_int (its bottom plate on vssa).
 XRP1 inp p1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP2 p1 p2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP3 p2 p3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP4 p3 p4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP5 p4 p5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP6 p5 p6 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP7 p6 p7 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP8 p7 p8 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP9 p8 p9 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP10 p9 p10 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP11 p10 p11 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP12 p11 p12 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP13 p12 p13 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP14 p13 p14 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP15 p14 p15 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP16 p15 p16 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP17 p16 p17 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP18 p17 p18 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP19 p18 p19 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP20 p19 p20 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP21 p20 p21 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRP22 p21 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRP2 p1 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP1 pf t1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP2 t1 t2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP3 t2 t3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP4 t3 t4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP5 t4 t5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP6 t5 t6 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP7 t6 t7 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP8 t7 t8 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP9 t8 t9 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP10 t9 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXP4 t3 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XMPFN pf fast inp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMPFP pf fastb inp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMPSN pf fastb p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPSP pf fast p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCP p vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCP p vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=5
 * Precharge: P starts at vdda (op and on sit there in power-down) and would follow on only
-* with R C_int (100-260 us), far above the amplifier's input range. So while the block's own
-* enable en is low, two 40 kohm resistors (res_high_po 0.35 x 39 um) through lvt transmission
-* gates tie P to op and on: P follows their common mode down with 20 kohm x 20 pF = 0.4 us, and
-* the enable delay (2 us) lets it land before the amplifier starts. The gates are lvt
-* (W/L = 8/0.5): regular-Vt halves at L = 0.5 both stay off at a 1.0 V level at ss/-40 C/1.62 V.
-* Off (receiving), each holds a low-impedance node (op, on) against its resistor's far end,
-* which sits at P: op - P or on - P across it, zero at rest.
+* with R C_int (about 12 us). So while the block's own enable en is low, two 40 kohm resistors
+* (res_high_po 0.35 x 39 um) through lvt transmission gates tie P to op and on: P follows their
+* common mode down with 20 kohm x 10 pF = 0.2 us, and the enable delay (2 us) lets it land
+* before the amplifier starts. The gates are lvt (W/L = 8/0.5): regular-Vt halves at L = 0.5
+* both stay off at a 1.0 V level at ss/-40 C/1.62 V.
 XRMF1 inp mf1 vssa sky130_fd_pr__res_high_po w=0.35 l=39
 XRMF2 inn mf2 vssa sky130_fd_pr__res_high_po w=0.35 l=39
 XMF1N mf1 enb p vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -153,87 +100,86 @@ XMF1P mf1 en p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.
 XMF2N mf2 enb p vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMF2P mf2 en p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* --- summing node X: R_s = 22 units from inn (op), R_x = 10 units from xf ---
+* --- summing node X: R_s = 2 units from inn (op), R_x = 4 units from xf ---
 * Unit: res_high_po 0.35 x 600 um, about 0.6 Mohm; identical units so that R_s/R_x, and so
-* Gm_fast/Gm_slow = 1 + R_s/R_x = 3.2, hold over corners. Gm = 1/R: slow 1/R_s (13 Mohm), fast
+* Gm_fast/Gm_slow = 1 + R_s/R_x = 1.5, hold over corners. Gm = 1/R: slow 1/R_s (1.2 Mohm), fast
 * 1/(R_s || R_x). The SPDT at R_x's far end: fast -> xf on op (MXFN/MXFP, lvt as P's precharge
-* gates, for the same reason); slow -> xf on X itself (MXSN/MXSP, regular-Vt W/L = 1/0.5: they
-* carry no current, R_x then has no voltage across it). An off MXFN/MXFP has op - X across it,
-* zero at rest.
+* gates); slow -> xf on X itself (MXSN/MXSP: they carry no current, R_x then has no voltage
+* across it). An off MXFN/MXFP has op - X across it, about zero.
 XRS1 inn s1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS2 s1 s2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS3 s2 s3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS4 s3 s4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS5 s4 s5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS6 s5 s6 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS7 s6 s7 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS8 s7 s8 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS9 s8 s9 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS10 s9 s10 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS11 s10 s11 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS12 s11 s12 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS13 s12 s13 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS14 s13 s14 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS15 s14 s15 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS16 s15 s16 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS17 s16 s17 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS18 s17 s18 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS19 s18 s19 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS20 s19 s20 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS21 s20 s21 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS22 s21 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRS2 s1 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRX1 xf r1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRX2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRX3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX4 r3 r4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX5 r4 r5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX6 r5 r6 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX7 r6 r7 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX8 r7 r8 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX9 r8 r9 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX10 r9 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRX4 r3 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XMXFN xf fast inn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXFP xf fastb inn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXSN xf fastb x vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMXSP xf fast x vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* --- amplifier: two stages, Miller compensated ---
+* --- amplifier: one stage, a current-mirror OTA whose output is referred to vssa ---
+* vg is the amplifier's high-impedance output node, held to vssa by C_L and the sink's gate, with
+* C_int to X. Its pull-up is a pfet copy of a diode that sits at vdda (its V_SG does not follow
+* ripple on vdda), its pull-down an nfet copy on vssa: supply ripple reaches vg only through
+* junction and overlap capacitances. (The two-stage Miller amplifier before this one had a pfet
+* second stage that the Miller capacitor made a diode to vdda above the amplifier's pole: vg
+* followed vdda by 0.15 at 1 MHz and 0.8 at 10 MHz.)
 * Tail 10 uA (20 units, as the ib diode). Pair nfet_01v8_lvt 60/2 (six 10/2 units, mult): weak
-* inversion at 5 uA a side (gm1 118 uS, V_GS 0.51 V at tt), 120 um^2 a device for a low V_T
-* mismatch. + input P on MA1 (drain o1), - input X on MA2 (the diode side).
+* inversion at 5 uA a side (gm1 about 118 uS), 120 um^2 a device for a low V_T mismatch. + input
+* P on MA1 (drain a1), - input X on MA2 (drain a2).
 XMT st nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=20 mult=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMA1 o1 p st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMA2 da x st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* Mirror load pfet_01v8_lvt 4/1 (5 uA, V_SG 0.79 V at tt): L = 1 um keeps its pole and o1's
-* capacitance away from the loop's 4-7 MHz unity gain; its V_T mismatch reaches the input
-* divided by gm1/gm_p (about 3).
-XMLD da da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMLO o1 da vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* Second stage pfet_01v8_lvt 16/1 at 20 uA: the diode's L and current density (4x its width at
-* 4x its current), so at balance o1 sits at da's voltage and the mirror adds no systematic
-* offset. 20 uA for gm2 (the second pole with the sink's 0.6 pF gate above the unity gain).
-XM2 vg o1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* Its load: 20 uA sink (40 units): sinks the down slew current (about 3 uA through C_int)
-* with room to spare.
-XMS vg nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=40 mult=40 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* Miller C_c = 2.5 pF (35 x 35 um MIM) with R_z = 8 kohm (res_high_po 0.35 x 8 um): phase
-* margin of the amplifier inside the integrator 84/100/72 deg at tt/ss/ff, unity gain 6.9/8.0/
-* 6.5 MHz (a Tian loop-gain run of a copy of this block with a probe in the output wire, vg
-* near 0.8 V, slow mode; a design run outside the benches, made on the cut before P's twin
-* network, whose amplifier, X and C_int are these). C_c also sets how far X leaves P
-* while vg slews: C_c*dvg/dt/gm1 (0.8 mV at the up path's 37 mV/us); with 10 pF (3 mV) the
-* up path's stop overshot the window and started the down path (ocl_step, tt).
-XRZ o1 cz vssa sky130_fd_pr__res_high_po w=0.35 l=8
-XCC cz vg sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=1
-* Off (en low): o1 and the diode to vdda, the tail and sink gates (nb) to vssa.
-XMPO1 o1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMPDA da en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMA1 a1 p st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMA2 a2 x st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Diode loads pfet_01v8_lvt 8/2 (5 uA, strong inversion): their mismatch and that of the copies
+* reaches the input divided by gm1/gm_p (about 3); L = 2 for area and output resistance.
+XMLD1 a1 a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMLD2 a2 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Copies at B = 2 (10 uA): a1's sources into vg; a2's feeds the nfet mirror MNM/MNO that sinks
+* from vg. X up -> a2's current up -> vg down: inverting from X, as the integrator needs.
+* Output current +-10 uA: the slew path's few uA through C_int and C_L's charge with room.
+XMPO vg a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPM nm a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMNM nm nm vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNO vg nm vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* Off (en low): a1 and a2 to vdda, nm and the tail's gate line (nb) to vssa.
+XMPO1 a1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMPDA a2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMNMC nm enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* C_L: vg to vssa, 2 x 32x32 um MIM (about 4 pF): the amplifier's dominant pole inside the
+* integrator (its loop through C_int closes near gm1 B / (2 pi (C_L + C_gg))), so that the
+* amplifier's noise reaches the sink's gate over a few MHz only, and a second hold of vg on vssa.
+XCL vg vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=2
 
 * --- C_int and vg's park ---
-* C_int = 11 x 30x30 um MIM, 20 pF, X (top plate) to vg (bottom plate, on the driven node).
+* C_int = 5 x 32x32 um MIM, about 10 pF, X (top plate) to vg (bottom plate, on the driven node).
 * MPVG holds vg at vdda while en is low (the sink fully on holds pd_in low), W/L = 1/0.5.
-XCI x vg sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+XCI x vg sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=5
 XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* --- decision-directed restoration: I_dd steered by the comparator's decision ---
+* I_dd = 62.5 nA: a bias unit (0.5 uA, nfet 2/8 on nb) into a pfet_01v8_lvt diode of 8 units
+* (1/8, weak inversion), copied by one unit. R_s I_dd = 75 mV at tt, about 0.48 A.
+* Steering by regular pfets (W/L = 0.42/0.5; on with their gates at 0 V, X and P near 1.0 V):
+* into X while d = +1 (decn low) in slow mode, into P while d = -1 in slow mode, to vssa in fast
+* mode (the wake's acquisition runs on the linear error alone, so no decision taken while the
+* loop is far off is fed back). Gates: gx = nand(dec, fastb), gp = nand(decn, fastb), gd = fastb.
+XMNDD pdd nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPDD pdd pdd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPDO ddn pdd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMSX ddn gx x vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMSP ddn gp p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMSD ddn fastb vssa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* dec = not decn; the two nands (vdda domain, minimum devices).
+XMDIP dec decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDIN dec decn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGXP1 gx dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGXP2 gx fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGXN1 gx dec gxs vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGXN2 gxs fastb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGPP1 gp decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGPP2 gp fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGPN1 gp decn gps vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMGPN2 gps fastb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * --- slew path: the window detector of the previous block, with a keep-alive in its diodes ---
 * Degenerated nfet_01v8_lvt pair (R_deg = 1 Mohm, 0.5 uA tails), each side current copied at
@@ -310,7 +256,13 @@ CW6 d1 vssa 5f
 CW7 d2 vssa 5f
 CW8 x vssa 10f
 CW9 p vssa 5f
-CW10 o1 vssa 5f
+CW10 a1 vssa 5f
+CW23 a2 vssa 5f
+CW24 nm vssa 3f
+CW25 ddn vssa 2f
+CW26 gx vssa 1f
+CW27 gp vssa 1f
+CW28 dec vssa 1f
 CW11 x1 vssa 3f
 CW12 x2 vssa 3f
 CW13 sl1 vssa 2f
@@ -319,7 +271,6 @@ CW15 yd vssa 3f
 CW16 c1 vssa 3f
 CW17 c2 vssa 3f
 CW18 st vssa 3f
-CW19 da vssa 3f
 CW20 nb vssa 3f
 CW21 en vssa 2f
 CW22 enb vssa 2f
