@@ -2,6 +2,7 @@
 folder and prints the figures as `name = number`, each once.
 
     python3 -m boltrx.measure rx      [--dir D] [--pattern benches/rx_pattern.sp]
+    python3 -m boltrx.measure flicker [--dir D] [--pattern benches/flicker_pattern.sp]
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
@@ -18,7 +19,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, loopfit, offset, raw, rx, step
+from . import MeasureError, command, flicker, loopfit, offset, raw, rx, step
 
 
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
@@ -61,6 +62,23 @@ def run_rx(args):
     print(f"wake_us = {got.wake_us:.3f}")
     print(f"power_mw = {abs(got.power_mw):.4f}")
     print(f"early_edges = {got.early_edges}")
+    return 0
+
+
+def run_flicker(args):
+    vth = supply(args) / 2
+    data = raw.read(_folder(args) / "flicker.raw", ["v(rxd)", "v(en)", "v(md)"])
+    transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
+    got = flicker.figures(data["time"], data["v(rxd)"], data["v(en)"], data["v(md)"], transitions, end, vth)
+    order = "rising, then falling" if got.rising_first else "falling, then rising"
+    print(f"flicker: window {got.start * 1e6:.3f} to {got.stop * 1e6:.3f} us; the modulation's zero crossings at "
+          f"{got.z1 * 1e6:.3f} and {got.z2 * 1e6:.3f} us ({order}; peak {got.peak_pct:.2f} % between them)")
+    print(f"flicker: {got.cells} cells and {got.pulses} pulses in the window, chain latency {got.latency_ns:.1f} ns")
+    print(f"errors = {got.errors}")
+    if not math.isnan(got.pwd_pct):
+        print(f"pwd_pct = {got.pwd_pct:.3f}")
+    else:
+        print("flicker: no pulse decoded in the window, so pwd_pct is not printed")
     return 0
 
 
@@ -112,11 +130,13 @@ def main(argv=None):
     three.add_argument("--threshold", type=float, default=0.03)
     four = sub.add_parser("loop")
     four.add_argument("--switch", type=float, default=25e-6)
-    for each in (one, two, three, four):
+    five = sub.add_parser("flicker")
+    five.add_argument("--pattern", default="benches/flicker_pattern.sp")
+    for each in (one, two, three, four, five):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
-    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}
+    runs = {"rx": run_rx, "flicker": run_flicker, "offset": run_offset, "step": run_step, "loop": run_loop}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
