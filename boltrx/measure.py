@@ -5,6 +5,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
+    python3 -m boltrx.measure psr     [--dir D]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -18,7 +19,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, loopfit, offset, raw, rx, step
+from . import MeasureError, command, loopfit, offset, psr, raw, rx, step
 
 
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
@@ -101,6 +102,19 @@ def run_loop(args):
     return 0
 
 
+def run_psr(args):
+    got = psr.figures(_folder(args))
+    print(f"psr: the operating point: vg {got.vg:.4f} V, op - on {got.dop_mv:.3f} mV (the settled loop)")
+    for key, _, words in psr.CASES:
+        one = got.cases[key]
+        print(f"psr: {words}: worst {one.value * psr.NA_PER_MV:.3f} nA/mV at {one.freq / 1e6:.4g} MHz "
+              f"({one.at_1mhz * psr.NA_PER_MV:.3f} nA/mV at 1 MHz)")
+    for key, _, _ in psr.CASES:
+        print(f"psr_{key}_na_per_mv = {got.cases[key].value * psr.NA_PER_MV:.4f}")
+    print(f"psr_na_per_mv = {got.worst[1].value * psr.NA_PER_MV:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -112,11 +126,12 @@ def main(argv=None):
     three.add_argument("--threshold", type=float, default=0.03)
     four = sub.add_parser("loop")
     four.add_argument("--switch", type=float, default=25e-6)
-    for each in (one, two, three, four):
+    five = sub.add_parser("psr")
+    for each in (one, two, three, four, five):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
-    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}
+    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop, "psr": run_psr}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
