@@ -41,9 +41,13 @@ Ixtra pd_ret pd_in dc {bg_extra}
 * in it: 6.6 nA rms over 10 kHz-10 MHz at tt, sigma = 19 nA), and returns to this circuit
 * with in_circ set; the transient carries no copy of the fixture. An estimate: ngspice's
 * devices make no noise in a transient.
-.param in_circ=5.3n ibg={10u + bg_extra} dt_n=10n
+* in_circ has no value of its own: -1 marks it unset and leaves the noise source at sigma 0.
+* The fixture sets in_nz only when its loop has settled, and alterparam with an unset variable
+* keeps the default without an error; so the control block stops (exit 1, before the transient,
+* no raw file, so no figure) when in_nz is unset or the source's sigma is not above 0.
+.param in_circ=-1 ibg={10u + bg_extra} dt_n=10n
 .param s_n={in_circ*in_circ/10e6 + 2*1.602e-19*ibg}
-.param sig_n={sqrt(s_n/(2*dt_n))}
+.param sig_n={in_circ < 0 ? 0 : sqrt(s_n/(2*dt_n))}
 Inz pd_ret pd_in dc 0 trrandom(2 {dt_n} 0 {sig_n} 0)
 
 .tran 1n 50u 0 10n
@@ -52,8 +56,19 @@ set num_threads=1
 shell PYTHONPATH=$ROOT python3 -m boltrx.corner_noise run.sp $ROOT nz.sp
 source nz.sp
 setcirc 2
+if $?in_nz = 0
+  echo "error: rx: in_nz is not set (the noise fixture's loop has not settled, or its deck did not run), so the seeded noise has no size: no transient, no raw file, no figure"
+  quit 1
+end
 alterparam in_circ = $in_nz
 reset
+let nz_coeffs = @inz[coeffs]
+let nz_sigma = nz_coeffs[3]
+if nz_sigma <= 0
+  echo "error: rx: the noise source took no in_circ (sigma $&nz_sigma A): no transient, no raw file, no figure"
+  quit 1
+end
+echo "rx: seeded noise current: sigma $&nz_sigma A, held 10 ns"
 * pwr, fast, vg and the fda outputs too, for the datasheet's wake-up plot (doc/plots.py)
 save v(rxd) v(en) i(vsa) i(vsd) i(vib) v(sup_a) v(sup_d) v(sup_b) v(pwr) v(fast) v(xrx.vg) v(xrx.op) v(xrx.on)
 run

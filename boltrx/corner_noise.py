@@ -11,8 +11,10 @@ top of RUN_DECK, up to its `.include cells.spice`). OUT's control block checks, 
 does, that the operating point is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
 runs tia_noise's .noise and leaves the input-referred noise over 10 kHz-10 MHz, in A rms, in
 the ngspice variable in_nz; the rx deck then returns to its own circuit and sets its noise from
-it. An unsettled loop leaves in_nz unset, and the rx deck's use of it fails. So the transient
-does not carry a copy of the fixture, and the noise is this corner's, not a constant.
+it. An unsettled loop leaves in_nz unset, and the rx deck then stops before its transient
+(exit 1, no raw file, so no figure; alterparam alone would keep the deck's default without an
+error). So the transient does not carry a copy of the fixture, and the noise is this corner's,
+not a constant.
 A run deck without that header, or a missing fixture, exits 2 with a line on stderr.
 """
 
