@@ -1,7 +1,9 @@
 boltrx rx: whole receiver on transistors, waking from power-down and receiving
 * Measures: errors (wrongly decoded cells in the steady window), pwd_pct (worst pulse-width
 *   distortion there), wake_us (enable to valid data), power_mw (supply power while receiving),
-*   by python3 -m boltrx.measure rx from the raw file this deck writes.
+*   early_edges (rxd edges within 1.5 us of enable), edges_before_valid (rxd edges between
+*   enable and valid data, their times on a log line), by python3 -m boltrx.measure rx from the
+*   raw file this deck writes.
 * Netlist: spice/boltrx.sp with every leaf block as its schematic (wire loads estimated), the
 *   sequencer (rtl/seq.sv) through d_cosim with the kit clock gate and buffers (seq_drive).
 * Stimulus: en rises at 1 us (kit inverters); clk 10 MHz; photocurrent 10 uA background plus

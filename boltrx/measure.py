@@ -22,6 +22,7 @@ from pathlib import Path
 from . import MeasureError, command, loopfit, offset, psr, raw, rx, step
 
 
+EDGES_SHOWN = 40   # rxd edges before valid data listed on rx's log line; the figure counts them all
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
 
 
@@ -62,6 +63,16 @@ def run_rx(args):
     print(f"wake_us = {got.wake_us:.3f}")
     print(f"power_mw = {abs(got.power_mw):.4f}")
     print(f"early_edges = {got.early_edges}")
+    before = got.edges_before_valid
+    if before:
+        shown = ", ".join(f"{t * 1e6:.3f}" for t in before[:EDGES_SHOWN])
+        more = f", ... ({len(before)} in all)" if len(before) > EDGES_SHOWN else ""
+        print(f"rx: rxd edges between en and valid data, in us after en: {shown}{more}")
+    else:
+        print("rx: no rxd edge between en and valid data")
+    if not got.valid:
+        print("rx: data was not valid by the end of the run, so edges_before_valid counts every edge after enable")
+    print(f"edges_before_valid = {len(before)}")
     return 0
 
 

@@ -18,6 +18,10 @@ Definitions (the datasheet states them too):
 - early_edges counts rxd edges within EARLY (1.5 us) of enable: the synchroniser's 0.2 us and
   the bias-up budget of 1 us, with margin. Nothing valid can come out then (the loop has just
   started to slew from power-down), so any edge there is spurious.
+- edges_before_valid lists the rxd edges from enable until valid data: those that decode to a
+  cell before the first one of the valid data (the cell whose boundary ends wake_us), that is,
+  that lie more than half a UI before that boundary. Where data never becomes valid, it is
+  every edge from enable to the end of the run.
 """
 
 import dataclasses
@@ -45,6 +49,7 @@ class RxFigures:
     valid: bool
     decoded: str = ""      # the steady window's cells as decoded: 1 = an edge at its start
     early_edges: int = 0   # rxd edges within EARLY of enable
+    edges_before_valid: tuple = ()   # times (s, from enable) of the rxd edges before valid data
 
 
 def pattern_transitions(points):
@@ -119,7 +124,7 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     power_mw = mean_between(time, power, start, t_end) * 1e3
     if len(steady) < 10:
         return RxFigures(len([k for k in k_steady]), math.nan, (t_end - t_en) * 1e6, power_mw, len(k_steady), 0, math.nan, False,
-                         early_edges=early)
+                         early_edges=early, edges_before_valid=tuple(t - t_en for t in edge_times if t >= t_en))
     phase = np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(steady) / UI))))
     base = (phase / (2 * np.pi) % 1.0) * UI
     best = None
@@ -136,5 +141,9 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     wake = ((last_bad + 1) * UI + latency - t_en) if valid else (t_end - t_en)
     pwd = max(steady_pulses) if steady_pulses else math.nan
     decoded = "".join("1" if counts.get(k, 0) else "0" for k in k_steady)
+    # edges of the cells before the first valid one (decode assigns an edge to the cell whose
+    # boundary lies within half a UI); with no valid data, every edge to the end
+    first_valid = (last_bad + 1) * UI + latency - UI / 2 if valid else math.inf
+    before = tuple(t - t_en for t in edge_times if t_en <= t < first_valid)
     return RxFigures(wrong, pwd, max(wake, 0.0) * 1e6, power_mw, len(k_steady), len(steady_pulses), latency * 1e9, valid, decoded,
-                     early)
+                     early, before)

@@ -39,7 +39,7 @@ def test_ideal_receiver_gives_clean_figures(ideal):
     done = measure("rx", "--dir", str(ideal), "--vddd", "1.8")
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
-    assert sorted(got) == ["early_edges", "errors", "power_mw", "pwd_pct", "wake_us"]
+    assert sorted(got) == ["early_edges", "edges_before_valid", "errors", "power_mw", "pwd_pct", "wake_us"]
     assert got["errors"] == 0
     # The ideal receiver follows the data from t = 0, so the pattern's own transitions within
     # 1.5 us of enable (1 us) count as early edges: a known answer, not zero.
@@ -47,6 +47,9 @@ def test_ideal_receiver_gives_clean_figures(ideal):
     assert got["early_edges"] == sum(1 for k in ks if 1e-6 <= k * UI <= 2.5e-6)
     assert got["pwd_pct"] < 1.0
     assert got["wake_us"] < 0.2
+    # valid from the first cell after enable: no edge before valid data
+    assert got["edges_before_valid"] == 0
+    assert "rx: no rxd edge between en and valid data" in done.stdout
     assert got["power_mw"] == pytest.approx(1.5, rel=1e-3)
 
 

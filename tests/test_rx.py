@@ -163,3 +163,44 @@ def test_a_glitch_after_enable_counts_two_early_edges_and_one_later_none():
     assert run(extra=(T_EN + 2e-6, T_EN + 2.006e-6)).early_edges == 0
     # and one before enable is not counted either
     assert run(extra=(0.5e-6, 0.506e-6)).early_edges == 0
+
+
+def test_no_edge_before_valid_data_on_a_clean_start():
+    got = run()
+    assert got.edges_before_valid == ()
+    assert got.pulses > 150        # hundreds of edges after valid data, none counted
+
+
+def test_edges_between_enable_and_valid_data_are_listed_with_their_times():
+    # data valid from 4 us (3 us after enable); a 6 ns pulse 0.24 us after enable, a 10 ns pulse
+    # 2 us after it (outside early_edges' 1.5 us), and one before enable, which is not counted
+    got = run(extra=(0.5e-6, 0.506e-6, T_EN + 0.24e-6, T_EN + 0.246e-6, T_EN + 2e-6, T_EN + 2.01e-6))
+    assert got.edges_before_valid == pytest.approx((0.24e-6, 0.246e-6, 2e-6, 2.01e-6), abs=0.5e-9)
+    assert got.early_edges == 2
+    assert got.wake_us == pytest.approx(3, abs=0.3)
+
+
+def test_data_edges_before_the_wake_point_are_counted_and_none_after():
+    # pulses before 12 us are 20 % wide: the data's own edges until then are before valid data
+    got = run(shift=lambda k, rising: (0.2 * UI if rising else 0) if k * UI < 12e-6 else 0.0)
+    t_valid = T_EN + got.wake_us * 1e-6
+    # the stream's edges from 4 us (rxd low before, so a first falling edge makes none), the
+    # rising ones 20 % of a UI late, up to half a UI before the first valid cell's boundary
+    want, state = [], 0
+    for k in sorted(transitions()):
+        high = levels()[k]
+        t = k * UI + 30e-9
+        if t >= 4e-6 and high != state:
+            state = high
+            t += 0.2 * UI if high and k * UI < 12e-6 else 0.0
+            if t < t_valid - UI / 2:
+                want.append(t)
+    assert len(want) > 40
+    assert got.edges_before_valid == pytest.approx(tuple(t - T_EN for t in want), abs=0.5e-9)
+    assert max(got.edges_before_valid) < got.wake_us * 1e-6
+
+
+def test_with_no_valid_data_every_edge_after_enable_is_counted():
+    got = run(valid_from=60e-6, extra=(0.5e-6, 0.506e-6, T_EN + 1e-6, T_EN + 1.1e-6, 30e-6, 30.1e-6))
+    assert not got.valid
+    assert got.edges_before_valid == pytest.approx((1e-6, 1.1e-6, 29e-6, 29.1e-6), abs=0.5e-9)
