@@ -151,7 +151,10 @@ loop's settling after background steps 15.0 / 16.2 / 13.8 us (ocl_step, the 10 -
   enable: errors counts its wrong cells, pwd_pct is its worst pulse, power_mw its mean supply
   power (vdda, vddd and the ibias current). wake_us runs from enable to the first cell boundary
   after which every cell is right and every pulse within 15 % of UI. early_edges counts rxd
-  edges within 1.5 us of enable (0 at every corner).
+  edges within 1.5 us of enable (0 at every corner). edges_before_valid counts the rxd edges
+  from enable to the first valid cell (more than half a UI before its boundary), and the run's
+  log lists their times: 6 at tt, 4.19 to 7.05 us after enable (`signoff sim` rx at tt on
+  44f5db7; not yet run at ss and ff).
 - **Offset** (offset): the analog chain with the kit's mismatch models, 30 fixed seeds at tt;
   after the loop settles on 10 uA, a 200 kHz triangle test current of +-250 nA is added at
   pd_in; the input-referred offset is the distance of the comparator's trip centre (mean of its
