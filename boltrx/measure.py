@@ -6,6 +6,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
+    python3 -m boltrx.measure psr     [--dir D]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -19,9 +20,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, flicker, loopfit, offset, raw, rx, step
+from . import MeasureError, command, flicker, loopfit, offset, psr, raw, rx, step
 
 
+EDGES_SHOWN = 40   # rxd edges before valid data listed on rx's log line; the figure counts them all
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
 
 
@@ -62,6 +64,16 @@ def run_rx(args):
     print(f"wake_us = {got.wake_us:.3f}")
     print(f"power_mw = {abs(got.power_mw):.4f}")
     print(f"early_edges = {got.early_edges}")
+    before = got.edges_before_valid
+    if before:
+        shown = ", ".join(f"{t * 1e6:.3f}" for t in before[:EDGES_SHOWN])
+        more = f", ... ({len(before)} in all)" if len(before) > EDGES_SHOWN else ""
+        print(f"rx: rxd edges between en and valid data, in us after en: {shown}{more}")
+    else:
+        print("rx: no rxd edge between en and valid data")
+    if not got.valid:
+        print("rx: data was not valid by the end of the run, so edges_before_valid counts every edge after enable")
+    print(f"edges_before_valid = {len(before)}")
     return 0
 
 
@@ -119,6 +131,19 @@ def run_loop(args):
     return 0
 
 
+def run_psr(args):
+    got = psr.figures(_folder(args))
+    print(f"psr: the operating point: vg {got.vg:.4f} V, op - on {got.dop_mv:.3f} mV (the settled loop)")
+    for key, _, words in psr.CASES:
+        one = got.cases[key]
+        print(f"psr: {words}: worst {one.value * psr.NA_PER_MV:.3f} nA/mV at {one.freq / 1e6:.4g} MHz "
+              f"({one.at_1mhz * psr.NA_PER_MV:.3f} nA/mV at 1 MHz)")
+    for key, _, _ in psr.CASES:
+        print(f"psr_{key}_na_per_mv = {got.cases[key].value * psr.NA_PER_MV:.4f}")
+    print(f"psr_na_per_mv = {got.worst[1].value * psr.NA_PER_MV:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -132,11 +157,13 @@ def main(argv=None):
     four.add_argument("--switch", type=float, default=25e-6)
     five = sub.add_parser("flicker")
     five.add_argument("--pattern", default="benches/flicker_pattern.sp")
-    for each in (one, two, three, four, five):
+    six = sub.add_parser("psr")
+    for each in (one, two, three, four, five, six):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
-    runs = {"rx": run_rx, "flicker": run_flicker, "offset": run_offset, "step": run_step, "loop": run_loop}
+    runs = {"rx": run_rx, "flicker": run_flicker, "offset": run_offset, "step": run_step, "loop": run_loop,
+            "psr": run_psr}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
