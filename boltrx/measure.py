@@ -5,6 +5,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
+    python3 -m boltrx.measure recovery [--dir D] [--pattern benches/step_recovery_pattern.sp]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -18,7 +19,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, loopfit, offset, raw, rx, step
+from . import MeasureError, command, loopfit, offset, raw, recovery, rx, step
 
 
 DARK = 1e-6    # A: a step that ends below this is into the dark, where the sink's gm is lowest
@@ -101,6 +102,27 @@ def run_loop(args):
     return 0
 
 
+def run_recovery(args):
+    vth = supply(args) / 2
+    data = raw.read(_folder(args) / "step_recovery.raw", ["v(rxd)", "v(en)", "i(vbg)"])
+    transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
+    got = recovery.figures(data["time"], data["v(rxd)"], data["v(en)"], data["i(vbg)"], transitions, end, vth)
+    print(f"recovery: chain latency {got.latency * 1e9:.1f} ns; before the first step, {got.before_wrong} wrong cells "
+          f"of {got.before_cells} from the wake-up limit")
+    for one in got.steps:
+        ramp = one.ramp
+        state = (f"recovers in {one.recovery * 1e6:.3f} us" if one.recovered
+                 else f"has not recovered in its {one.recovery * 1e6:.3f} us (a lower bound)")
+        print(f"recovery: {ramp.before * 1e6:.2f} -> {ramp.after * 1e6:.2f} uA, ramp {ramp.start * 1e6:.2f}-{ramp.end * 1e6:.2f} us, "
+              f"{state}; {one.wrong} wrong cells and {one.distorted} pulses beyond {rx.PWD_LIMIT_PCT:g} % of UI "
+              f"among its {one.cells} cells")
+    if not all(one.recovered for one in got.steps):
+        print("recovery: a step had not recovered before the next one (or the run's end); "
+              "its interval is printed as a lower bound, longer than the row's limit")
+    print(f"recover_us = {max(one.recovery for one in got.steps) * 1e6:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -112,11 +134,13 @@ def main(argv=None):
     three.add_argument("--threshold", type=float, default=0.03)
     four = sub.add_parser("loop")
     four.add_argument("--switch", type=float, default=25e-6)
-    for each in (one, two, three, four):
+    five = sub.add_parser("recovery")
+    five.add_argument("--pattern", default="benches/step_recovery_pattern.sp")
+    for each in (one, two, three, four, five):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
-    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop}
+    runs = {"rx": run_rx, "offset": run_offset, "step": run_step, "loop": run_loop, "recovery": run_recovery}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
