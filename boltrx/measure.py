@@ -7,6 +7,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
     python3 -m boltrx.measure psr     [--dir D]
+    python3 -m boltrx.measure recovery [--dir D] [--pattern benches/step_recovery_pattern.sp]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -20,7 +21,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, flicker, loopfit, offset, psr, raw, rx, step
+from . import MeasureError, command, flicker, loopfit, offset, psr, raw, recovery, rx, step
 
 
 EDGES_SHOWN = 40   # rxd edges before valid data listed on rx's log line; the figure counts them all
@@ -141,6 +142,26 @@ def run_psr(args):
     for key, _, _ in psr.CASES:
         print(f"psr_{key}_na_per_mv = {got.cases[key].value * psr.NA_PER_MV:.4f}")
     print(f"psr_na_per_mv = {got.worst[1].value * psr.NA_PER_MV:.4f}")
+
+
+def run_recovery(args):
+    vth = supply(args) / 2
+    data = raw.read(_folder(args) / "step_recovery.raw", ["v(rxd)", "v(en)", "i(vbg)"])
+    transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern))
+    got = recovery.figures(data["time"], data["v(rxd)"], data["v(en)"], data["i(vbg)"], transitions, end, vth)
+    print(f"recovery: chain latency {got.latency * 1e9:.1f} ns; before the first step, {got.before_wrong} wrong cells "
+          f"of {got.before_cells} from the wake-up limit")
+    for one in got.steps:
+        ramp = one.ramp
+        state = (f"recovers in {one.recovery * 1e6:.3f} us" if one.recovered
+                 else f"has not recovered in its {one.recovery * 1e6:.3f} us (a lower bound)")
+        print(f"recovery: {ramp.before * 1e6:.2f} -> {ramp.after * 1e6:.2f} uA, ramp {ramp.start * 1e6:.2f}-{ramp.end * 1e6:.2f} us, "
+              f"{state}; {one.wrong} wrong cells and {one.distorted} pulses beyond {rx.PWD_LIMIT_PCT:g} % of UI "
+              f"among its {one.cells} cells")
+    if not all(one.recovered for one in got.steps):
+        print("recovery: a step had not recovered before the next one (or the run's end); "
+              "its interval is printed as a lower bound, longer than the row's limit")
+    print(f"recover_us = {max(one.recovery for one in got.steps) * 1e6:.3f}")
     return 0
 
 
@@ -158,12 +179,14 @@ def main(argv=None):
     five = sub.add_parser("flicker")
     five.add_argument("--pattern", default="benches/flicker_pattern.sp")
     six = sub.add_parser("psr")
-    for each in (one, two, three, four, five, six):
+    seven = sub.add_parser("recovery")
+    seven.add_argument("--pattern", default="benches/step_recovery_pattern.sp")
+    for each in (one, two, three, four, five, six, seven):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
     runs = {"rx": run_rx, "flicker": run_flicker, "offset": run_offset, "step": run_step, "loop": run_loop,
-            "psr": run_psr}
+            "psr": run_psr, "recovery": run_recovery}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 
