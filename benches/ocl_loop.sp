@@ -52,9 +52,7 @@ Vstp stp pd_in 0
 set num_threads=1
 * slow mode. The operating point first, checked: the loop's DC problem has a second solution
 * (op - on near -0.85 V, the slew path's current into X through R_s alone; boltrx/trim.py),
-* and a loop gain taken there would mean nothing. Settled: |op - on| <= 150 mV (in slow mode the
-* loop rests at +-R_s I_dd without data, the decision-directed restoration's level, 76 mV at tt),
-* vg in 0.46-0.92 V.
+* and a loop gain taken there would mean nothing. Settled: |op - on| <= 5 mV, vg in 0.46-0.92 V.
 op
 let dop_s = abs(v(op) - v(on)) * 1e3
 let vg_s = v(vgo)
@@ -72,7 +70,7 @@ meas ac fhp_s when tm=1 fall=1
 meas ac ph_s find tph at=fhp_s
 let pm_slow = 180 + ph_s
 let fhs = fhp_s/1e3
-if dop_s > 150 or vg_s < 0.46 or vg_s > 0.92
+if dop_s > 5 or vg_s < 0.46 or vg_s > 0.92
   echo "error: the loop is not settled at slow mode's operating point; no figure"
 else
   if phl_slow < 0
@@ -103,7 +101,7 @@ meas ac fhp_f when tm=1 fall=1
 meas ac ph_f find tph at=fhp_f
 let pm_fast = 180 + ph_f
 let fhf = fhp_f/1e3
-if dop_f > 150 or vg_f < 0.46 or vg_f > 0.92
+if dop_f > 5 or vg_f < 0.46 or vg_f > 0.92
   echo "error: the loop is not settled at fast mode's operating point; no figure"
 else
   if phl_fast < 0

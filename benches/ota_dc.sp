@@ -2,15 +2,15 @@ ocl_ota design bench: Gm and C_int, offset and the restoration's level, slew cur
 * Netlist: spice/ocl_ota.sp (schematic, wire loads estimated), five instances, each on its own
 * supply through 1 ohm; inputs at 1.0 V CM, each through 5 kohm (about the fda's output
 * resistance) and an ammeter; vg loaded by 0.6 pF (the sink's gate).
-*  XS and XD slow mode, XF fast mode, pwr on; the decision decn held low at XS (d = +1: I_dd
-*     into X) and high at XD (d = -1: into P). The DC loop is closed in the bench through a
-*     1000 s low-pass of vg: the inputs' difference is vd - (vgl - 0.8 V), vgl = vg low-passed,
-*     so at DC vg settles near 0.8 V and in AC and noise runs the block is open.
-*     - vos_mv: op - on (= inn - inp) at XS and XD's operating points, averaged: the block's
-*       systematic offset as the receiver's loop sees it with data (d averages zero);
-*       dd_mv: half their difference, R_s I_dd, the restoration's level (the data's half swing
-*       at op - on is about 157 mV at tt); vos_fast_mv: XF's op - on (I_dd to vssa);
-*       amp_vos_mv: XF's X - P, the amplifier's.
+*  XS and XD slow mode, XF fast mode, pwr on, the decision decn held low (XS, XF) or toggled
+*     at 1 MHz (XD, in the transient). The DC loop is closed in the bench through a 1000 s
+*     low-pass of vg: the inputs' difference is vd - (vgl - 0.8 V), vgl = vg low-passed, so at
+*     DC vg settles near 0.8 V and in AC, noise and transient runs the block is open.
+*     - vos_mv: op - on (= inn - inp) at XS's operating point, the block's systematic offset as
+*       the receiver's loop sees it; vos_fast_mv: XF's; amp_vos_mv: XS's X - P, the amplifier's.
+*     - dd_mv: the restoration's level k vdda R_s / R_D as an equivalent op - on, from XD's vg
+*       while decn is high for half a period from 12 us: dvg/dt C_int / Gm_slow (the data's
+*       half swing at op - on is about 175 mV at tt).
 *     - AC at 2 kHz, vd = 1 V: what flows in through inn (op) flows in R_s (and R_x) into X and
 *       on through C_int (the amplifier's input takes none), so c_int_pf = |i(inn)| /
 *       (w * |vg - X|); the integrator is vg = (on - op) * Gm / (s C_int), so gm_slow_ns /
@@ -60,7 +60,7 @@ Vpon pon 0 {vdd}
 Vfon fon 0 {vdd}
 Vfoff foff 0 0
 Vdlo dlo 0 0
-Vdhi dhi 0 {vdd}
+Vdsq dsq 0 pulse(0 {vdd} 1u 1n 1n 0.499u 1u)
 Vpt pwrt 0 pwl(0 0 5u 0 5.01u {vdd})
 
 * inputs: CM 1.0 V; XS, XD, XF: the DC loop through vg low-passed; XU: its steps; XT: -0.6 V
@@ -106,24 +106,21 @@ Clu vgu 0 0.6p
 Clt vgt 0 0.6p
 
 XS inps inns vgs foff dlo ibs pon vdds 0 ocl_ota
-XD inpq innq vgq foff dhi ibq pon vddq 0 ocl_ota
+XD inpq innq vgq foff dsq ibq pon vddq 0 ocl_ota
 XF inpf innf vgf fon dlo ibf pon vddf 0 ocl_ota
-XU inpu innu vgu foff dhi ibu pon vddu 0 ocl_ota
+XU inpu innu vgu foff dlo ibu pon vddu 0 ocl_ota
 XT inpt innt vgt fon dlo ibt pwrt vddt 0 ocl_ota
 
 .control
 set num_threads=1
 op
-let vos_lo = (v(inns) - v(inps))*1e3
-let vos_hi = (v(innq) - v(inpq))*1e3
-let vos_mv = (vos_lo + vos_hi)/2
-let dd_mv = (vos_hi - vos_lo)/2
-let amp_vos_mv = (v(xf.x) - v(xf.p))*1e3
+let vos_mv = (v(inns) - v(inps))*1e3
+let amp_vos_mv = (v(xs.x) - v(xs.p))*1e3
 let vos_fast_mv = (v(innf) - v(inpf))*1e3
 let vg_op_v = v(vgs)
 let iq_slow_ua = -i(vdds)*1e6
 let iq_fast_ua = -i(vddf)*1e6
-print vos_mv dd_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
+print vos_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
 
 ac lin 1 2k 2k
 let c_int_pf = mag(i(vans)/(v(vgs) - v(xs.x)))/(2*pi*2e3)*1e12
@@ -134,6 +131,8 @@ let gm_ratio = gm_fast_ns/gm_slow_ns
 print gm_slow_ns gm_fast_ns gm_ratio c_int_pf c_int_fast_pf
 let cint = c_int_pf*1e-12
 set cint = "$&cint"
+let rc_s = c_int_pf*1e-12/(gm_slow_ns*1e-9)
+set rc_s = "$&rc_s"
 
 noise v(vgs) vd dec 20 10k 10meg 1
 setplot noise2
@@ -157,10 +156,13 @@ let dvg_dt_v_per_us = 0.2/(t07 - t09)/1e6
 let vg_slew_us = (t08 - 5u)*1e6
 meas tran vu1 find v(vgu) at=13u
 meas tran vu2 find v(vgu) at=14u
+meas tran vq1 find v(vgq) at=12.002u
+meas tran vq2 find v(vgq) at=12.498u
+let dd_mv = (vq2 - vq1)/0.496e-6*$rc_s*1e3
 meas tran vd1 find v(vgu) at=21u
 meas tran vd2 find v(vgu) at=21.5u
 let islew_up_ua = (vu2 - vu1)/1e-6*$cint*1e6
 let islew_dn_ua = (vd1 - vd2)/0.5e-6*$cint*1e6
-print ipd_na vg_pdown_v ten_us dvg_dt_v_per_us vg_slew_us islew_up_ua islew_dn_ua
+print dd_mv ipd_na vg_pdown_v ten_us dvg_dt_v_per_us vg_slew_us islew_up_ua islew_dn_ua
 .endc
 .end

@@ -22,8 +22,7 @@ boltrx psr: supply rejection, ripple on vdda referred to the signal input
 *   path's current into the integrator's summing node through R_s alone), so it is found as
 *   boltrx/trim.py finds it, by ngspice's transient op alone (60 us of the powered circuit,
 *   no Newton from scratch), and checked before any AC as there and in benches/ocl_loop.sp:
-*   |op - on| <= 150 mV (slow mode rests at +-R_s I_dd without data, the decision-directed
-*   restoration's level) and vg within 0.46-0.92 V. An unsettled loop runs no AC and writes no
+*   |op - on| <= 5 mV and vg within 0.46-0.92 V. An unsettled loop runs no AC and writes no
 *   raw file: the deck says why and exits 1, and no figure is printed. Each AC analysis finds
 *   its own operating point by the same transient op; each raw file carries the checked state
 *   (op_vg in V, op_dop_mv in mV) for the post script to check again.
@@ -51,8 +50,8 @@ let psr_dop = (v(xrx.op) - v(xrx.on)) * 1e3
 echo "check: the operating point: vg $&psr_vg V, op - on $&psr_dop mV"
 set psr_vg_op = "$&psr_vg"
 set psr_dop_op = "$&psr_dop"
-if abs(psr_dop) > 150 or psr_vg < 0.46 or psr_vg > 0.92
-  echo "error: psr: the offset loop has not settled at the operating point (|op - on| over 150 mV or vg outside 0.46-0.92 V): no AC run, no figure"
+if abs(psr_dop) > 5 or psr_vg < 0.46 or psr_vg > 0.92
+  echo "error: psr: the offset loop has not settled at the operating point (|op - on| over 5 mV or vg outside 0.46-0.92 V): no AC run, no figure"
   quit 1
 end
 * (a) vdda alone

@@ -8,11 +8,10 @@ tia_noise: input-referred noise of the core with the offset loop closed, 10 kHz 
 * at 10 uA of background. So the ota's noise at vg is in the figure, reaching pd_in through the
 * sink, and the figure stays input-referred: a source at pd_in is high-passed by the loop as
 * the data is, and so is the core's own noise. tia_ac keeps vg's stand-in (core_fixture).
-* Operating point: the settled loop, printed on the check line. The fixture holds the ota's
-* decision input on one side (no comparator, no data), so the loop rests at op - on = +R_s I_dd,
-* the decision-directed restoration's level (about 76 mV at tt), inside the loop's linear range.
-* If op - on is beyond 150 mV or vg outside the ota's receiving range 0.46-0.92 V, the loop has
-* not settled: in_rms_na is not printed and the run fails.
+* Operating point: the settled loop, printed on the check line (the fixture holds the ota's
+* decision input high: no comparator, no data; the restoration is high-passed, so a held
+* decision adds nothing at DC). If op - on is beyond 5 mV or vg outside the ota's receiving
+* range 0.46-0.92 V, the loop has not settled: in_rms_na is not printed and the run fails.
 * The integral is taken here from the spectrum (trapezoids over 50 points a decade); the
 * check line prints ngspice's own integrated total beside it (they agree within 0.1 % at tt).
 * Check: the poly resistors must make noise (kit models that mark them noiseless would
@@ -68,8 +67,8 @@ echo "check: the loop's operating point: vg $vg_op V, op - on $dop_op mV"
 echo "check: ngspice's integrated total inoise_total $tot nA rms; a lone res_high_po of $&r_ohm ohm makes $&ratio of the thermal noise of 300 K"
 let vg_chk = $vg_op
 let dop_chk = abs($dop_op)
-if dop_chk > 150 or vg_chk < 0.46 or vg_chk > 0.92
-  echo "error: the offset loop has not settled at the operating point (op - on beyond 150 mV or vg outside 0.46-0.92 V); no figure"
+if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92
+  echo "error: the offset loop has not settled at the operating point (op - on beyond 5 mV or vg outside 0.46-0.92 V); no figure"
 else
   if ratio > 0.75 and ratio < 1.3
     echo "in_rms_na = $in_rms"

@@ -24,10 +24,8 @@ nodesets from a good operating point did not hold it either. So the deck finds e
 operating point by ngspice's transient op alone (optran 0 0 0 100n 60u 0: no Newton from
 scratch, no stepping; 60 us of the powered circuit, the loop's slow mode settling with it), and
 before each AC analysis it prints the loop's state, vg and op - on. A code whose loop is not
-settled (|op - on| over 150 mV, or vg outside 0.46-0.92 V, the ota's receiving range) fails the
-bench. Without data the settled loop rests at op - on = +-R_s I_dd, the decision-directed
-restoration's level (76 mV at tt, ota_dc's dd_mv), with the comparator held on one side: 150 mV
-holds it with room and stays inside the slew window (+-0.3 V), far from the second solution.
+settled (|op - on| over 5 mV, or vg outside 0.46-0.92 V, the ota's receiving range) fails the
+bench.
 """
 
 import math
@@ -44,7 +42,7 @@ CODES = range(8)
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|can't find|unable to open")
 
 
-OP_MAX_MV = 150.0            # |op - on| of a settled loop without data (+-R_s I_dd, 76 mV at tt)
+OP_MAX_MV = 5.0              # |op - on| of a settled loop (the ota's offset: about 0.2 mV at tt)
 VG_RANGE = (0.46, 0.92)      # vg while receiving, dark to 15 uA (spice/core.sp)
 OPTRAN = "optran 0 0 0 100n 60u 0"   # operating points by a 60 us transient only (see above)
 OP_LINE = re.compile(r"^trim_op (\S+): vg = (\S+) dop_mv = (\S+)$", re.M)

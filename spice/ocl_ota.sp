@@ -156,30 +156,42 @@ XCL vg vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=2
 XCI x vg sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=5
 XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* --- decision-directed restoration: I_dd steered by the comparator's decision ---
-* I_dd = 62.5 nA: a bias unit (0.5 uA, nfet 2/8 on nb) into a pfet_01v8_lvt diode of 8 units
-* (1/8, weak inversion), copied by one unit. R_s I_dd = 75 mV at tt, about 0.48 A.
-* Steering by regular pfets (W/L = 0.42/0.5; on with their gates at 0 V, X and P near 1.0 V):
-* into X while d = +1 (decn low) in slow mode, into P while d = -1 in slow mode, to vssa in fast
-* mode (the wake's acquisition runs on the linear error alone, so no decision taken while the
-* loop is far off is fed back). Gates: gx = nand(dec, fastb), gp = nand(decn, fastb), gd = fastb.
-XMNDD pdd nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPDD pdd pdd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=8 mult=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPDO ddn pdd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMSX ddn gx x vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMSP ddn gp p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMSD ddn fastb vssa vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* dec = not decn; the two nands (vdda domain, minimum devices).
+* --- decision-directed restoration: the decision coupled in through high-passed dividers ---
+* The decision dec (= not decn, high while the comparator decides on > op) and its complement
+* dp (= decn, rebuffered) each drive a capacitive divider C_D / (C_D + C_M), whose tap reaches
+* the integrator through R_D: dec's into X, dp's into P. For the data, which toggles far faster
+* than the dividers' time constant R_D (C_D + C_M), each tap is the decision's swing times
+* k = C_D / (C_D + C_M), less its mean, and the current R_D takes from it into X (or P) acts as
+* a step of op (or on) of k vdda R_s / R_D; the pair gives
+*   vg = (on - op - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
+* with k vdda R_s / R_D = 0.8 A at tt (R_D = R_s, k = 0.078: 140 mV against A = 175 mV).
+* High-passed, not steered DC: a decision that stays put (no data, or a signal too weak to cross
+* the comparator's hysteresis) injects nothing after a few time constants, so the loop never
+* rests away from op - on = V_os and cannot hold a weak signal beyond the comparator's reach;
+* a DC-steered current (the first cut of this block) rested the loop at op - on = +-R_s I_dd
+* without data and left signals weaker than about R_s I_dd plus the half hysteresis stuck.
+* The dividers' time constant 1.2 Mohm x 2.5 pF = 3.0 us (53 kHz): a 3-UI run (326 ns) loses
+* 10 % of its share, a subframe's running disparity (64 UI, 7 us) decays.
+* The ratio is a MIM ratio and R_s / R_D a res_high_po ratio, so the level tracks the data's
+* swing over the passives' corners (A = 0.15 uA R_T A_fda, R_T the TIA's res_high_po R_F); it
+* moves with vdda (+-10 %), which the loop tolerates (design runs of a behavioural loop: the
+* pwd changed by under 1 % of UI for the level from 0.6 to 1.2 of its value).
+* Both modes: in fast mode (acquisition) the decisions are random and their share averages out.
+* C_D 9.5 x 9.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate on
+* vssa); R_D 2 units as R_s. dp's and dec's supply ripple reaches X through k R_s / R_D
+* (0.08 V/V, high-passed): well under the supply-rejection row.
 XMDIP dec decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMDIN dec decn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGXP1 gx dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGXP2 gx fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGXN1 gx dec gxs vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGXN2 gxs fastb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGPP1 gp decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGPP2 gp fastb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGPN1 gp decn gps vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMGPN2 gps fastb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDPP dp dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDPN dp dec vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XCDX mx dec sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
+XCMX mx vssa sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 m=1
+XRDX1 mx mx1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRDX2 mx1 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XCDP mp dp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
+XCMP mp vssa sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 m=1
+XRDP1 mp mp1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRDP2 mp1 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
 
 * --- slew path: the window detector of the previous block, with a keep-alive in its diodes ---
 * Degenerated nfet_01v8_lvt pair (R_deg = 1 Mohm, 0.5 uA tails), each side current copied at
@@ -259,10 +271,10 @@ CW9 p vssa 5f
 CW10 a1 vssa 5f
 CW23 a2 vssa 5f
 CW24 nm vssa 3f
-CW25 ddn vssa 2f
-CW26 gx vssa 1f
-CW27 gp vssa 1f
-CW28 dec vssa 1f
+CW25 dec vssa 2f
+CW26 dp vssa 2f
+CW27 mx vssa 2f
+CW28 mp vssa 2f
 CW11 x1 vssa 3f
 CW12 x2 vssa 3f
 CW13 sl1 vssa 2f

@@ -113,7 +113,7 @@ def test_referred_is_ripple_over_reference():
         psr.referred([1e5], [1.0, 1.0])
 
 
-@pytest.mark.parametrize("vg, dop", [("0.7545", "160"), ("0.7545", "-850"), ("0.3", "0.1"), ("1.2", "0.1")])
+@pytest.mark.parametrize("vg, dop", [("0.7545", "6"), ("0.7545", "-850"), ("0.3", "0.1"), ("1.2", "0.1")])
 def test_an_unsettled_operating_point_gives_no_figure(tmp_path, vg, dop):
     done = measure(write_runs(tmp_path, 0.8, 0, vg=vg, dop=dop))
     assert done.returncode == 2
