@@ -13,27 +13,23 @@
 * Integrator: X, the amplifier's - input, takes op through R_s (and R_x in fast mode), with
 * C_int from X to vg; P, its + input, takes on through the twin R_sp (and R_xp) with C_P = C_int
 * to vssa. The amplifier holds X = P, so
-*   vg = (on - op - R I_dd d)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
+*   vg = (on - op - V_dd d)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
 * and the fda outputs' common mode does not reach vg. d = +1 while the comparator decides on > op,
-* -1 otherwise; I_dd is steered into X for +1 and into P for -1 in slow mode, and to vssa in fast
-* mode (below).
+* -1 otherwise, high-passed at 53 kHz; V_dd, the restoration's level, about 0.65 of the data's
+* half swing at op - on (below).
 *
 * Why decision-directed. The loop's corner must be high for lamp flicker: a sine of 2 % of 10 uA
 * at 100 kHz leaves a residual of about I_mod f/f_c at op - on, under 50 nA only for f_c above
 * about 400 kHz. A linear loop that fast droops the data's longest runs (3 UI in the preambles)
-* by 1 - exp(-2 pi f_c 326 ns), over 70 % at 1 MHz. So the integrator takes the error less half
-* the decided data, R I_dd = 0.5 A with A the data's half swing at op - on (0.15 uA x R_T x
-* A_fda, 157 mV at tt): the data's share of the error falls to about a half at any corner (I_dd
-* comes from ib, R from the same res_high_po as the TIAs' R_F, so R I_dd tracks A over the
-* resistors' corners, and the fda's gain is a resistor ratio). Half and not all of it: without
-* data the loop rests at op - on = +-R I_dd (the comparator held on one side, rxd quiet), and a
-* signal whose half swing exceeds R I_dd plus the comparator's half hysteresis (about 0.6 A over
-* the corners) still pulls it out; at the full A a signal weaker than A would stay stuck there.
+* by 1 - exp(-2 pi f_c 326 ns), over 70 % at 1 MHz. So the integrator takes the error less most
+* of the decided data: the data's share of the error falls to about a third at any corner.
 * A behavioural study of the loop (first-order loop, the chain as two poles, the comparator's
-* hysteresis and delay, the seeded noise; a design run outside the benches) gave pwd 4-7 % of UI
-* with flicker of 10 % at 10 kHz, 5 % at 40 kHz and 2 % at 100 kHz for f_c from 0.6 to 1.5 MHz
-* and R I_dd from 0.4 to 0.6 A; the linear loop met them only between 0.5 and 0.7 MHz and lost
-* cells at 1 MHz.
+* hysteresis and delay, the seeded noise; a design run outside the benches, not kept) gave pwd
+* 4-7 % of UI with flicker of 10 % at 10 kHz, 5 % at 40 kHz and 2 % at 100 kHz for f_c from 0.6
+* to 1.5 MHz and a level from 0.4 to 0.8 of the swing; the linear loop met them only between 0.5
+* and 0.7 MHz and lost cells at 1 MHz. On transistors (rx at tt) the level matters more than the
+* study says: 0.63 of the swing gave pwd 4.3 %, about 0.95 gave 8.2 % (the loop then chases the
+* data the other way), and a DC-steered 0.43 gave 7.5 % (doc/failures.md).
 .subckt ocl_ota inp inn vg fast decn ib pwr vdda vssa
 
 * --- control (vdda domain; pwr and fast come at the same supply value) ---
@@ -72,8 +68,8 @@ XMNEC nb enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 * holds X = P, and
 *   vg = P (1 + 1/(s R C_int)) - op/(s R C_int) = (on - op)/(s R C_int),   P = on/(1 + s R C_int)
 * exactly when R_sp C_P = R C_int: the integrator takes on - op alone, and the fda outputs'
-* common mode does not reach vg. At DC no current flows in R_sp and R_s but I_dd's: P = on and
-* X = op, so op - on = V_os, the amplifier's offset, with data (whose d averages zero).
+* common mode does not reach vg. At DC no current flows in R_sp and R_s: P = on and X = op, so
+* op - on = V_os, the amplifier's offset.
 * R_sp: 2 units as R_s; R_xp: 4 units as R_x, with the same SPDT (fast -> on, slow -> P).
 * C_P: 5 x 32x32 um MIM as C_int (its bottom plate on vssa).
 XRP1 inp p1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
@@ -164,7 +160,9 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * k = C_D / (C_D + C_M), less its mean, and the current R_D takes from it into X (or P) acts as
 * a step of op (or on) of k vdda R_s / R_D; the pair gives
 *   vg = (on - op - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
-* with k vdda R_s / R_D = 0.8 A at tt (R_D = R_s, k = 0.078: 140 mV against A = 175 mV).
+* with V_dd = k vdda R_s / R_D: 110 mV at tt against A = 164 mV (ota_dc's dd_mv from a 1 MHz
+* decision; A from rx at tt, the fitted half swing at mid-cell; R_D = R_s, C_D / (C_D + C_M)
+* about 0.06 with the tap's parasitics).
 * High-passed, not steered DC: a decision that stays put (no data, or a signal too weak to cross
 * the comparator's hysteresis) injects nothing after a few time constants, so the loop never
 * rests away from op - on = V_os and cannot hold a weak signal beyond the comparator's reach;
