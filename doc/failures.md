@@ -344,3 +344,35 @@ pending list):
   at tt / ss / ff; rx at tt: 0 errors, pwd 3.84 %, wake 7.16 us; offset at tt, 30 seeds:
   0.33-5.42 nA (sigma 1.47 nA); the planted strong up path still misses the row (ocl_step at
   tt in a patched copy: 24.999 us).
+
+## The offset loop for a real room and a real supply
+
+- **vg followed vdda** (the review of the brief built, E1: 8.4 nA/mV at pd_in at 1 MHz, 46 at
+  19 MHz; psr at tt / ss / ff on the old block: 42.4 / 36.1 / 52.8 nA/mV, worst at 10 MHz).
+  Cause: ocl_ota's second stage was a pfet on vdda with a Miller capacitor to vg, so above the
+  amplifier's pole vg sat a diode's drop below vdda; the replica's gate is filtered to vssa,
+  so nothing cancelled it. Fix: a one-stage current-mirror amplifier whose output node vg is
+  held by C_L (4 pF MIM to vssa) and the sink's gate, its pull-up a pfet copy of a diode at vdda
+  (whose V_SG does not follow the ripple), its pull-down an nfet mirror on vssa: psr 0.68 /
+  0.71 / 0.81 nA/mV at the trimmed codes. A low-pass from the amplifier to the sink's gate was
+  not taken: for 2 nA/mV at 1 MHz its pole would sit near 245 kHz, below the corner the loop
+  now needs for lamp flicker.
+- **psr read 4.6 / 3.8 nA/mV at ss / ff with pd_ret's ripple** (psr, first cut of the bench,
+  trim code 3 at every corner). Cause: the photodiode's 0.57 pF against the dummy array at a
+  code that is the best at tt only. Fix: the bench trims first, as the datasheet's procedure
+  sets a die (codes 3 / 1 / 6, as the trim search): 0.50 / 0.44 / 0.66 nA/mV for that case.
+- **pwd 7.5 % with the first decision-directed cut** (rx at tt: 0 wrong cells, wake 9.4 us;
+  3.8 % before the loop's change). The loop's corner went from 35 kHz to 758 kHz for lamp
+  flicker, with a current R_s I_dd = 76 mV (0.43 of the data's half swing) steered by the
+  comparator's decision into the integrator's summing node. Cause: the data's share left in
+  the loop's error drooped the longest runs (the mid-cell residual of the fitted levels was
+  35 mV rms against 13 mV before, read from rx.raw); the slew path played no part (ammeters in
+  its two outputs, a design run: under 7 nA in the steady window). A level of 0.67 (I_dd up by
+  8/5): pwd 5.9 %. The steered current also made the loop rest at op - on = +-R_s I_dd without
+  data, with the comparator held on one side, and a signal whose half swing fell short of that
+  level plus the half hysteresis could never pull it back (by analysis).
+  Fix: the decision high-passed (capacitive dividers and R_D into the summing node and its
+  twin, 3 us), so that a held decision injects nothing: no rest away from V_os and no weak
+  signal held; at a level of 0.63 of the swing (ota_dc dd_mv 110 mV, the fitted half swing
+  164 mV): pwd 4.31 %, wake 7.60 us (rx at tt). A level of about 0.95 (C_D 12 um for 9.5 um)
+  gave 8.23 %: the loop then chases the data the other way.
