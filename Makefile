@@ -11,6 +11,9 @@
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
 #                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
+#   make ripple  rx with 20 mV peak-to-peak of ripple on vdda at 1, 3 and 10 MHz, at tt and ss,
+#                and on vdda and pd_ret together at tt -> doc/ripple.md (about 35 min; two
+#                simulations at a time)
 #   make records  long records on the model: 100,000 cells at tt, ss and ff, ambient-light
 #                modulation at tt, and rx on transistors against the model at two points
 #                -> doc/records.md (about 50 min; two simulations at a time)
@@ -30,7 +33,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded records seq-netlist
+.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded ripple records seq-netlist
 
 all: cosim model layout
 
@@ -96,6 +99,9 @@ robustness: setup all
 
 recorded: setup all
 	bash scripts/recorded.sh
+
+ripple: setup all
+	bash scripts/ripple.sh
 
 seq-netlist:
 	bash scripts/seq_flow.sh

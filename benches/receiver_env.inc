@@ -1,10 +1,18 @@
 * Bench environment shared by the whole-receiver decks (rx, offset, pdown, ocl_loop, trim):
 * included at the top level of a deck, beside an instance of boltrx on the nodes named here.
 * - supplies vdda and vddd through 1 ohm from their own sources (sup_a, sup_d); vssa = vssd = 0;
+* - a sine ripple on vdda's source sup_a for the recorded ripple runs (make ripple): rip_vpp
+*   peak-to-peak in V at rip_f in Hz, from t = 0 at phase 0. rip_vpp = 0, the default, is no
+*   ripple: the source then holds vdd exactly, as a plain DC source. vddd, ibias's supply and
+*   pd_ret stay quiet unless rip_ret = 1, which puts the same ripple (amplitude, frequency and
+*   phase) on pd_ret's source too, as in a product where pd_ret is held at vdda off-macro.
+*   rip_ret = 1 takes pd_ret's source from the 1 MHz disturbance below (the trim procedure's,
+*   which goes on pd_ret alone), so ret_va must then be 0; rip_ret = 0, the default, leaves it;
 * - the 10 uA ibias reference from a pfet mirror on its own supply (sup_b), through the
 *   ammeter Vib, so the macro's ibias current can be counted with its supplies;
 * - the photodiode return pd_ret (cathode) held at vdda off-macro, through 1 ohm; a deck may
-*   add a 1 MHz disturbance on it (ret_va: amplitude at ret_td; ret_theta < 0 makes it grow);
+*   add a 1 MHz disturbance on it (ret_va: amplitude at ret_td; ret_theta < 0 makes it grow),
+*   or, with rip_ret = 1, vdda's ripple (above);
 * - the photodiode model: 0.57 pF and 100 Mohm between pd_in and pd_ret (its current source is
 *   the deck's own); the ammeter Vpdc in series with the 0.57 pF gives the current that a
 *   disturbance on pd_ret drives through the photodiode (the trim search's single-ended
@@ -23,12 +31,16 @@
 .param trim_b1={trim_to<0?tcode1:floor(trim_to/2)-2*floor(trim_to/4)}
 .param trim_b0={trim_to<0?tcode0:trim_to-2*floor(trim_to/2)}
 .param ret_va=0 ret_td=0 ret_theta=0
-Vsa sup_a 0 {vdd}
+.param rip_vpp=0 rip_f=1e6 rip_ret=0
+* pd_ret's sine: vdda's ripple with rip_ret = 1, else the 1 MHz disturbance
+.param ret_a={rip_ret>0?rip_vpp/2:ret_va} ret_f={rip_ret>0?rip_f:1e6}
+.param ret_d={rip_ret>0?0:ret_td} ret_th={rip_ret>0?0:ret_theta}
+Vsa sup_a 0 dc {vdd} sin({vdd} {rip_vpp/2} {rip_f})
 Rsa sup_a vdda 1
 Vsd sup_d 0 {vddd}
 Rsd sup_d vddd 1
 Vsb sup_b 0 {vdd}
-Vret sup_r 0 dc {vdd} ac 0 sin({vdd} {ret_va} 1meg {ret_td} {ret_theta})
+Vret sup_r 0 dc {vdd} ac 0 sin({vdd} {ret_a} {ret_f} {ret_d} {ret_th})
 Rret sup_r pd_ret 1
 * ibias mirror: pfet_01v8_lvt 1:1, W/L = 4/4 (long, for output resistance; V_SD,sat ~ 0.15 V).
 Iref nb 0 10u
