@@ -12,7 +12,7 @@
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
 #                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
 #   make ripple  rx with 20 mV peak-to-peak of ripple on vdda at 1, 3 and 10 MHz, at tt and ss,
-#                and on vdda and pd_ret together at tt -> doc/ripple.md (about 35 min; two
+#                and on vdda and pd_ret together at tt -> doc/ripple.md (about 40 min; two
 #                simulations at a time)
 #   make records  long records on the model: 100,000 cells at tt, ss and ff, ambient-light
 #                modulation at tt, and rx on transistors against the model at two points
