@@ -3,7 +3,7 @@ folder and prints the figures as `name = number`, each once.
 
     python3 -m boltrx.measure rx      [--dir D] [--pattern benches/rx_pattern.sp]
     python3 -m boltrx.measure flicker [--dir D] [--pattern benches/flicker_pattern.sp]
-    python3 -m boltrx.measure offset  [--dir D] [--from 40e-6]
+    python3 -m boltrx.measure offset  [--dir D] [--from 12e-6] [--to T] [--pattern benches/offset_pattern.sp]
     python3 -m boltrx.measure step    [--dir D] [--threshold 0.03]
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
     python3 -m boltrx.measure psr     [--dir D]
@@ -97,10 +97,16 @@ def run_flicker(args):
 
 def run_offset(args):
     vth = supply(args) / 2
-    data = raw.read(_folder(args) / "offset.raw", ["v(rxd)", "i(vtst)"])
-    value, width, trips = offset.figures(data["time"], data["v(rxd)"], data["i(vtst)"], vth, args.start)
-    print(f"offset: {trips} trips, input-referred trip width {width * 1e9:.2f} nA")
-    print(f"offset_na = {value * 1e9:.3f}")
+    data = raw.read(_folder(args) / "offset.raw", ["v(rxd)", "v(xrx.op)", "v(xrx.on)"])
+    got = offset.figures(data["time"], data["v(rxd)"], data["v(xrx.on)"] - data["v(xrx.op)"], rx.read_pwl(args.pattern),
+                         vth, args.start, args.stop)
+    print(f"offset: window {got.start * 1e6:.3f} to {got.stop * 1e6:.3f} us, chain latency {got.latency * 1e9:.1f} ns; "
+          f"{got.cells} cells ({got.high_cells} high), {got.rising} rising and {got.falling} falling rxd edges")
+    print(f"offset: x = v(on) - v(op): data half swing A {got.amplitude * 1e3:.2f} mV, loop residual b {got.residual * 1e3:.3f} mV "
+          f"(fit rms {got.fit_rms * 1e3:.2f} mV); trip level V_t {got.v_t * 1e3:.3f} mV (x at rising edges "
+          f"{got.up * 1e3:.2f} mV, at falling {got.down * 1e3:.2f} mV); signed offset {got.offset * 1e9:+.3f} nA "
+          f"((V_t - b) x {got.half_swing * 1e6:g} uA / A; positive: rxd trips at more photocurrent than the data's centre)")
+    print(f"offset_na = {abs(got.offset) * 1e9:.3f}")
     return 0
 
 
@@ -171,7 +177,9 @@ def main(argv=None):
     one = sub.add_parser("rx")
     one.add_argument("--pattern", default="benches/rx_pattern.sp")
     two = sub.add_parser("offset")
-    two.add_argument("--from", dest="start", type=float, default=40e-6)
+    two.add_argument("--pattern", default="benches/offset_pattern.sp")
+    two.add_argument("--from", dest="start", type=float, default=12e-6)
+    two.add_argument("--to", dest="stop", type=float)
     three = sub.add_parser("step")
     three.add_argument("--threshold", type=float, default=0.03)
     four = sub.add_parser("loop")

@@ -26,8 +26,8 @@ def levels_for(length, seed):
 
 def pwl_points(levels, background, pp, edge, length):
     """(time, current) corners of the pattern, up to `length`."""
-    if not 0 < edge < UI / 4:
-        raise ValueError(f"edge time {edge} s must lie between 0 and UI/4")
+    if not 0 < edge < UI / 2:
+        raise ValueError(f"edge time {edge} s must lie between 0 and UI/2")
     low, high = background - pp / 2, background + pp / 2
     points = [(0.0, high if levels[0] else low)]
     for k in range(1, len(levels)):

@@ -106,6 +106,25 @@ def decode(edge_times, latency, transitions, k_range):
     return bad, pulses, counts
 
 
+LATENCY_UIS = 4   # whole UIs of chain latency tried: 0 to 3 beyond the edges' phase
+
+
+def find_latency(edge_times, steady, transitions, k_all, k_judged):
+    """(wrong, latency, bad, pulses, counts): the chain's latency from the rxd edges `steady`
+    (the circular mean of their phase in the UI, plus the whole number of UIs, 0 to 3, whose
+    decode of edge_times over the cells k_all has the fewest wrong cells among k_judged), and
+    that decode (as decode() gives it)."""
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(steady) / UI))))
+    base = (phase / (2 * np.pi) % 1.0) * UI
+    best = None
+    for m in range(0, LATENCY_UIS):
+        bad, pulses, counts = decode(edge_times, base + m * UI, transitions, k_all)
+        wrong = sum(1 for k in k_judged if k in bad)
+        if best is None or wrong < best[0]:
+            best = (wrong, base + m * UI, bad, pulses, counts)
+    return best
+
+
 def figures(time, rxd, en, power, transitions, pattern_end, vth):
     time = np.asarray(time, float)
     en_edges, en_dirs = crossings(time, en, vth)
@@ -125,15 +144,7 @@ def figures(time, rxd, en, power, transitions, pattern_end, vth):
     if len(steady) < 10:
         return RxFigures(len([k for k in k_steady]), math.nan, (t_end - t_en) * 1e6, power_mw, len(k_steady), 0, math.nan, False,
                          early_edges=early, edges_before_valid=tuple(t - t_en for t in edge_times if t >= t_en))
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(steady) / UI))))
-    base = (phase / (2 * np.pi) % 1.0) * UI
-    best = None
-    for m in range(0, 4):
-        bad, pulses, counts = decode(edge_times, base + m * UI, transitions, k_all)
-        wrong = sum(1 for k in k_steady if k in bad)
-        if best is None or wrong < best[0]:
-            best = (wrong, base + m * UI, bad, pulses, counts)
-    wrong, latency, bad, pulses, counts = best
+    wrong, latency, bad, pulses, counts = find_latency(edge_times, steady, transitions, k_all, k_steady)
     steady_pulses = [p for t0, _, p in pulses if t0 >= start]
     late = [k for k in bad] + [k for _, k, p in pulses if p > PWD_LIMIT_PCT]
     last_bad = max(late, default=min(k_all) - 1)

@@ -1,6 +1,6 @@
 """Analysis for the recorded receiver runs outside CI (make recorded, scripts/recorded.sh).
 
-    python3 scripts/recorded.py offsets RUNS [--samples 30] [--partial] [--vddd V] [--from 30.5e-6]
+    python3 scripts/recorded.py offsets RUNS [--samples 30] [--partial] [--vddd V] [--from 12e-6] [--pattern P]
     python3 scripts/recorded.py seeded --rx RX_DECK --sample SAMPLE_DECK --out FOLDER [--minutes 30] [--agree 0.9]
     python3 scripts/recorded.py window --dir D --at T [--runt] [--vddd V] [--pattern P]
     python3 scripts/recorded.py rows --limits FILE [--limits FILE] --log OUTPUT
@@ -8,11 +8,11 @@
 offsets: RUNS is the bench folder of `signoff sim ... offset --samples N` (spec/offset under
   its --out folder), one tt_sample_* folder a sample, each with its deck run.sp and offset.raw.
   For each sample it prints the seed that signoff gave it (the deck's `.option seed=`) and its
-  signed offset: the comparator's trip centre minus the test triangle's centre, in test current
-  (positive: rxd trips at more photocurrent than the loop's balance). The magnitude is
-  boltrx.offset's figure; its sign comes from the same trips. Then the worst seed of each sign:
+  signed offset, boltrx.offset's (the comparator's trip level less the centre of the data it
+  receives, referred to the input; positive: rxd trips at more photocurrent than the data's
+  centre), whose magnitude is the bench's figure. Then the worst seed of each sign:
   seed_pos, offset_pos_na, seed_neg, offset_neg_na, and unmeasured. A sample whose offset can't
-  be measured (an rxd that toggles by itself, say) fails the command; with --partial it is
+  be measured (a cell of the window that rxd does not decode, say) fails the command; with --partial it is
   listed with its reason and counted in unmeasured, and the worst seeds are of the others.
 seeded: signoff draws mismatch only for a row's samples, and rx has no sampled row. So this
   writes the rx deck that signoff ran at tt (RX_DECK) with the model and seed lines of the
@@ -87,9 +87,6 @@ def seed_of(deck_path):
     return int(found[0])
 
 
-signed_offset = offset.signed
-
-
 def run_offsets(args):
     vth = measure.supply(args) / 2
     runs = Path(args.runs)
@@ -100,22 +97,23 @@ def run_offsets(args):
         raise MeasureError(f"{runs}: no sample folders (*_sample_N)")
     if args.samples and len(folders) != args.samples:
         raise MeasureError(f"{runs}: {len(folders)} sample folders, {args.samples} expected")
+    points = rx.read_pwl(args.pattern)
     table, unmeasured = {}, []
     for folder in folders:
         seed = seed_of(folder / "run.sp")
         if seed in table or seed in unmeasured:
             raise MeasureError(f"{folder}: seed {seed} again")
         try:
-            data = raw.read(folder / "offset.raw", ["v(rxd)", "i(vtst)"])
-            value, trips = signed_offset(data["time"], data["v(rxd)"], data["i(vtst)"], vth, args.start)
+            data = raw.read(folder / "offset.raw", ["v(rxd)", "v(xrx.op)", "v(xrx.on)"])
+            got = offset.figures(data["time"], data["v(rxd)"], data["v(xrx.on)"] - data["v(xrx.op)"], points, vth, args.start)
         except MeasureError as error:
             if not args.partial:
                 raise MeasureError(f"{folder.name} (seed {seed}): {error}") from None
             unmeasured.append(seed)
             print(f"offsets: {folder.name} seed {seed}: not measured: {error}")
             continue
-        table[seed] = value
-        print(f"offsets: {folder.name} seed {seed}: {value * 1e9:+.3f} nA ({trips} trips)")
+        table[seed] = got.offset
+        print(f"offsets: {folder.name} seed {seed}: {got.offset * 1e9:+.3f} nA ({got.rising} rising and {got.falling} falling edges)")
     if unmeasured:
         print(f"offsets: {len(unmeasured)} of {len(folders)} samples not measured (seeds {', '.join(map(str, unmeasured))}); "
               "the worst seeds below are of the others")
@@ -424,7 +422,8 @@ def main(argv=None):
     one = sub.add_parser("offsets")
     one.add_argument("runs")
     one.add_argument("--samples", type=int, default=0, help="the number of sample folders expected")
-    one.add_argument("--from", dest="start", type=float, default=30.5e-6)
+    one.add_argument("--from", dest="start", type=float, default=12e-6)
+    one.add_argument("--pattern", default=str(ROOT / "benches/offset_pattern.sp"))
     one.add_argument("--vddd")
     one.add_argument("--partial", action="store_true",
                      help="list a sample whose offset can't be measured (and count it in unmeasured), and pick from the rest")

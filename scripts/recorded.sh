@@ -184,7 +184,7 @@ extracted=$(grep -h -o -E "^\* [A-Za-z0-9_]+, extracted by [A-Za-z]+" "$runs"/rx
   echo "## Worst offset seeds (design review R6)"
   echo
   echo "The offset bench over the offset row's $samples samples (\`signoff sim CONFIG offset --corner tt --samples $samples\`),"
-  echo "each sample's signed offset (trip centre minus the test triangle's centre, in test current) from its"
+  echo "each sample's signed offset (the comparator's trip level less the centre of the data it receives, referred to the input) from its"
   echo "raw file (\`scripts/recorded.py offsets\`), and rx at tt with the mismatch draw of the worst seed of"
   echo "each sign (\`scripts/recorded.py seeded\`: the rx deck of the run above with that sample's models and seed)."
   echo

@@ -66,6 +66,53 @@ def test_missing_raw_fails_and_prints_no_figure(tmp_path, args):
     assert figures(done.stdout) == {}
 
 
+@pytest.fixture(scope="module")
+def offset_run(tmp_path_factory):
+    # The offset bench's data through a stand-in receiver whose trip lies 12 mV above the data's
+    # centre at a 150 mV half swing: 12 nA (tests/cases/recorded_offset.cir).
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed, so the end-to-end offset test cannot run")
+    folder = tmp_path_factory.mktemp("offset")
+    deck = (ROOT / "tests/cases/recorded_offset.cir").read_text().replace("$root", str(ROOT))
+    deck = deck.replace("$outfile", "offset.raw").replace("$trip", "12m").replace("$b", "-4m")
+    (folder / "deck.cir").write_text(deck)
+    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    return folder
+
+
+def test_offset_end_to_end(offset_run):
+    done = measure("offset", "--dir", str(offset_run), "--vddd", "1.8")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert list(got) == ["offset_na"] and got["offset_na"] == pytest.approx(12, abs=0.2)
+    assert "signed offset +12.0" in done.stdout and "loop residual b -4.000 mV" in done.stdout
+
+
+def test_offset_garbled_raw_fails(offset_run, tmp_path):
+    raw_file = tmp_path / "offset.raw"
+    raw_file.write_bytes(b"Title: x\nNo. Points: 12\n" + bytes(range(256)) * 4)
+    done = measure("offset", "--dir", str(tmp_path), "--vddd", "1.8")
+    assert done.returncode == 2 and "offset.raw" in done.stderr and figures(done.stdout) == {}
+    raw_file.write_bytes((offset_run / "offset.raw").read_bytes()[:-3000])   # cut short
+    done = measure("offset", "--dir", str(tmp_path), "--vddd", "1.8")
+    assert done.returncode == 2 and "offset.raw" in done.stderr and figures(done.stdout) == {}
+    assert "truncated" in done.stderr or "Not enough data" in done.stderr
+
+
+def test_offset_of_a_raw_without_the_comparator_inputs_fails(tmp_path):
+    # the raw file of the old triangle bench (v(rxd) and i(vtst)) holds no x to measure
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed, so the end-to-end offset test cannot run")
+    (tmp_path / "deck.cir").write_text("old offset raw\nItst 0 tst pwl(0 0 1u 1u)\nVtst tst 0 0\n"
+                                       "Brxd rxd 0 V = 0.9 + 0.9*tanh(i(vtst)/1n)\nRr rxd 0 1k\n"
+                                       ".control\ntran 5n 1u\nwrite offset.raw v(rxd) i(vtst)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, check=True, capture_output=True,
+                   env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    done = measure("offset", "--dir", str(tmp_path), "--vddd", "1.8")
+    assert done.returncode == 2 and "no trace 'v(xrx.op)'" in done.stderr and figures(done.stdout) == {}
+
+
 def test_missing_supply_fails(ideal):
     env = {k: "" for k in ("SIGNOFF_VDDD", "SIGNOFF_VDD")}
     done = measure("rx", "--dir", str(ideal), env=env)

@@ -29,6 +29,22 @@ def test_step_recovery_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
     assert max(longer) * UI > 83e-6
 
 
+def test_offset_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
+    # The offset bench's pattern: rx's data (seed 1) with 50 ns edges, 23 us long.
+    out = tmp_path / "p.sp"
+    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), "--edge", "50e-9", "--length", "23e-6"],
+                   cwd=ROOT, check=True)
+    committed = ROOT / "benches/offset_pattern.sp"
+    assert out.read_text() == committed.read_text()
+    slow, end = rx.pattern_transitions(rx.read_pwl(committed))
+    ours, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
+    assert end == pytest.approx(23e-6)
+    assert slow == {k for k in ours if k * UI + 50e-9 <= 23e-6}
+    points = rx.read_pwl(committed)
+    ramps = [t1 - t0 for (t0, i0), (t1, i1) in zip(points, points[1:]) if i1 != i0]
+    assert ramps and all(r == pytest.approx(50e-9, abs=2e-11) for r in ramps)   # the file holds 7 digits
+
+
 def test_pattern_levels_and_edges_read_back(tmp_path):
     out = tmp_path / "p.sp"
     pattern.write(out, background=10e-6, pp=0.3e-6, edge=2e-9, length=20e-6, seed=5)

@@ -39,9 +39,10 @@ def ngspice(case, folder, **values):
                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
 
 
-# ---- offsets: three samples of known signed offset
+# ---- offsets: four samples of known signed offset (the trip level in mV from the data's
+# centre reads as nA: the stand-in's data swing is 150 mV for 0.15 uA)
 
-OFFSETS = {1: "12n", 2: "-35n", 3: "41n", 4: "-7n"}
+OFFSETS = {1: "12m", 2: "-35m", 3: "41m", 4: "-7m"}
 
 
 @pytest.fixture(scope="module")
@@ -49,7 +50,7 @@ def samples(tmp_path_factory):
     runs = tmp_path_factory.mktemp("offsets")
     for seed, trip in OFFSETS.items():
         folder = runs / f"tt_sample_{seed}"
-        ngspice("recorded_offset.cir", folder, trip=trip, outfile="offset.raw")
+        ngspice("recorded_offset.cir", folder, trip=trip, b="3m", outfile="offset.raw")
         (folder / "run.sp").write_text(f"* run at tt\n.option seed={seed} \n.temp 27\n")
     return runs
 
