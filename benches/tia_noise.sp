@@ -1,7 +1,13 @@
 tia_noise: input-referred noise of the core with the offset loop closed, 10 kHz to 10 MHz
-* Measures: in_rms_na, the input-referred noise of v(tp,tn) with the pd_in current source
-* as input, integrated over 10 kHz-10 MHz (nA rms). The photocurrent's shot noise is
-* excluded (the source is ideal); the photodiode's 100 Mohm is counted.
+* Measures: in_rms_na, the input-referred noise at the comparator's input, v(on,op) (the fda's
+* outputs), with the pd_in current source as input, integrated over 10 kHz-10 MHz (nA rms).
+* The photocurrent's shot noise is excluded (the source is ideal); the photodiode's 100 Mohm is
+* counted. Why the fda's outputs and not the TIAs' (tp, tn): below the loop's corner (about
+* 0.76 MHz) the loop writes the noise of what follows the TIAs (the fda, the ota's input) into
+* the sink's current to hold op - on, so it shows at tp - tn though the comparator never sees it,
+* and referred through the loop's high-passed gain it grows as 1/f down to 10 kHz: 9.2 nA at
+* tp - tn against 7.1 nA at op - on at tt (a design run on the first cut of the fast loop; the fda
+* alone 5.9 nA at tp - tn, 0.8 at op - on). With the old 35 kHz loop both read the same.
 * Netlist and loads: core_fixture_loop of benches/core_fixture.inc (the core as extracted from
 * its layout, capacitance only, with tia_ac's surroundings), whose vg is the receiver's: the
 * offset loop closed on transistors, core -> fda -> ocl_ota (slow mode, on) -> vg -> the sink,
@@ -18,11 +24,11 @@ tia_noise: input-referred noise of the core with the offset loop closed, 10 kHz 
 * pass this bench silently low): a lone res_high_po of R_F's size must give its thermal
 * noise sqrt(4kTR) within -25/+30 % (300 K), or in_rms_na is not printed and the run fails. (The
 * extracted core's devices are renumbered, so R_F is not probed by name.)
-* Figures (signoff sim, this deck): 6.60 / 5.34 / 8.03 nA rms at tt / ss / ff; with the
-* stand-in for vg it gave 5.22 / 4.54 / 5.85. At 1 MHz, tt: 2.12 pA/rtHz (1.70 with the
-* stand-in), of which, in power, the core and its bias 64 % and the ota 36 % (its input pair
-* 27 %, its mirror load 7 %); read from ngspice's noise of each device in a one-point .noise
-* of this circuit at 1 MHz (a design run, not a bench).
+* Figures (signoff sim, this deck): 6.65 / 5.48 / 7.90 nA rms at tt / ss / ff (the old loop, at
+* tp - tn: 6.60 / 5.34 / 8.03). At tt, of 7.06 nA before the ota's mirrors were made quieter:
+* the core's transistors 3.2 nA, the ota 4.5 nA (its pair 3.3, its nfet mirror 2.2, its pfet
+* diodes and copies 2.1), the fda 0.8 nA; read from ngspice's noise of each device in this
+* circuit's .noise (a design run, not a bench).
 
 .include spice/core.sp
 .include benches/core_fixture.inc
@@ -43,7 +49,7 @@ let dop_mv = (v(xf.op) - v(xf.on)) * 1e3
 set vg_op = "$&vg_v"
 set dop_op = "$&dop_mv"
 * the core's input-referred noise, kept in a variable across the check's analyses
-noise v(tp,tn) i.xf.iph dec 50 10k 10meg 1
+noise v(xf.on,xf.op) i.xf.iph dec 50 10k 10meg 1
 setplot previous
 * the spectrum itself, for the datasheet's noise density plot (doc/plots.py)
 write tia_noise.raw inoise_spectrum

@@ -55,7 +55,7 @@ def deck_text(head, root):
                       'set vg_op = "$&vg_v"',
                       'set dop_op = "$&dop_mv"',
                       'echo "rx: the loop of the noise fixture at its operating point: vg $vg_op V, op - on $dop_op mV"',
-                      "noise v(nzp,nzn) i.xnz.iph dec 20 10k 10meg 1", "setplot previous",
+                      "noise v(xnz.on,xnz.op) i.xnz.iph dec 20 10k 10meg 1", "setplot previous",
                       "let ni = integ(inoise_spectrum^2)",
                       "let in_v = sqrt(ni[length(ni) - 1])",
                       "let vg_chk = $vg_op",

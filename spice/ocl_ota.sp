@@ -126,25 +126,30 @@ XMXSP xf fast x vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 p
 XMT st nb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=20 mult=20 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMA1 a1 p st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XMA2 a2 x st vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 m=6 mult=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* Diode loads pfet_01v8_lvt 8/2 (5 uA, strong inversion): their mismatch and that of the copies
-* reaches the input divided by gm1/gm_p (about 3); L = 2 for area and output resistance.
-XMLD1 a1 a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMLD2 a2 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Diode loads pfet_01v8_lvt 4/4 (5 uA, strong inversion): their mismatch and noise and those of
+* the copies reach the input divided by gm1/gm_p (about 3); W/L = 1 keeps gm_p low for noise
+* (8/2 and the nfet mirror at 4/4 gave 4.5 nA of the ota's at pd_in, tia_noise's per-device split
+* at tt, a design run; with these and C_L at 6 pF the noise row's figure fell from 7.1 to 6.6 nA
+* at tt and 7.9 nA at ff).
+XMLD1 a1 a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMLD2 a2 a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * Copies at B = 2 (10 uA): a1's sources into vg; a2's feeds the nfet mirror MNM/MNO that sinks
 * from vg. X up -> a2's current up -> vg down: inverting from X, as the integrator needs.
 * Output current +-10 uA: the slew path's few uA through C_int and C_L's charge with room.
-XMPO vg a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPM nm a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMNM nm nm vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNO vg nm vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* MNM/MNO nfet_01v8 2/8: low gm for noise, and V_GS about 0.8 V.
+XMPO vg a1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPM nm a2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNM nm nm vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNO vg nm vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Off (en low): a1 and a2 to vdda, nm and the tail's gate line (nb) to vssa.
 XMPO1 a1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMPDA a2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMNMC nm enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* C_L: vg to vssa, 2 x 32x32 um MIM (about 4 pF): the amplifier's dominant pole inside the
-* integrator (its loop through C_int closes near gm1 B / (2 pi (C_L + C_gg))), so that the
-* amplifier's noise reaches the sink's gate over a few MHz only, and a second hold of vg on vssa.
-XCL vg vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=2
+* C_L: vg to vssa, 3 x 32x32 um MIM (about 6 pF): the amplifier's dominant pole inside the
+* integrator (its loop through C_int closes near gm1 B / (2 pi (C_L + C_gg)), about 5 MHz), so
+* that the amplifier's noise reaches the sink's gate over a few MHz only, and a second hold of vg
+* on vssa. It costs the outer loop about 4 deg of phase margin against 4 pF.
+XCL vg vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=3
 
 * --- C_int and vg's park ---
 * C_int = 5 x 32x32 um MIM, about 10 pF, X (top plate) to vg (bottom plate, on the driven node).
