@@ -14,19 +14,41 @@ run folder, each raw file read back through boltrx.raw:
      gives the dummy array's capacitance at this corner, c_dum = |tn| / (w * |tp / I|) at
      100 kHz (the dummy TIA is the signal one's twin, so tp / I is its transimpedance too);
      .noise of tia_noise's circuit (the same core with the offset loop closed on transistors,
-     placed beside it in the same deck) with its pd_in source as input gives the input-referred
-     noise over 10 kHz-10 MHz, which sizes the seeded noise current of step 3 as the rx bench
-     sizes its own.
+     placed beside it in the same deck) at the fda's outputs (on - op, the comparator's input,
+     where tia_noise and the rx bench read it) with its pd_in source as input gives the
+     input-referred noise over 10 kHz-10 MHz, which sizes the seeded noise current of step 3 as
+     the rx bench sizes its own.
    - fda: the fda alone, inputs through 5 kohm (the TIA's output resistance) at the TIA's
      output CM, outputs loaded by 70 fF each (the comparator's and the ota's inputs with the
      wire, as in tia_ac): A / (1 + s/wp), A its level at 100 kHz, wp from its phase by least
      squares up to 1.5 x its -3 dB frequency.
    - ocl_ota, slow mode, alone: inputs at 1.0 V CM through 5 kohm and an ammeter each, vg
-     on 0.6 pF (the sink's gate), the DC loop closed in the bench (the inputs' difference is
-     vd - 0.1 * (vg - 0.8 V), a corner near 60 Hz). At 2 kHz, what flows in through inn (op)
-     flows in R_s into the summing node X and on through C_int (the amplifier's input takes
-     none), so C_int = |i(inn)| / (w |vg - X|), the current through C_int over the voltage
-     across it; the integrator is vg = (on - op) Gm / (s C_int), so Gm = w C_int |vg| / |inp - inn|.
+     on 0.6 pF (the sink's gate), the DC loop closed in the bench through a 1000 s low-pass of
+     vg (the inputs' difference is vd - (vg low-passed - 0.8 V)), so that AC and transient runs
+     see the block open; its decision input decn (vdda level) high at the operating point.
+     At 2 kHz, what flows in through inn (op) flows in R_s into the summing node X and on
+     through C_int (the amplifier's input takes none), so C_int = |i(inn)| / (w |vg - X|), the
+     current through C_int over the voltage across it; the integrator is
+     vg = (on - op) Gm / (s C_int), so Gm = w C_int |vg| / |inp - inn|. (C_int alone reads the
+     restoration's branches' few per cent as well; the model uses Gm / C_int, read exactly.)
+     Swept from 1 kHz to 100 MHz: the amplifier's excess F = vg s C_int / (Gm (on - op)),
+     fitted from 100 kHz to 10 MHz as (1 - s tz_ota) / (1 + s/(wo q_ota) + s^2/wo^2) (least
+     squares of F (1 + b1 s + b2 s^2) + tz_ota s = 1, each frequency by its relative error):
+     the right-half-plane zero of C_int's feed-through to vg (at about gm B / C_int) and the
+     pole pair of vg on C_L closed through C_int. It costs the loop 17-19 degrees at its corner
+     (F's phase there, on 325180e), which the model needs to meet the transistors there.
+     In a transient decn rests high, toggles at 1 MHz for 4 periods from 2 us and rests low
+     to 20 us: the open integrator's vg is fitted (least squares) as c0 + c1 int HP(d) dt +
+     c2 HP(d), d = 1 - 2 decn / vdda, HP the first-order high-pass of time constant tau_dd,
+     searched (golden section, 60 steps of log tau) for the least rms; V_dd = -c1 C_int / Gm,
+     the restoration's level as an equivalent on - op, and tau_dd both come from this run (the
+     toggles set V_dd, the rest after them tau_dd), not from the netlist's values; 0.3 us after
+     each edge of decn is left out (the amplifier's settling), and c2 takes the feed-through
+     step of each edge. On 325180e this gave V_dd 134.8 / 122.6 / 146.3 mV and tau_dd
+     2.97 / 3.56 / 2.39 us at tt / ss / ff (R_D (C_D + C_M) in the netlist: 1.2 Mohm x about
+     2.5 pF at tt). ota_dc's dd_mv reads vg's slope from 2 ns after an edge, before the
+     amplifier's response to the edge (its feed-through step, of the opposite sign) has passed,
+     and so comes out lower: 104.3 mV at tt on 325180e (signoff sim ... ota_dc).
    - comparator: input +-0.15 V with 10 ns edges (delay from the input's zero crossing to out
      at vddd/2, mean of six edges) and a +-60 mV triangle (hysteresis from the trip points).
      The model's latch keeps m_latch = 10 and tau_l = 0.5 ns; its delay pole tau_d is found by
@@ -37,9 +59,25 @@ run folder, each raw file read back through boltrx.raw:
      into pd_in: (op - on) / I.
 2. The model's AC in the same photodiode bench (0.57 pF and 100 Mohm from pd_in to pd_ret, rxd
    into a kit inverter and 100 fF): (op - on) / I. The bandwidth of each is the
-   -3 dB frequency of |(op - on) / I| above 1 MHz against its 1 MHz level, so the figure is the
-   signal path from photocurrent to the fda output, the loop's high-pass corner (tens of kHz)
-   well below. bw_err_pct = |bw_model - bw_transistors| / bw_transistors * 100.
+   -3 dB frequency of |(op - on) / I| above 1 MHz against its 1 MHz level. The loop's corner
+   (0.67-0.85 MHz) lies close below 1 MHz, so the 1 MHz level, and with it the figure, holds
+   the loop's phase margin too: the model without the ota's excess had its 1 MHz level 17 %
+   below the transistors' and bw_err_pct 44 at tt (a design run of this bench on 7805ffe, with
+   C_L at 4 pF). The model/transistor ratio of |(op - on) / I|
+   at 0.1, 0.3, 1, 3 and 10 MHz is printed. bw_err_pct = |bw_model - bw_transistors| /
+   bw_transistors * 100. In AC the model's decision has no small signal (its operating point
+   holds the latch at its middle, where the cubed decision is flat), so the AC holds the loop's
+   linear part, as the transistors' AC does with the comparator decided.
+   The loop: the model's loop gain from its equations with the fitted parameters (loop_gain:
+   T = gm_sink R_T A_fda H_TIA H_fda Gm/(s C_int) F) crosses 1 at f_c, printed with its phase
+   margin, to be set beside ocl_loop's fhp_slow_khz and pm_slow_deg on transistors at the same
+   corner (ocl_loop breaks the loop in the vg wire, which this bench does not do). On 325180e
+   (signoff sim ... model and ... ocl_loop at each corner): the model 743.0 / 655.6 / 829.6 kHz
+   with 70.1 / 71.3 / 68.8 deg at tt / ss / ff, ocl_loop 761.9 / 668.5 / 853.1 kHz with
+   69.8 / 70.8 / 68.9 deg; the model's corner 2-3 % low, as its |(op - on) / I| lies 3 % above
+   the transistors' at 100 kHz (a loop gain 3 % low where it is large), its phase margin within
+   0.5 deg. The ota's excess takes 17-19 deg of it: without the excess the model's margin would
+   be 87 deg at each corner (loop_gain with tz_ota = 0 and the pole pair far out).
 3. The model's transient with the rx pattern (10 uA + 0.3 uA pp, 52 us) plus a seeded noise
    current (trrandom over 10 ns steps, an estimate: this corner's .noise of the core plus the
    background's shot noise 2qI, as in the rx bench). The model starts settled: its operating point is the closed loop at the pattern's
@@ -80,6 +118,12 @@ VA_SOURCE = "model/boltrx_rx.va"
 PATTERN = "benches/rx_pattern.sp"
 CMP_EDGE = 10e-9            # comparator bench: input edge, s
 CMP_SWING = 0.3             # and its differential swing, V
+RATIO_AT = (0.1e6, 0.3e6, 1e6, 3e6, 10e6)   # where the model's AC is compared with the transistors', Hz
+F_EXCESS = (1e5, 1e7)       # the band where the ota's excess is fitted, Hz
+DD_T0, DD_F, DD_N = 2e-6, 1e6, 4    # ota deck: decn toggles from 2 us at 1 MHz for 4 periods
+DD_STOP = 20e-6             # and is held low after them to 20 us
+DD_EDGE = 1e-9              # its edges, s
+DD_SKIP = 0.3e-6            # the samples left out of the restoration's fit after each edge, s
 M_LATCH = 10                # the model's latch loop gain k*a
 TAU_L = 0.5e-9              # the model's latch time constant, s
 
@@ -261,6 +305,21 @@ def delay_pole(tpd, hyst, tau_l, m_latch=M_LATCH, edge=CMP_EDGE, swing=CMP_SWING
     return (lo + hi) / 2
 
 
+def poles_text(f0, q):
+    """The two poles of 1 / (1 + s/(w0*q) + s^2/w0^2) as text: two real ones, or one complex pair."""
+    a, b = two_pole_poles(f0, q)
+    if abs(complex(a).imag) > 1e-9 * abs(a):
+        return "a complex pair at " + pole_text(a)
+    return " and ".join(pole_text(p) for p in (a, b))
+
+
+def zero_text(tz):
+    """The zero of (1 - s*tz) as text: its frequency and half plane."""
+    if tz == 0:
+        return "no zero"
+    return f"zero at {1 / (2 * math.pi * abs(tz)) / 1e6:.2f} MHz ({'right' if tz > 0 else 'left'} half plane)"
+
+
 def pole_text(p):
     """A pole (rad/s) as its frequency in MHz: real, or a complex one's real and imaginary part."""
     p = complex(p) / (2 * math.pi * 1e6)
@@ -283,7 +342,8 @@ def core_deck(root, header, netlist):
     """The tia_ac circuit (benches/core_fixture.inc, vg's stand-in) at trim code 3, with 1 A of
     AC into pd_in, then 1 V of AC in the sink's gate line, then 1 V of AC on pd_ret; beside it,
     as its own circuit, tia_noise's (core_fixture_loop, the offset loop closed on transistors)
-    for the .noise, so the seeded noise holds the ota's noise at vg as rx's does."""
+    for the .noise at its fda's outputs, so the seeded noise holds the ota's noise at vg as rx's
+    does."""
     return "\n".join(_head("boltrx model: core AC with the photodiode", header, netlist, root) + [
         f'.include "{root}/benches/core_fixture.inc"',
         "XF tp tn core_fixture code2=0 code1=1 code0=1",
@@ -295,7 +355,7 @@ def core_deck(root, header, netlist):
         "alter @v.xf.vvg[acmag] = 0", "alter @v.xf.vr[acmag] = 1",
         f"ac lin 1 {F_C:g} {F_C:g}", "write model_core_r.raw v(tp) v(tn)",
         "alter @v.xf.vr[acmag] = 0", "alter @i.xf.iph[acmag] = 1", *op_print("noise", "xl"),
-        "noise v(tpl,tnl) i.xl.iph dec 50 10k 10meg 1", "setplot previous",
+        "noise v(xl.on,xl.op) i.xl.iph dec 50 10k 10meg 1", "setplot previous",
         "write model_core_n.raw inoise_spectrum",
         ".endc", ".end"]) + "\n"
 
@@ -326,9 +386,16 @@ def fda_deck(root, header, netlist):
 
 def ota_deck(root, header, netlist):
     """ocl_ota in slow mode with the DC loop closed in the bench through a 1000 s low-pass of vg
-    (open in AC), its decision input held high (the restoration's current into P): inputs at
-    1.0 V CM through 5 kohm and an ammeter each, vg on 0.6 pF; AC at F_OTA."""
-    return "\n".join(_head("boltrx model: ocl_ota Gm and C_int", header, netlist, root) + [
+    (open in AC and over the transient): inputs at 1.0 V CM through 5 kohm and an ammeter each,
+    vg on 0.6 pF. Its decision input decn (vdda level) is high at the operating point (d = -1);
+    AC at F_OTA, then swept from 1 kHz to 100 MHz; then a transient in which decn is held high
+    to DD_T0, toggles at DD_F for DD_N periods (low first) and is held low (d = +1) to DD_STOP."""
+    edges, level = [], 1
+    for n in range(2 * DD_N):
+        t = DD_T0 + n / (2 * DD_F)
+        edges += [f"{t:.6e} {{vdd*{level}}}", f"{t + DD_EDGE:.6e} {{vdd*{1 - level}}}"]
+        level = 1 - level
+    return "\n".join(_head("boltrx model: ocl_ota Gm and C_int, its excess, the restoration", header, netlist, root) + [
         "Vdd vs 0 {vdd}", "Rdd vs vdda 1", "Vddb vddb 0 {vdd}",
         "Irs prs 0 10u",
         "XMRS prs prs vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58",
@@ -340,10 +407,13 @@ def ota_deck(root, header, netlist):
         "Bn inns 0 v = v(cm) - (v(dd) - (v(vgl) - 0.8))/2",
         "Rps inps inpr 5k", "Rns inns innr 5k", "Vap inpr inp 0", "Van innr inn 0",
         "Cl vg 0 0.6p",
-        "XS inp inn vg foff pon ib pon vdda 0 ocl_ota",
-        ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
+        "Vdn dn 0 pwl(0 {vdd} " + " ".join(edges) + ")",
+        "XS inp inn vg foff dn ib pon vdda 0 ocl_ota",
+        ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van) v(dn) v(vdda)",
         ".control", "set num_threads=1",
         f"ac lin 1 {F_OTA:g} {F_OTA:g}", "write model_ota.raw v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
+        "ac dec 20 1k 100meg", "write model_ota_f.raw v(inp) v(inn) v(vg)",
+        f"tran 2n {DD_STOP:g} 0 5n", "write model_ota_dd.raw v(vg) v(dn) v(vdda)",
         ".endc", ".end"]) + "\n"
 
 
@@ -363,6 +433,145 @@ def ota_fit(path):
     if not (20e-9 < gm_ota < 1e-6 and 5e-12 < c_int < 50e-12):
         raise MeasureError(f"Gm {gm_ota * 1e9:.1f} nS and C_int {c_int * 1e12:.2f} pF are no ota integrator")
     return gm_ota, c_int
+
+
+def ota_excess(f, h, gm_c, f_lo=F_EXCESS[0], f_hi=F_EXCESS[1]):
+    """(tz, f0, q) of the ota integrator's excess over Gm/(s C_int): F = h s / gm_c (gm_c =
+    Gm/C_int, h = vg / (on - op)) fitted as (1 - s*tz) / (1 + s/(w0*q) + s^2/w0^2) by least
+    squares of F (1 + b1 s + b2 s^2) + tz s = 1 over f_lo..f_hi, each frequency by its relative
+    error. tz > 0 is a right-half-plane zero at 1/(2 pi tz)."""
+    f, h = np.asarray(f, float), np.asarray(h, complex)
+    if not gm_c > 0:
+        raise MeasureError("the ota's Gm/C_int is not positive")
+    keep = _band(f, f_lo, f_hi)
+    if np.any(h[keep] == 0):
+        raise MeasureError("the ota's response is zero inside the fit's band")
+    x = 2j * np.pi * f[keep] / (2 * np.pi * f_hi)          # scaled: s / w_hi
+    big_f = h[keep] * 2j * np.pi * f[keep] / gm_c
+    wt = 1 / np.abs(big_f)
+    a = np.column_stack([big_f * x, big_f * x ** 2, x])
+    y = 1 - big_f
+    rows = np.vstack([np.real(a) * wt[:, None], np.imag(a) * wt[:, None]])
+    c, *_ = np.linalg.lstsq(rows, np.concatenate([np.real(y) * wt, np.imag(y) * wt]), rcond=None)
+    w_hi = 2 * np.pi * f_hi
+    b1, b2, tz = c[0] / w_hi, c[1] / w_hi ** 2, c[2] / w_hi
+    if not (b1 > 0 and b2 > 0):
+        raise MeasureError(f"the ota's excess has no stable pole pair (b1 {b1:.3g} s, b2 {b2:.3g} s^2)")
+    w0 = 1 / math.sqrt(b2)
+    return float(tz), w0 / (2 * math.pi), float(1 / (w0 * b1))
+
+
+def excess(f, tz, f0, q):
+    """The ota's excess (1 - s*tz) / (1 + s/(w0*q) + s^2/w0^2) at f."""
+    s, w0 = 2j * np.pi * np.asarray(f, float), 2 * np.pi * f0
+    return (1 - s * tz) / (1 + s / (w0 * q) + (s / w0) ** 2)
+
+
+def high_pass(t, x, tau):
+    """x less its first-order low-pass of time constant tau, x taken linear between samples
+    (exact for a piecewise-linear x), the low-pass starting at x[0]."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    lp = np.empty_like(x)
+    lp[0] = x[0]
+    for n in range(1, len(t)):
+        h = t[n] - t[n - 1]
+        a = math.exp(-h / tau)
+        lp[n] = a * lp[n - 1] + (1 - a) * x[n - 1] + (x[n] - x[n - 1]) / h * (h - tau * (1 - a))
+    return x - lp
+
+
+def _restoration_lstsq(t, vg, d, tau, keep):
+    """Least squares of vg = c0 + c1 * int HP(d) dt + c2 * HP(d) over the kept samples: (c, rms)."""
+    hp = high_pass(t, d, tau)
+    integral = np.concatenate([[0.0], np.cumsum((hp[1:] + hp[:-1]) / 2 * np.diff(t))])
+    a = np.column_stack([np.ones_like(t), integral, hp])[keep]
+    c, *_ = np.linalg.lstsq(a, vg[keep], rcond=None)
+    return c, float(np.sqrt(np.mean((vg[keep] - a @ c) ** 2)))
+
+
+def restoration_fit(t, vg, d, gm_c, t_from=0.0, skip=DD_SKIP, tau_lo=0.1e-6, tau_hi=100e-6, steps=60):
+    """(V_dd, tau_dd, rms) of the restoration from the open integrator's vg while its decision d
+    (+1 / -1) toggles and rests: vg = c0 + c1 * int HP(d) dt + c2 * HP(d), HP the first-order
+    high-pass of time constant tau, so V_dd = -c1 / gm_c (gm_c = Gm/C_int: the integrator takes
+    on - op - V_dd HP(d)); c2 takes the amplifier's feed-through of each step. Linear least
+    squares for the c at each tau, a golden-section search (steps, bounded) of log tau for the
+    least rms; samples before t_from and within skip after each edge of d are left out (the
+    amplifier's own settling). A best tau at either end of the range is refused."""
+    t, vg, d = (np.asarray(v, float) for v in (t, vg, d))
+    if len(t) < 10 or not (len(t) == len(vg) == len(d)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("the restoration's run holds no usable time series")
+    if np.any(np.abs(d) > 1.05):
+        raise MeasureError("the decision leaves -1..+1")
+    if not gm_c > 0:
+        raise MeasureError("the ota's Gm/C_int is not positive")
+    edges, _ = crossings(t, d, 0.0)
+    if len(edges) < 2:
+        raise MeasureError(f"the decision has {len(edges)} edges in the restoration's run, two at least needed")
+    keep = t >= t_from
+    for edge in edges:
+        keep &= ~((t >= edge) & (t < edge + skip))
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few samples left for the restoration's fit")
+    lo, hi = math.log(tau_lo), math.log(tau_hi)
+    g = (math.sqrt(5) - 1) / 2
+    xa, xb = hi - g * (hi - lo), lo + g * (hi - lo)
+    ra, rb = (_restoration_lstsq(t, vg, d, math.exp(x), keep)[1] for x in (xa, xb))
+    for _ in range(steps):
+        if ra < rb:
+            hi, xb, rb = xb, xa, ra
+            xa = hi - g * (hi - lo)
+            ra = _restoration_lstsq(t, vg, d, math.exp(xa), keep)[1]
+        else:
+            lo, xa, ra = xa, xb, rb
+            xb = lo + g * (hi - lo)
+            rb = _restoration_lstsq(t, vg, d, math.exp(xb), keep)[1]
+    tau = math.exp((lo + hi) / 2)
+    if not (tau_lo * 1.01 < tau < tau_hi / 1.01):
+        raise MeasureError(f"the restoration's time constant runs to the end of its range ({tau * 1e6:.3g} us)")
+    c, rms = _restoration_lstsq(t, vg, d, tau, keep)
+    v_dd = float(-c[1] / gm_c)
+    if not v_dd > 0:
+        raise MeasureError(f"the restoration's level is {v_dd * 1e3:.1f} mV: the decision would feed the error back")
+    return v_dd, tau, rms
+
+
+def ota_dd(path, gm_c):
+    """(V_dd, tau_dd, rms) from the ota deck's transient: d = 1 - 2 decn / vdda."""
+    data = raw.read(path, ["v(vg)", "v(dn)", "v(vdda)"])
+    d = 1 - 2 * data["v(dn)"] / data["v(vdda)"]
+    return restoration_fit(data["time"], data["v(vg)"], np.clip(d, -1, 1), gm_c, t_from=DD_T0 / 2)
+
+
+def loop_gain(params, f):
+    """The model's loop gain at f (its linear part: the restoration's decision has no small
+    signal), so that (op - on) / I = H / (1 + T): T = gm_sink R_T A_fda H_TIA H_fda Gm/(s C_int) F,
+    H_TIA = 1 / (1 + s/(w0 q) + s^2/w0^2), H_fda = 1 / (1 + s/wp), F the ota's excess."""
+    p = params
+    s, w0 = 2j * np.pi * np.asarray(f, float), 2 * np.pi * p["f0"]
+    chain = p["gm_sink"] * p["r_t"] * p["a_fda"] / (1 + s / (w0 * p["q"]) + (s / w0) ** 2) / (1 + s / (2 * np.pi * p["fp_fda"]))
+    return chain * p["gm_ota"] / (s * p["c_int"]) * excess(f, p["tz_ota"], p["f0_ota"], p["q_ota"])
+
+
+def unity_gain(params, f_lo=1e3, f_hi=1e9, steps=100):
+    """(f_c, phase margin in degrees) of loop_gain: the frequency where |T| falls through 1
+    (a log grid of 20 points a decade, then bisection, bounded by steps), and 180 + its phase."""
+    f = np.logspace(math.log10(f_lo), math.log10(f_hi), int(20 * math.log10(f_hi / f_lo)) + 1)
+    mag = np.abs(loop_gain(params, f))
+    below = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(below) == 0:
+        raise MeasureError(f"the loop gain does not fall through 1 between {f_lo:g} and {f_hi:g} Hz")
+    lo, hi = math.log(f[below[0]]), math.log(f[below[0] + 1])
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        if abs(loop_gain(params, [math.exp(mid)])[0]) >= 1:
+            lo = mid
+        else:
+            hi = mid
+        if hi - lo < 1e-9:
+            break
+    fc = math.exp((lo + hi) / 2)
+    phase = np.unwrap(np.angle(loop_gain(params, np.append(f[:below[0] + 1], fc))))
+    return fc, float(180 + np.degrees(phase[-1]))
 
 
 def cmp_deck(root, header, netlist):
@@ -450,6 +659,15 @@ def _diff(path, p, n):
     return data["frequency"], data[p] - data[n]
 
 
+def _one_sweep(path):
+    """(f, vg / (inp - inn)) of the ota deck's sweep."""
+    data = raw.read_ac(path, ["v(inp)", "v(inn)", "v(vg)"])
+    v_in = data["v(inp)"] - data["v(inn)"]
+    if np.any(v_in == 0):
+        raise MeasureError(f"{path}: the ota's inputs do not differ")
+    return np.real(data["frequency"]), data["v(vg)"] / v_in
+
+
 def _one(path, name):
     data = raw.read_ac(path, [name])
     return data["frequency"][0], data[name][0]
@@ -502,6 +720,9 @@ def fit_blocks(folder, vddd):
     if not a_fda > 0:
         raise MeasureError("the fda inverts: outp - outn against inp - inn")
     gm_ota, c_int = ota_fit(folder / "model_ota.raw")
+    f, vg = _one_sweep(folder / "model_ota_f.raw")
+    tz, f0_ota, q_ota = ota_excess(f, vg, gm_ota / c_int)
+    v_dd, tau_dd, dd_rms = ota_dd(folder / "model_ota_dd.raw", gm_ota / c_int)
     d = raw.read(folder / "model_cmp_d.raw", ["adiff", "v(aout)"])
     h = raw.read(folder / "model_cmp_h.raw", ["bdiff", "v(bout)"])
     hyst = hysteresis(h["time"], h["bdiff"], h["v(bout)"], vddd / 2)
@@ -509,8 +730,9 @@ def fit_blocks(folder, vddd):
     tau_l = TAU_L
     params = {"r_t": -r_t, "f0": f0, "q": q, "c_dum": c_dum, "gm_sink": gm_sink,
               "a_fda": a_fda, "fp_fda": fp, "gm_ota": gm_ota, "c_int": c_int,
+              "tz_ota": tz, "f0_ota": f0_ota, "q_ota": q_ota, "v_dd": v_dd, "tau_dd": tau_dd,
               "hyst": hyst, "m_latch": M_LATCH, "tau_l": tau_l, "tau_d": delay_pole(tpd, hyst, tau_l)}
-    return params, tpd, bw_fda, in_rms
+    return params, {"tpd": tpd, "bw_fda": bw_fda, "in_rms": in_rms, "dd_rms": dd_rms}
 
 
 def core_source(netlist):
@@ -577,7 +799,8 @@ def run():
         run_ngspice(folder, f"{name}.sp")
     source = core_source(netlist)
     check_ops((folder / "model_core.log").read_text(), ["noise"])
-    params, tpd, bw_fda, in_rms = fit_blocks(folder, vddd)
+    params, info = fit_blocks(folder, vddd)
+    tpd, bw_fda, in_rms = info["tpd"], info["bw_fda"], info["in_rms"]
     sig_n = noise_sigma(in_rms)
     write_card(folder, params, in_rms, sig_n, source)
     print(f"model: the TIA pair's parameters come from the core's {source} netlist; the other blocks from their schematics")
@@ -588,10 +811,20 @@ def run():
           f"C_int {params['c_int'] * 1e12:.2f} pF, hysteresis {params['hyst'] * 1e3:.1f} mV, "
           f"delay {tpd * 1e9:.2f} ns (tau_d {params['tau_d'] * 1e9:.2f} ns), c_dum {params['c_dum'] * 1e12:.3f} pF, "
           f"input noise {in_rms * 1e9:.2f} nA rms (seeded noise sigma {sig_n * 1e9:.1f} nA a {DT_N * 1e9:g} ns step)")
-    poles = two_pole_poles(params["f0"], params["q"])
-    print("model: TIA poles at " + " and ".join(pole_text(p) for p in poles)
-          + f"; loop f_HP = K*Gm/(2*pi*C_int) with K = {params['gm_sink'] * params['r_t'] * params['a_fda']:.1f}: "
-          f"{params['gm_sink'] * params['r_t'] * params['a_fda'] * params['gm_ota'] / (2 * math.pi * params['c_int']) / 1e3:.1f} kHz")
+    print("model: the TIA's two poles: " + poles_text(params["f0"], params["q"])
+          + f"; the ota's excess over Gm/(s C_int) (fitted {F_EXCESS[0] / 1e3:g} kHz-{F_EXCESS[1] / 1e6:g} MHz): "
+          + zero_text(params["tz_ota"]) + ", its two poles: "
+          + poles_text(params["f0_ota"], params["q_ota"]) + f" (f0 {params['f0_ota'] / 1e6:.2f} MHz, q {params['q_ota']:.3f})")
+    print(f"model: restoration V_dd {params['v_dd'] * 1e3:.1f} mV of on - op, high-pass tau_dd "
+          f"{params['tau_dd'] * 1e6:.2f} us (both fitted to the ota's vg while decn toggles at {DD_F / 1e6:g} MHz "
+          f"and rests; {info['dd_rms'] * 1e6:.1f} uV rms left)")
+    k_dc = params["gm_sink"] * params["r_t"] * params["a_fda"]
+    fc, pm = unity_gain(params)
+    lag = -math.degrees(np.angle(excess([fc], params["tz_ota"], params["f0_ota"], params["q_ota"])[0]))
+    print(f"model: loop gain (slow mode, linear part) crosses 1 at {fc / 1e3:.1f} kHz with {pm:.1f} deg of phase "
+          f"margin, {lag:.1f} deg of it taken by the ota's excess (K*Gm/(2*pi*C_int) = "
+          f"{k_dc * params['gm_ota'] / (2 * math.pi * params['c_int']) / 1e3:.1f} kHz, K = {k_dc:.1f}); "
+          "on transistors ocl_loop's fhp_slow_khz and pm_slow_deg at this corner")
     check_startup(os.environ.get("SPICE_USERINIT_DIR"))
     osdi = compile_model(root, folder)
     (folder / "model_ac.sp").write_text(model_ac_deck(root, header, netlist, osdi, params))
@@ -608,6 +841,9 @@ def run():
     print(f"model: photocurrent to op - on, -3 dB against 1 MHz: transistors {bw_ref / 1e6:.2f} MHz "
           f"(tp - tn {bandwidth(f, h_tia) / 1e6:.2f} MHz), model {bw_mod / 1e6:.2f} MHz; "
           f"model/transistor gain at 1 MHz {ratio:.3f}")
+    print("model: model/transistor |op - on| / I about the loop's corner: "
+          + ", ".join(f"{abs(np.interp(x, fm, np.abs(h_mod))) / abs(np.interp(x, f, np.abs(h_ref))):.3f} at {x / 1e6:g} MHz"
+                      for x in RATIO_AT))
     got = decode(folder, vddd, root)
     print(f"model: {got.cells} cells in the steady window (20 us to the end), latency {got.latency_ns:.1f} ns, "
           f"worst pulse-width distortion {got.pwd_pct:.2f} %")

@@ -16,26 +16,41 @@
 //   dummy path    i_d = c_dum * d(V(pd_ret))/dt: the trimmed array from pd_ret into the dummy
 //                 input, which cancels what pd_ret puts through the photodiode into pd_in.
 //   fda           op - on = A_fda * (tp - tn) / (1 + s/wp), about v_cm.
-//   offset loop   C_int * dV(vg)/dt = Gm * (V(on) - V(op))   (ocl_ota, slow mode, linear part;
-//                 its slew path lies outside the data's +-0.15 V and is not modelled).
+//   offset loop   (ocl_ota, slow mode; its slew path lies outside the data's +-0.15 V and is
+//                 not modelled) the integrator takes the error less the decided data:
+//                   e = V(on) - V(op) - V_dd * HP(d),   HP(d) = d - l,   tau_dd * dl/dt = d - l,
+//                   C_int * dvi/dt = Gm * e,
+//                 d the decision (below), HP its first-order high-pass (the restoration's
+//                 capacitive dividers, time constant tau_dd), V_dd the restoration's level as an
+//                 equivalent on - op. The one-stage amplifier adds its excess to the integrator:
+//                   vg = (1 - s*tz_ota) / (1 + s/(wo*q_ota) + s^2/wo^2) * vi,   wo = 2*pi*f0_ota,
+//                 the zero (right-half plane for tz_ota > 0) being C_int's feed-through from the
+//                 summing node to vg, (1 - s*tz_ota)*vi = vi - tz_ota * Gm/C_int * e, and the pole
+//                 pair that of vg on C_L closed through C_int: a few degrees at the loop's corner.
 //   comparator    x = V(on) - V(op) (inp = on); latch tau_l * dy/dt = tanh(k*(x + a*y)) - y,
 //                 bistable for k*a = m > 1, trip points at +-hyst/2; its delay as one pole
 //                 tau_d * dz/dt = y - z.
+//   decision      d = tanh(k_drv * z)^3: +1 while decided on > op, -1 otherwise, as the driver
+//                 (the transistors' decn leaves the comparator beside its output). Cubed, so
+//                 that it has no small-signal gain at the latch's undecided middle, where the
+//                 operating point puts it: an AC analysis holds the linear loop alone, as the
+//                 transistors' does with their comparator decided.
 //   driver        rxd = V(vddd) * (1 + tanh(k_drv * z)) / 2 through r_out: high for more light.
 //
 // Ports:
 //   pd_in   photodiode anode: the photocurrent enters here (held at v_in)
 //   pd_ret  photodiode return (cathode, held at vdda off-macro): draws c_dum*dV/dt, the array
 //   tp, tn  TIA outputs (driven, V)      op, on  fda outputs (driven, V)
-//   vg      the sink's gate, on C_int inside the model (leave it unloaded)
+//   vg      the sink's gate (driven, V)
 //   rxd     output, 0..V(vddd) through r_out; vddd, vss: supply and reference
 //
-// DC: the integrator forces V(on) = V(op), so the operating point is the settled loop at
-// whatever photocurrent flows at t = 0; there the latch sits at its middle (y = 0,
-// rxd = vddd/2) until its input moves.
+// DC: the integrator forces e = 0, and HP(d) = 0 at DC, so V(on) = V(op): the operating point
+// is the settled loop at whatever photocurrent flows at t = 0; there the latch sits at its
+// middle (y = 0, rxd = vddd/2, d = 0) until its input moves.
 // Parameters: the defaults are the model bench's fit at tt; python3 -m boltrx.model fits
-// r_t, f0, q, gm_sink, a_fda, fp_fda, gm_ota, c_int, hyst and tau_d at each corner from block
-// simulations of the transistors and writes them on the .model line.
+// r_t, f0, q, gm_sink, a_fda, fp_fda, gm_ota, c_int, tz_ota, f0_ota, q_ota, v_dd, tau_dd, hyst
+// and tau_d at each corner from block simulations of the transistors and writes them on the
+// .model line.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -44,7 +59,7 @@ module boltrx_rx(pd_in, pd_ret, tp, tn, op, on, vg, rxd, vddd, vss);
     inout pd_in, pd_ret, vddd, vss;
     output tp, tn, op, on, vg, rxd;
     electrical pd_in, pd_ret, tp, tn, op, on, vg, rxd, vddd, vss;
-    electrical ys, zs, yd, zd, od, y, z;
+    electrical ys, zs, yd, zd, od, y, z, vi, ga, gb, dl;
 
     // TIA pair and sink
     parameter real r_in = 10.0 from (0:inf);          // input resistance of the virtual ground, ohm
@@ -61,8 +76,13 @@ module boltrx_rx(pd_in, pd_ret, tp, tn, op, on, vg, rxd, vddd, vss);
     parameter real fp_fda = 65e6 from (0:inf);        // its pole, Hz
     parameter real v_cm = 1.0 from [0:2];             // output common mode, V
     // offset loop (slow mode)
-    parameter real gm_ota = 78e-9 from (0:inf);       // ocl_ota Gm, S
-    parameter real c_int = 20e-12 from (0:inf);       // its integrating capacitor, F
+    parameter real gm_ota = 825e-9 from (0:inf);      // ocl_ota Gm, S
+    parameter real c_int = 10.3e-12 from (0:inf);     // its integrating capacitor, F
+    parameter real tz_ota = 30e-9;                    // the integrator's zero as a time, s (> 0: right half plane)
+    parameter real f0_ota = 12e6 from (0:inf);        // natural frequency of the amplifier's pole pair, Hz
+    parameter real q_ota = 0.6 from (0:inf);          // their quality factor
+    parameter real v_dd = 0.136 from [0:inf);         // the restoration's level, V of on - op
+    parameter real tau_dd = 3.0e-6 from (0:inf);      // its high-pass time constant, s
     // comparator and driver
     parameter real hyst = 32e-3 from (0:inf);         // full width of the hysteresis, V
     parameter real m_latch = 10 from (1:inf);         // latch loop gain k*a
@@ -71,11 +91,12 @@ module boltrx_rx(pd_in, pd_ret, tp, tn, op, on, vg, rxd, vddd, vss);
     parameter real k_drv = 20 from (0:inf);           // driver sharpness
     parameter real r_out = 500 from (0:inf);          // driver output resistance, ohm
 
-    real w0, wp, it, id, xs, xd, x, ys_, a, k, fold;
+    real w0, wp, wo, it, id, xs, xd, x, ys_, a, k, fold, dz, d, e;
 
     analog begin
         w0 = 2 * `M_PI * f0;
         wp = 2 * `M_PI * fp_fda;
+        wo = 2 * `M_PI * f0_ota;
         // latch: fold of y = tanh(k*(x + a*y)) at y* = sqrt(1 - 1/m) lies at
         // x = +-(a*y* - atanh(y*)/k); a is chosen so that this equals hyst/2.
         ys_ = sqrt(1 - 1 / m_latch);
@@ -106,13 +127,22 @@ module boltrx_rx(pd_in, pd_ret, tp, tn, op, on, vg, rxd, vddd, vss);
         V(op, vss) <+ v_cm + V(od) / 2;
         V(on, vss) <+ v_cm - V(od) / 2;
 
-        // offset loop: current Gm*(on - op) into C_int on vg
-        I(vg, vss) <+ c_int * ddt(V(vg, vss)) - gm_ota * V(on, op);
-
         // comparator: tanh latch with hysteresis, then the delay pole
         x = V(on, op);
         I(y) <+ V(y) + tau_l * ddt(V(y)) - tanh(k * (x + a * V(y)));
         I(z) <+ V(z) + tau_d * ddt(V(z)) - V(y);
+
+        // decision, cubed (no small-signal gain at the undecided middle), and its low-pass l
+        dz = tanh(k_drv * V(z));
+        d = dz * dz * dz;
+        I(dl) <+ V(dl) + tau_dd * ddt(V(dl)) - d;
+
+        // offset loop: Gm*e into C_int on vi, then the amplifier's zero and pole pair to vg
+        e = V(on, op) - v_dd * (d - V(dl));
+        I(vi) <+ c_int * ddt(V(vi)) - gm_ota * e;
+        I(ga) <+ ddt(V(ga)) / wo - V(gb);
+        I(gb) <+ ddt(V(gb)) / wo + V(gb) / q_ota + V(ga) - (V(vi) - tz_ota * gm_ota / c_int * e);
+        V(vg, vss) <+ V(ga);
 
         // driver to vddd
         I(rxd, vss) <+ (V(rxd, vss) - V(vddd, vss) * (1 + tanh(k_drv * V(z))) / 2) / r_out;

@@ -136,18 +136,145 @@ def test_fit_on_a_real_ngspice_file(tmp_path):
     assert _fitted_poles(f0, q) == pytest.approx([25e6, 140e6], rel=0.03)
 
 
+AC_PARAMS = {"r_t": 100e3, "f0": 40e6, "q": 0.6, "a_fda": 10, "fp_fda": 70e6, "gm_sink": 56e-6, "gm_ota": 800e-9,
+             "c_int": 10e-12, "tz_ota": 30e-9, "f0_ota": 12e6, "q_ota": 0.6, "v_dd": 0.13, "tau_dd": 3e-6}
+
+
 def test_verilog_a_model_follows_its_equations(tmp_path):
     if not shutil.which("openvaf"):
         pytest.fail("openvaf is not installed")
     osdi = model.compile_model(ROOT, tmp_path)
-    _ngspice(tmp_path, "model_ac.cir", osdi=osdi, outfile="m.raw")
+    _ngspice(tmp_path, "model_ac.cir", osdi=osdi, outfile="m.raw", card=model.model_card(AC_PARAMS))
     f, h = model._diff(tmp_path / "m.raw", "v(op)", "v(on)")
     s = 2j * np.pi * f
-    expect = _second_order(f, -1e5, 40e6, 0.6) * 10 / (1 + s / (2 * np.pi * 70e6))
-    band = (f >= 1e6) & (f <= 2e8)
+    chain = _second_order(f, -1e5, 40e6, 0.6) * 10 / (1 + s / (2 * np.pi * 70e6))
+    expect = chain / (1 + model.loop_gain(AC_PARAMS, f))    # the decision adds no small signal
+    band = f <= 2e8
     assert np.abs(h[band]) == pytest.approx(np.abs(expect[band]), rel=0.005)
-    assert np.all(np.real(h[f <= 2e6]) < 0)               # more light -> op - on falls
+    assert np.all(np.real(h[(f >= 2e6) & (f <= 5e6)]) < 0)    # more light -> op - on falls
     assert model.bandwidth(f, h) == pytest.approx(model.bandwidth(f, expect), rel=0.01)
+    # the loop's corner lies near 0.7 MHz: at 300 kHz it takes more than half the chain's level
+    assert abs(np.interp(3e5, f, np.abs(h))) < 0.5 * abs(np.interp(3e5, f, np.abs(chain)))
+
+
+def _dd_expect(t, x, dec, v_dd, tau, gm_c, tz):
+    """vg of the open loop in model_dd.cir from its own x and decision, by the model's
+    equations: vg = gm_c * int e dt - tz * gm_c * e, e = x - v_dd * HP(d), d = dec^3."""
+    d = dec ** 3
+    e = x - v_dd * model.high_pass(t, d, tau)
+    return gm_c * np.concatenate([[0.0], np.cumsum((e[1:] + e[:-1]) / 2 * np.diff(t))]) - tz * gm_c * e
+
+
+def test_verilog_a_restoration_follows_its_equations(tmp_path):
+    if not shutil.which("openvaf"):
+        pytest.fail("openvaf is not installed")
+    osdi = model.compile_model(ROOT, tmp_path)
+    params = {"r_t": 100e3, "a_fda": 10, "f0": 10e9, "q": 0.5, "fp_fda": 10e9, "gm_sink": 1e-9, "vt_sink": 0,
+              "gm_ota": 1e-6, "c_int": 10e-12, "tz_ota": 30e-9, "f0_ota": 10e9, "q_ota": 0.5,
+              "v_dd": 0.12, "tau_dd": 2e-6}
+    _ngspice(tmp_path, "model_dd.cir", osdi=osdi, outfile="d.raw", card=model.model_card(params))
+    data = model.raw.read(tmp_path / "d.raw", ["x", "v(vg)", "v(rxd)"])
+    t, x, vg = data["time"], data["x"], data["v(vg)"]
+    dec = 2 * data["v(rxd)"] / 1.8 - 1                          # tanh(k_drv z): the driver's own
+    assert np.interp([3e-6, 10e-6], t, dec) == pytest.approx([1, -1], abs=1e-3)   # decided both ways
+    want = _dd_expect(t, x, dec, 0.12, 2e-6, 1e5, 30e-9)
+    span = np.ptp(want)
+    assert np.max(np.abs(vg - want)) < 0.01 * span
+    # a level or a time constant off by 2, or the decision's sign swapped, would show
+    for v_dd, tau in ((0.24, 2e-6), (0.12, 4e-6), (-0.12, 2e-6)):
+        assert np.max(np.abs(vg - _dd_expect(t, x, dec, v_dd, tau, 1e5, 30e-9))) > 0.1 * span
+
+
+def test_restoration_fit_gives_back_its_level_and_time_constant():
+    # a decision resting at -1, toggling at 1 MHz from 2 us for 4 periods, then resting at +1;
+    # vg by hand (sums of exponentials), with the amplifier's feed-through step at each edge
+    t = np.linspace(0, 20e-6, 8001)
+    edges = 2e-6 + 0.5e-6 * np.arange(8)
+    d = np.where(t < edges[0], -1.0, 1.0)
+    for n, e in enumerate(edges):
+        d = np.where(t >= e, 1.0 if n % 2 == 0 else -1.0, d)
+    gm_c = 8e4
+    for v_dd, tau in ((0.135, 3e-6), (0.07, 6e-6)):
+        hp = np.zeros_like(t)
+        int_hp = np.zeros_like(t)
+        for n, e in enumerate(edges):
+            on = t >= e
+            step = 2.0 if n % 2 == 0 else -2.0
+            hp[on] += step * np.exp(-(t[on] - e) / tau)
+            int_hp[on] += step * tau * (1 - np.exp(-(t[on] - e) / tau))
+        vg = 0.8 - gm_c * v_dd * int_hp + 0.6e-3 * hp
+        got_v, got_tau, rms = model.restoration_fit(t, vg, d, gm_c, t_from=1e-6)
+        assert (got_v, got_tau) == pytest.approx((v_dd, tau), rel=0.01)
+        assert rms < 1e-5
+    # vg moving the other way: the decision would feed the error back
+    with pytest.raises(MeasureError):
+        model.restoration_fit(t, 1.6 - vg, d, gm_c, t_from=1e-6)
+    with pytest.raises(MeasureError):
+        model.restoration_fit(t, vg, np.ones_like(t), gm_c)          # no edge of the decision
+    with pytest.raises(MeasureError):
+        model.restoration_fit(t, vg, 2 * d, gm_c)                    # not a decision of +-1
+    with pytest.raises(MeasureError):
+        model.restoration_fit(t[::-1], vg, d, gm_c)                  # time running backwards
+
+
+def test_high_pass_of_a_step():
+    t = np.linspace(0, 10e-6, 1001)
+    x = np.where(t >= 1e-6, 1.0, 0.0)
+    x[100] = 0.0
+    hp = model.high_pass(t, x, 2e-6)
+    later = t > 1.1e-6
+    assert hp[later] == pytest.approx(np.exp(-(t[later] - 1e-6) / 2e-6), abs=0.01)
+    assert hp[0] == 0
+
+
+def test_ota_excess_comes_back():
+    f = np.logspace(3, 8, 101)
+    s = 2j * np.pi * f
+    gm_c = 8e4
+    for tz, f0, q in ((30e-9, 12e6, 0.6), (-10e-9, 20e6, 0.4)):
+        h = gm_c / s * model.excess(f, tz, f0, q)
+        got = model.ota_excess(f, h, gm_c)
+        assert got == pytest.approx((tz, f0, q), rel=0.01)
+    # a right-half-plane zero is not a left one: the sign shows
+    assert model.ota_excess(f, gm_c / s * model.excess(f, 30e-9, 12e6, 0.6), gm_c)[0] > 0
+    with pytest.raises(MeasureError):                                 # an unstable pole pair
+        model.ota_excess(f, gm_c / s / (1 - s / (2 * np.pi * 12e6 * 0.6) + (s / (2 * np.pi * 12e6)) ** 2), gm_c)
+    with pytest.raises(MeasureError):
+        model.ota_excess(f, gm_c / s, 0.0)
+    with pytest.raises(MeasureError):
+        model.ota_excess(f[:40], gm_c / s[:40], gm_c)                 # the sweep misses the band
+
+
+def _loop_params(**change):
+    p = {"r_t": 1e5, "f0": 1e12, "q": 0.5, "a_fda": 10, "fp_fda": 1e12, "gm_sink": 50e-6, "gm_ota": 1e-6,
+         "c_int": 10e-12, "tz_ota": 0.0, "f0_ota": 1e12, "q_ota": 0.5}
+    p.update(change)
+    return p
+
+
+def test_loop_gain_corner_and_phase_margin():
+    # an integrator alone: K Gm / (2 pi C_int), 90 degrees
+    p = _loop_params()
+    fc, pm = model.unity_gain(p)
+    assert fc == pytest.approx(50 * 1e-6 / (2 * np.pi * 10e-12), rel=1e-4)
+    assert pm == pytest.approx(90, abs=0.01)
+    # with the ota's double pole at that frequency: x^3 + x - 1 = 0, pm = 90 - 2 atan(x)
+    fc2, pm2 = model.unity_gain(_loop_params(f0_ota=fc, q_ota=0.5))
+    assert fc2 / fc == pytest.approx(0.68233, rel=1e-3)
+    assert pm2 == pytest.approx(90 - 2 * math.degrees(math.atan(0.68233)), abs=0.05)
+    # a right-half-plane zero takes phase, a left one gives it
+    _, pm_r = model.unity_gain(_loop_params(tz_ota=1 / (2 * np.pi * fc)))
+    _, pm_l = model.unity_gain(_loop_params(tz_ota=-1 / (2 * np.pi * 3 * fc)))
+    assert pm_r < 90 < pm_l
+    with pytest.raises(MeasureError):
+        model.unity_gain(_loop_params(gm_ota=1e-20))                  # never above 1 in the range
+
+
+def test_ota_sweep_without_a_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model._one_sweep(tmp_path / "model_ota_f.raw")
+    with pytest.raises(MeasureError):
+        model.ota_dd(tmp_path / "model_ota_dd.raw", 8e4)
 
 
 def test_missing_garbled_or_truncated_files_are_refused(tmp_path):

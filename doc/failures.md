@@ -192,6 +192,13 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - **A model loaded at start-up would silently replace the one compiled from source**
   (hand run). Cause: ngspice takes the first library that defines a model type. Fix: the bench
   compiles its own copy and refuses a start-up file that loads another.
+- **model_bandwidth 43.8 % at tt after the offset loop's redesign** (model bench, tt, on
+  7805ffe, the model's old linear loop with the new Gm and C_int). Cause: the loop's corner moved
+  from 35 kHz to 0.76 MHz, next to the 1 MHz level that the bandwidth is read against, and the
+  one-stage ota's excess over an ideal integrator (a right-half-plane zero near 5 MHz and a pole
+  pair near 8-12 MHz) takes 14-19 deg of the loop's phase there, which the model lacked: its
+  1 MHz level lay 17 % below the transistors'. Fix: the excess fitted from the ota deck's sweep
+  and put after the model's integrator; 1.91 / 5.45 / 3.91 % at tt / ss / ff on 325180e.
 
 ## Layout of the core
 
