@@ -76,7 +76,8 @@ STREAM_SEED = 2              # the long stream's payload (benches/rx_pattern.sp 
 CHUNKS = 10
 CELLS = 10_000               # counted cells a chunk
 WARM = math.ceil(rx.WAKE_LIMIT / UI)     # 185: the first counted cell boundary of a run decoded from t = 0
-FREQUENCIES = (100, 300, 1e3, 3e3, 10e3, 30e3, 100e3, 200e3)
+FREQUENCIES = (100, 300, 1e3, 3e3, 10e3, 30e3, 100e3, 200e3, 500e3, 1e6, 2e6)   # Hz: about the loop's corner
+#                            (0.66-0.84 MHz) and above it, where the loop no longer follows the ambient term
 STEPS = 10                   # bisection steps after the run at 100 %
 TOP = 100.0                  # the largest depth tried, %
 W_MIN = 50e-6                # the shortest counted window of an ambient record, s
@@ -88,6 +89,7 @@ EN_AT = 1e-6                 # the rx deck's enable (0 V until 1 us, vddd from 1
 BINS = np.concatenate([np.arange(0, 15.0001, 0.25), [np.inf]])   # histogram edges, % of the UI
 TSTEP, TMAX, TMAX_S = "0.1n", "0.5n", 0.5e-9   # the model bench's transient step and largest step
 SOURCE_MODEL = "model"
+LOOP_KEYS = ("gm_sink", "tz_ota", "f0_ota", "q_ota", "v_dd", "tau_dd")   # the offset loop's, beyond the first table's
 SOURCE_RX = {"extracted": "core extracted, rest schematic", "schematic": "schematic"}
 
 
@@ -419,6 +421,9 @@ def read_card(corner, folder, made):
         params, sig_n, dt_n, in_rms = card["params"], float(card["sig_n"]), float(card["dt_n"]), float(card["in_rms"])
     except (ValueError, KeyError, TypeError) as error:
         raise MeasureError(f"{folder}/model_params.json: unreadable ({error})") from None
+    if not isinstance(params, dict) or any(k not in params for k in LOOP_KEYS):
+        raise MeasureError(f"{folder}/model_params.json holds no {', '.join(k for k in LOOP_KEYS if k not in (params or {}))}: "
+                           "fitted before the model had its offset loop's restoration and excess; run the model bench again")
     if card.get("corner") not in ("", corner):
         raise MeasureError(f"{folder}/model_params.json was fitted at {card.get('corner')}, not at {corner}")
     if not math.isclose(model.noise_sigma(in_rms, dt=dt_n), sig_n, rel_tol=1e-6):
@@ -782,9 +787,11 @@ def write_record(state, args):
              "- The model: the model bench's circuit (the model with the 0.57 pF photodiode, rxd into a kit inverter "
              f"and 100 fF), transient step {TSTEP}, largest step {TMAX} as in the model bench. Each run starts settled at "
              "t = 0 (its operating point is the closed loop at the first photocurrent) and is decoded by boltrx.rx with "
-             "the enable at t = 0, so its first 20 us are not counted. The offset loop of the model is linear (the "
-             "ocl_ota's slow mode; no slew path) and its sink is linear in vg: where the transistors' loop slews or "
-             "their sink leaves its range (deep ambient modulation, a background near 0), the model does not show it.",
+             "the enable at t = 0, so its first 20 us are not counted. The offset loop of the model is the ocl_ota's "
+             "slow mode: its linear integrator with the amplifier's excess (a zero and a pole pair) and the "
+             "decision-directed restoration (V_dd times the high-passed decision, less at the integrator's input); "
+             "it has no slew path, and its sink is linear in vg: where the transistors' loop slews or their sink "
+             "leaves its range (deep ambient modulation, a background near 0), the model does not show it.",
              "- In the model runs the pattern is a B source's pwl over the pattern's corners in place of a PWL current "
              "source (ngspice searches a PWL source's corners from the first at every step, which makes a "
              "10,000-cell chunk several times as long); a B source sets no breakpoints at its corners. The transistor "
@@ -804,6 +811,26 @@ def write_record(state, args):
                      f"{p['q']:.3f} | {p['a_fda']:.2f} | {p['fp_fda'] / 1e6:.1f} | {p['gm_ota'] * 1e9:.1f} | "
                      f"{p['c_int'] * 1e12:.2f} | {p['hyst'] * 1e3:.1f} | {p['tau_d'] * 1e9:.2f} | {c['in_rms'] * 1e9:.2f} | "
                      f"{c['sig_n'] * 1e9:.1f} |")
+    lines += ["", "The offset loop's parameters from the same runs, and the model's loop gain from them (boltrx.model."
+              "unity_gain: where |T| falls through 1, and 180 deg plus its phase there): the ota's excess "
+              "(1 - s tz) / (1 + s/(w0 q) + s^2/w0^2) and the restoration's level V_dd (as an equivalent on - op) and "
+              "high-pass time constant tau_dd.", "",
+              "| corner | tz ns (zero MHz) | f0_ota MHz | q_ota | V_dd mV | tau_dd us | loop corner kHz | phase margin deg |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, c in cards.items():
+        p = c["params"]
+        missing = [k for k in LOOP_KEYS if k not in p]
+        if missing:
+            lines.append(f"| {corner} | not in its model_params.json (no {', '.join(missing)}) | | | | | | |")
+            continue
+        try:
+            fc, pm = model.unity_gain(p)
+            loop = f"{fc / 1e3:.1f} | {pm:.1f}"
+        except MeasureError as error:
+            loop = f"- ({error}) | -"
+        zero = f"{1 / (2 * math.pi * abs(p['tz_ota'])) / 1e6:.2f}" if p["tz_ota"] else "none"
+        lines.append(f"| {corner} | {p['tz_ota'] * 1e9:.1f} ({zero}) | {p['f0_ota'] / 1e6:.2f} | {p['q_ota']:.3f} | "
+                     f"{p['v_dd'] * 1e3:.1f} | {p['tau_dd'] * 1e6:.2f} | {loop} |")
     for corner, c in cards.items():
         printed = [line for line in c.get("printed", []) if line.startswith(("bw_err_pct", "decode_errors"))]
         if printed:
@@ -854,7 +881,7 @@ def write_record(state, args):
               "below the answer never fails. Each record runs 20 us settling, then its counted window: whole periods "
               f"(at least {W_MIN * 1e6:g} us) where a period fits {W_MAX * 1e6:g} us; else half a period from the minimum "
               f"to the maximum where that fits; else {W_MAX * 1e6:g} us about the steepest (rising) slope, which for "
-              "the model's linear loop is what matters (its tracking error follows the slope). Source: model; run: "
+              "a loop far faster than the sine is what matters (its tracking error follows the slope). Source: model; run: "
               f"`scripts/records.py run`, the corner's model run folder above; decks in {out}/ambient_CORNER/f_F/d_DEPTH.", "",
               "| corner | source (model run folder) | f Hz | counted window us | what it holds | cells | runs | "
               "largest depth with no wrong cell | wrong cells at the failing depth | worst pwd at the depth % | run time s |",

@@ -292,13 +292,16 @@ def test_the_b_source_pwl_refuses_time_that_does_not_rise():
 
 # ---- the model run's folder
 
-def _card_folder(tmp_path, sig_scale=1.0, files=("header.spice", "cells.spice", "boltrx_rx.osdi")):
+LOOP = {"gm_sink": 53e-6, "tz_ota": 30e-9, "f0_ota": 12e6, "q_ota": 0.59, "v_dd": 0.135, "tau_dd": 2.96e-6}
+
+
+def _card_folder(tmp_path, sig_scale=1.0, files=("header.spice", "cells.spice", "boltrx_rx.osdi"), loop=LOOP):
     folder = tmp_path / "run" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     (tmp_path / "run" / "spice").mkdir()
     (tmp_path / "run" / "spice" / ".spiceinit").write_text("set num_threads=1\n")
     in_rms = 6.6e-9
-    card = {"corner": "tt", "core": "extracted", "params": {"r_t": 1e5}, "in_rms": in_rms,
+    card = {"corner": "tt", "core": "extracted", "params": {"r_t": 1e5, **loop}, "in_rms": in_rms,
             "sig_n": sig_scale * records.model.noise_sigma(in_rms), "dt_n": 1e-8}
     (folder / "model_params.json").write_text(json.dumps(card))
     for name in files:
@@ -311,10 +314,12 @@ def test_a_model_folder_is_read(tmp_path):
     assert card.vddd == 1.8 and card.core == "extracted" and card.init.name == "spice"
 
 
-@pytest.mark.parametrize("fault", ["no osdi", "sigma off", "other corner"])
+@pytest.mark.parametrize("fault", ["no osdi", "sigma off", "other corner", "old card"])
 def test_a_model_folder_that_is_incomplete_or_inconsistent_is_refused(tmp_path, fault):
     if fault == "no osdi":
         folder = _card_folder(tmp_path, files=("header.spice", "cells.spice"))
+    elif fault == "old card":          # fitted before the loop's restoration and excess were
+        folder = _card_folder(tmp_path, loop={k: v for k, v in LOOP.items() if k != "tau_dd"})
     else:
         folder = _card_folder(tmp_path, sig_scale=1.5 if fault == "sigma off" else 1.0)
     with pytest.raises(MeasureError):
@@ -327,8 +332,10 @@ def test_the_record_is_written_from_its_state(tmp_path):
     chunk = tmp_path / "chunk_00"
     chunk.mkdir()
     (chunk / "pwd.json").write_text(json.dumps([0.5, 1.0, 2.5]))
-    p = {"r_t": 1.03e5, "f0": 5.35e7, "q": 0.38, "a_fda": 10.5, "fp_fda": 6.5e7, "gm_ota": 7.4e-8, "c_int": 1.9e-11,
-         "hyst": 0.032, "tau_d": 1.1e-8}
+    # the loop: an integrator of K Gm / (2 pi C_int) = 50 * 1e-6 / (2 pi 10 pF) = 795.8 kHz, the rest far out
+    p = {"r_t": 1e5, "f0": 1e12, "q": 0.5, "a_fda": 10, "fp_fda": 1e12, "gm_ota": 1e-6, "c_int": 1e-11,
+         "hyst": 0.032, "tau_d": 1.1e-8, "gm_sink": 50e-6, "tz_ota": 0.0, "f0_ota": 1e12, "q_ota": 0.5,
+         "v_dd": 0.135, "tau_dd": 2.96e-6}
     state = {"config": {"corners": ["tt", "ss"], "ambient_corners": ["tt"], "chunks": 1, "cells": 300, "steps": 10,
                         "frequencies": [100e3], "checks": ["stream", "ambient"]},
              "cards": {"tt": {"folder": "f", "made": "signoff sim ...", "core": "extracted", "sig_n": 1.9e-8, "in_rms": 6.6e-9,
@@ -348,6 +355,7 @@ def test_the_record_is_written_from_its_state(tmp_path):
     records.write_record(state, type("A", (), {"doc": str(doc), "out": str(tmp_path)})())
     text = doc.read_text()
     assert "do not edit by hand" in text.split("\n")[2] and "abc1234" in text
+    assert "| tt | 0.0 (none) | 1000000.00 | 0.500 | 135.0 | 2.96 | 795.8 | 90.0 |" in text
     assert "| tt | model (f) | 1 of 1 | 300 | 1 | 3 | 1.00 |" in text and "at stream cells 250" in text
     assert "1.25 % (wrong cells at 1.37 %)" in text and "Not run at ss" in text
     assert "- check stream: rx on transistors gave no raw file" in text
@@ -355,6 +363,10 @@ def test_the_record_is_written_from_its_state(tmp_path):
     mod = list(csv.DictReader(line for line in io.StringIO((tmp_path / "records_modulation.csv").read_text()) if not line.startswith("#")))
     assert mod[0]["depth_pct"] == "1.25" and mod[0]["wrong_at_failed"] == "2"
     assert (tmp_path / "records_pwd.csv").read_text().count("\ntt,") == len(records.BINS) - 1
+    # a card fitted before the model had its loop's parameters is named, not taken for one
+    del state["cards"]["tt"]["params"]["v_dd"]
+    records.write_record(state, type("A", (), {"doc": str(doc), "out": str(tmp_path)})())
+    assert "| tt | not in its model_params.json (no v_dd) |" in doc.read_text()
 
 
 @pytest.mark.parametrize("args, says", [
