@@ -158,9 +158,8 @@ XCI x vg sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=5
 XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * --- decision-directed restoration: the decision coupled in through high-passed dividers ---
-* The decision dec (= not decn, high while the comparator decides on > op) and its complement
-* dp (= decn, rebuffered) each drive a capacitive divider C_D / (C_D + C_M), whose tap reaches
-* the integrator through R_D: dec's into X, dp's into P. For the data, which toggles far faster
+* The decision dec (high while the comparator decides on > op) and its complement dp each
+* drive a capacitive divider C_D / (C_D + C_M), whose tap reaches the integrator through R_D: dec's into X, dp's into P. For the data, which toggles far faster
 * than the dividers' time constant R_D (C_D + C_M), each tap is the decision's swing times
 * k = C_D / (C_D + C_M), less its mean, and the current R_D takes from it into X (or P) acts as
 * a step of op (or on) of k vdda R_s / R_D; the pair gives
@@ -179,14 +178,27 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * swing over the passives' corners (A = 0.15 uA R_T A_fda, R_T the TIA's res_high_po R_F); it
 * moves with vdda (+-10 %), which the loop tolerates (design runs of a behavioural loop: the
 * pwd changed by under 1 % of UI for the level from 0.6 to 1.2 of its value).
-* Both modes: in fast mode (acquisition) the decisions are random and their share averages out.
 * C_D 9.5 x 9.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate on
 * vssa); R_D 2 units as R_s. dp's and dec's supply ripple reaches X through k R_s / R_D
 * (0.08 V/V, high-passed): well under the supply-rejection row.
-XMDIP dec decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMDIN dec decn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMDPP dp dec vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMDPN dp dec vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* The drives: dec = nor(decn, fast) and dp = nor(not decn, fast). In slow mode they are the
+* decision and its complement; in fast mode (and in power-down, where fast = 1) both sit low.
+* So the restoration is off while the loop acquires, and when it starts, the drives' mean steps
+* from 0 to vdda/2 on both sides alike: a common-mode step, which the balanced twins keep off vg.
+* (With the decision alone, a held decision steps to a toggling one when data starts, on the two
+* sides in opposite directions: a differential step of the level that the dividers take 3 us
+* to forget. It held op - on about 0.1 V off centre from 6 to 10 us after enable, with pulses
+* distorted up to 84 % of UI and valid data only at 9.55 us; rx at tt.)
+XMDRP decr decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDRN decr decn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDXP1 dxs decn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMDXP2 dec fast dxs vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMDXN1 dec decn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDXN2 dec fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDPP1 dps decr vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMDPP2 dp fast dps vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMDPN1 dp decr vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMDPN2 dp fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCDX mx dec sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
 XCMX mx vssa sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 m=1
 XRDX1 mx mx1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
@@ -276,6 +288,7 @@ CW23 a2 vssa 5f
 CW24 nm vssa 3f
 CW25 dec vssa 2f
 CW26 dp vssa 2f
+CW29 decr vssa 1f
 CW27 mx vssa 2f
 CW28 mp vssa 2f
 CW11 x1 vssa 3f
