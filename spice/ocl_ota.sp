@@ -15,8 +15,8 @@
 * to vssa. The amplifier holds X = P, so
 *   vg = (on - op - V_dd d)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
 * and the fda outputs' common mode does not reach vg. d = +1 while the comparator decides on > op,
-* -1 otherwise, high-passed at 53 kHz; V_dd, the restoration's level, about 0.65 of the data's
-* half swing at op - on (below).
+* -1 otherwise, high-passed at 53 kHz, in slow mode only; V_dd, the restoration's level, about
+* 0.65 of the data's half swing at op - on (below).
 *
 * Why decision-directed. The loop's corner must be high for lamp flicker: a sine of 2 % of 10 uA
 * at 100 kHz leaves a residual of about I_mod f/f_c at op - on, under 50 nA only for f_c above
@@ -30,6 +30,43 @@
 * and 0.7 MHz and lost cells at 1 MHz. On transistors (rx at tt) the level matters more than the
 * study says: 0.63 of the swing gave pwd 4.3 %, about 0.95 gave 8.2 % (the loop then chases the
 * data the other way), and a DC-steered 0.43 gave 7.5 % (doc/failures.md).
+*
+* Figures (ota_dc at tt / ss / ff): Gm = 1/R 827 / 773 / 907 nS slow, 1239 / 1158 / 1357 nS fast
+* (ratio 1.50), C_int 10.3 / 11.5 / 9.1 pF, V_dd 105 / 95 / 114 mV (dd_mv), systematic offset
+* 0.24 / 0.28 / 0.32 mV. The loop's corner f_HP = K Gm / (2 pi C_int), K = gm_sink R_T A_fda
+* (about 59): 762 / 668 / 853 kHz slow and 1149 / 999 / 1300 kHz fast, phase margin 69.8 / 70.8 /
+* 68.9 deg slow and 56.2 / 57.4 / 55.1 deg fast (ocl_loop). In the dark gm_sink halves, and so
+* does the corner.
+*
+* Offset budget (sigma at pd_in; 1 mV of op - on is 0.84 nA at pd_in, R_T A_fda about
+* 1.19 V/uA). Pair and mirrors by hand from the kit's mismatch coefficients (sigma(V_T) =
+* 5.46 mV um / sqrt(W L mult) for nfet_01v8_lvt, 10.9 for pfet_01v8_lvt); the total from the
+* receiver's offset bench:
+*   pair MA1/MA2 (120 um^2 each): 0.70 mV the pair                                      0.6 nA
+*   pfet mirrors MLD1/MPO and MLD2/MPM (4/4, 2 x 4/4): 3.3 mV each, through gm_p/(B gm1)   1.1 nA
+*   nfet mirror MNM/MNO (2 x 2/8): 1.9 mV, the same way                                  0.4 nA
+*   systematic (ota_dc): 0.24 / 0.28 / 0.32 mV                                         <= 0.3 nA
+*   the comparator's offset (not cancelled: the loop senses the fda output)             2.1 nA
+*   root sum of squares                                                                ~ 2.5 nA
+*
+* Noise: the amplifier's noise reaches vg at unity gain from the integrator's zero (13 kHz) up to
+* the amplifier's loop (about 5 MHz, set by C_L), and pd_in through gm_sink: 24.5 / 19.5 /
+* 29.1 nV/rtHz at 1 MHz, 4.1 / 3.2 / 5.0 nA rms at pd_in over 10 kHz-10 MHz through gm_sink =
+* 56 uS (ota_dc, an estimate). With the loop closed on transistors (tia_noise) the receiver's
+* input noise is 6.65 / 5.48 / 7.90 nA rms.
+*
+* Supply current beside the 10 uA of ib: 33.0 / 32.6 / 33.5 uA (ota_dc): tail 10, output branches
+* 20, window detector about 3. Power-down: 1.6 nA at tt, 0.23 uA at ff/85 C (ota_dc), vg at vdda.
+* Slew currents into C_int (ota_dc, at +-0.6 V of op - on, the linear path's 0.5 uA included): up
+* 1.00 / 0.95 / 1.03 uA, down 3.41 / 3.38 / 3.36 uA; vg falls at 0.38 / 0.33 / 0.43 V/us from
+* 0.9 to 0.7 V on the wake.
+*
+* Wake: en, pwr delayed by 2.1 / 2.6 / 1.6 us (the RC below; ota_dc), parks vg at vdda while P is
+* precharged to the fda outputs' common mode; when it rises the amplifier takes vg from vdda to
+* about P in one step and the down slew path takes it the rest of the way.
+*
+* Mismatch: an array of m units also carries mult = m, the kit's own scaling of the V_T draw, so
+* that one instance varies as the mean of its m units does.
 .subckt ocl_ota inp inn vg fast decn ib pwr vdda vssa
 
 * --- control (vdda domain; pwr and fast come at the same supply value) ---
@@ -164,7 +201,7 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * k = C_D / (C_D + C_M), less its mean, and the current R_D takes from it into X (or P) acts as
 * a step of op (or on) of k vdda R_s / R_D; the pair gives
 *   vg = (on - op - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
-* with V_dd = k vdda R_s / R_D: 110 mV at tt against A = 164 mV (ota_dc's dd_mv from a 1 MHz
+* with V_dd = k vdda R_s / R_D: 105 mV at tt against A = 164 mV (ota_dc's dd_mv from a 1 MHz
 * decision; A from rx at tt, the fitted half swing at mid-cell; R_D = R_s, C_D / (C_D + C_M)
 * about 0.06 with the tap's parasitics).
 * High-passed, not steered DC: a decision that stays put (no data, or a signal too weak to cross
