@@ -35,8 +35,8 @@ run folder, each raw file read back through boltrx.raw:
      fitted from 100 kHz to 10 MHz as (1 - s tz_ota) / (1 + s/(wo q_ota) + s^2/wo^2) (least
      squares of F (1 + b1 s + b2 s^2) + tz_ota s = 1, each frequency by its relative error):
      the right-half-plane zero of C_int's feed-through to vg (at about gm B / C_int) and the
-     pole pair of vg on C_L closed through C_int. It costs the loop 17-19 degrees at its corner
-     (F's phase there, on 325180e), which the model needs to meet the transistors there.
+     pole pair of vg on C_L closed through C_int. It costs the loop 16-19 degrees at its corner
+     (F's phase there, on 4c67b96), which the model needs to meet the transistors there.
      In a transient decn rests high, toggles at 1 MHz for 4 periods from 2 us and rests low
      to 20 us: the open integrator's vg is fitted (least squares) as c0 + c1 int HP(d) dt +
      c2 HP(d), d = 1 - 2 decn / vdda, HP the first-order high-pass of time constant tau_dd,
@@ -44,11 +44,11 @@ run folder, each raw file read back through boltrx.raw:
      the restoration's level as an equivalent on - op, and tau_dd both come from this run (the
      toggles set V_dd, the rest after them tau_dd), not from the netlist's values; 0.3 us after
      each edge of decn is left out (the amplifier's settling), and c2 takes the feed-through
-     step of each edge. On 325180e this gave V_dd 134.8 / 122.6 / 146.3 mV and tau_dd
+     step of each edge. On 4c67b96 this gave V_dd 135.0 / 123.1 / 146.4 mV and tau_dd
      2.97 / 3.56 / 2.39 us at tt / ss / ff (R_D (C_D + C_M) in the netlist: 1.2 Mohm x about
      2.5 pF at tt). ota_dc's dd_mv reads vg's slope from 2 ns after an edge, before the
      amplifier's response to the edge (its feed-through step, of the opposite sign) has passed,
-     and so comes out lower: 104.3 mV at tt on 325180e (signoff sim ... ota_dc).
+     and so comes out lower: 105.0 mV at tt on 4c67b96 (signoff sim ... ota_dc).
    - comparator: input +-0.15 V with 10 ns edges (delay from the input's zero crossing to out
      at vddd/2, mean of six edges) and a +-60 mV triangle (hysteresis from the trip points).
      The model's latch keeps m_latch = 10 and tau_l = 0.5 ns; its delay pole tau_d is found by
@@ -71,12 +71,12 @@ run folder, each raw file read back through boltrx.raw:
    The loop: the model's loop gain from its equations with the fitted parameters (loop_gain:
    T = gm_sink R_T A_fda H_TIA H_fda Gm/(s C_int) F) crosses 1 at f_c, printed with its phase
    margin, to be set beside ocl_loop's fhp_slow_khz and pm_slow_deg on transistors at the same
-   corner (ocl_loop breaks the loop in the vg wire, which this bench does not do). On 325180e
+   corner (ocl_loop breaks the loop in the vg wire, which this bench does not do). On 4c67b96
    (signoff sim ... model and ... ocl_loop at each corner): the model 743.0 / 655.6 / 829.6 kHz
    with 70.1 / 71.3 / 68.8 deg at tt / ss / ff, ocl_loop 761.9 / 668.5 / 853.1 kHz with
    69.8 / 70.8 / 68.9 deg; the model's corner 2-3 % low, as its |(op - on) / I| lies 3 % above
    the transistors' at 100 kHz (a loop gain 3 % low where it is large), its phase margin within
-   0.5 deg. The ota's excess takes 17-19 deg of it: without the excess the model's margin would
+   0.5 deg. The ota's excess takes 15.8-18.5 deg of it: without the excess the model's margin would
    be 87 deg at each corner (loop_gain with tz_ota = 0 and the pole pair far out).
 3. The model's transient with the rx pattern (10 uA + 0.3 uA pp, 52 us) plus a seeded noise
    current (trrandom over 10 ns steps, an estimate: this corner's .noise of the core plus the

@@ -1,8 +1,8 @@
 // boltrx_rx: behavioural model of the boltrx receiver's signal chain, photocurrent to rxd.
 //
 // Continuous time only (OpenVAF): every pole is a ddt on an internal node with a unit
-// conductance, the hysteresis is a tanh latch, nothing uses cross, timer, transition, idtmod
-// or absdelay. The equations are the datasheet's:
+// conductance (the integrator's node vi holds C_int), the hysteresis is a tanh latch, nothing
+// uses cross, timer, transition, idtmod or absdelay. The equations are the datasheet's:
 //
 //   TIA input     pd_in sits at v_in (the TIA's virtual ground, r_in); the TIA takes
 //                 i_t = I(pd_in) - i_sink, the photocurrent less the sink's.
@@ -26,7 +26,8 @@
 //                   vg = (1 - s*tz_ota) / (1 + s/(wo*q_ota) + s^2/wo^2) * vi,   wo = 2*pi*f0_ota,
 //                 the zero (right-half plane for tz_ota > 0) being C_int's feed-through from the
 //                 summing node to vg, (1 - s*tz_ota)*vi = vi - tz_ota * Gm/C_int * e, and the pole
-//                 pair that of vg on C_L closed through C_int: a few degrees at the loop's corner.
+//                 pair that of vg on C_L closed through C_int: together 16-19 deg of the loop's
+//                 phase at its corner (the model bench's fits), which the model needs there.
 //   comparator    x = V(on) - V(op) (inp = on); latch tau_l * dy/dt = tanh(k*(x + a*y)) - y,
 //                 bistable for k*a = m > 1, trip points at +-hyst/2; its delay as one pole
 //                 tau_d * dz/dt = y - z.

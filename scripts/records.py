@@ -28,7 +28,10 @@ run: for each corner, the model's parameters come from the model bench at that c
       the long stream's first 52 us as the pattern, and once more with the ambient term at
       CHECK_F and the model's depth found there. The rx deck keeps its seeded noise (its own
       sizing from the core fixture's .noise) and records it through an ammeter; the model run
-      replays that recorded noise current, so both see the same draw.
+      replays that recorded noise current, so both see the same draw. Where the two part is
+      read from both runs over the steady window: on - op's component at CHECK_F (the loop's
+      residual of the ambient term) and the comparator's delay from on - op's zero crossing to
+      rxd's edge, split by its overdrive OD_PROBE after the crossing at OD_SPLIT.
   The model runs use a behavioural current (a B source's pwl of the pattern's corners) in
   place of a PWL current source: ngspice searches a PWL source's corners from the first at
   every time point, so a chunk's 15,000 corners make its run several times as long. (c) keeps the PWL
@@ -86,6 +89,8 @@ AMBIENT_SEED = 1
 CHECK_F = 100e3              # the ambient point checked on transistors
 CHECK_STOP = 52e-6           # the check's pattern (rx runs 50 us)
 EN_AT = 1e-6                 # the rx deck's enable (0 V until 1 us, vddd from 1.0005 us)
+OD_PROBE = 20e-9             # the comparator's overdrive is read this long after its input's crossing, s
+OD_SPLIT = 0.1               # and its delays are split at this overdrive, V
 BINS = np.concatenate([np.arange(0, 15.0001, 0.25), [np.inf]])   # histogram edges, % of the UI
 TSTEP, TMAX, TMAX_S = "0.1n", "0.5n", 0.5e-9   # the model bench's transient step and largest step
 SOURCE_MODEL = "model"
@@ -280,6 +285,51 @@ def replay_points(values, dt, rise=1e-12):
         points += [(k * dt, float(values[k - 1])), (k * dt + rise, float(values[k]))]
     points.append((len(values) * dt, float(values[-1])))
     return points
+
+
+def sine_part(time, wave, f, t0, t1, dt=1e-9):
+    """(amplitude, phase in degrees, mean) of wave's component at f over t0..t1: least squares
+    of c0 + a sin(2 pi f t) + b cos(2 pi f t) on a uniform resampling (step dt); phase as
+    sin(2 pi f t + phase). The window must hold a whole period at least."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if not (f > 0 and t1 - t0 >= 1 / f * (1 - 1e-9)) or time[0] > t0 or time[-1] < t1:
+        raise MeasureError(f"no whole period of {f:g} Hz within the run between {t0:g} and {t1:g} s")
+    t = np.arange(t0, t1, dt)
+    y = np.interp(t, time, wave)
+    w = 2 * np.pi * f
+    (c0, a, b), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(t), np.sin(w * t), np.cos(w * t)]), y, rcond=None)
+    return float(math.hypot(a, b)), float(math.degrees(math.atan2(b, a))), float(c0)
+
+
+def comparator_delays(time, x, out, vth, t_from, probe=OD_PROBE):
+    """The comparator's delay and overdrive at each edge of out after t_from: delay from the
+    last zero crossing of x in the same direction (x = on - op rising gives out rising), and
+    overdrive |x| probe seconds after that crossing. Returns an array of (delay s, overdrive V)."""
+    time, x, out = (np.asarray(v, float) for v in (time, x, out))
+    tx, dx = crossings(time, x, 0.0)
+    to, do = crossings(time, out, vth)
+    rows = []
+    for te, de in zip(to, do):
+        if te < t_from:
+            continue
+        k = np.searchsorted(tx, te) - 1
+        while k >= 0 and dx[k] != de:
+            k -= 1
+        if k < 0:
+            raise MeasureError(f"an edge of the output at {te * 1e6:.4f} us follows no crossing of its input")
+        rows.append((te - tx[k], abs(float(np.interp(tx[k] + probe, time, x)))))
+    if not rows:
+        raise MeasureError("no edge of the output to take a delay from")
+    return np.array(rows)
+
+
+def delay_split(rows, split=OD_SPLIT):
+    """(median delay below split, median delay at or above it, counts) of comparator_delays' rows;
+    None where a side holds no edge."""
+    rows = np.asarray(rows, float)
+    low, high = rows[rows[:, 1] < split, 0], rows[rows[:, 1] >= split, 0]
+    return (float(np.median(low)) if len(low) else None, float(np.median(high)) if len(high) else None,
+            int(len(low)), int(len(high)))
 
 
 def _one_line(text, pattern_re, what, deck):
@@ -490,10 +540,11 @@ class Records:
                                            "params": card.params, "printed": lines}
         self.save()
 
-    def model_deck(self, card, folder, title, seed, sources, stop, noise=True):
+    def model_deck(self, card, folder, title, seed, sources, stop, noise=True, saves=("v(rxd)",)):
         """A model deck in folder: the model bench's circuit (model._model_bench) under the
         corner's header with `seed`, the given photocurrent sources, the seeded noise current
-        of the model bench (sigma from model_params.json) unless noise is False."""
+        of the model bench (sigma from model_params.json) unless noise is False; it saves and
+        writes `saves`."""
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(card.init / ".spiceinit", folder / ".spiceinit")
         (folder / "header.spice").write_text(seeded_header(card.header, seed))
@@ -502,8 +553,8 @@ class Records:
         lines += model._model_bench(osdi, card.params) + list(sources)
         if noise:
             lines.append(f"INZ pd_ret pd_in dc 0 trrandom(2 {card.dt_n:g} 0 {card.sig_n:g} 0)")
-        lines += [".save v(rxd)", ".control", f"pre_osdi {osdi}", "set num_threads=1",
-                  f"tran {TSTEP} {stop:.9e} 0 {TMAX}", "write run.raw v(rxd)", ".endc", ".end"]
+        lines += [".save " + " ".join(saves), ".control", f"pre_osdi {osdi}", "set num_threads=1",
+                  f"tran {TSTEP} {stop:.9e} 0 {TMAX}", "write run.raw " + " ".join(saves), ".endc", ".end"]
         (folder / "run.sp").write_text("\n".join(lines) + "\n")
 
     def run_model(self, card, folder, transitions, end, en_at=None):
@@ -608,7 +659,7 @@ class Records:
         run_dir = folder / "run" / "spec" / bench / "tt"
         if not (run_dir / "rx.raw").is_file():
             raise MeasureError(f"rx on transistors gave no raw file (signoff's exit {rc}); see {_rel(folder)}/signoff.log")
-        data = raw.read(run_dir / "rx.raw", ["v(rxd)", "v(en)", "i(vnz)"])
+        data = raw.read(run_dir / "rx.raw", ["v(rxd)", "v(en)", "i(vnz)", "v(xrx.op)", "v(xrx.on)"])
         vddd = header_param((run_dir / "run.sp").read_text(), "vddd")
         transitions, end = rx.pattern_transitions(points)
         got_t, pwd_t, wrong_t = decode(data["time"], data["v(rxd)"], data["v(en)"], transitions, end, vddd / 2)
@@ -627,8 +678,21 @@ class Records:
         twin = folder / "model"
         self.model_deck(card, twin, f"boltrx records: the model on check {name}'s stimulus", 1,
                         [f'.include "{pat}"', "XPH pd_in pd_ret rx_photocurrent", f'.include "{noise}"', *extra],
-                        float(data["time"][-1]), noise=False)
+                        float(data["time"][-1]), noise=False, saves=("v(rxd)", "v(op)", "v(on)"))
         got_m, pwd_m, wrong_m, m_seconds = self.run_model(card, twin, transitions, end, en_at=EN_AT)
+        # where the two part: on - op (the loop's residual at CHECK_F, the data's swing about it) and
+        # the comparator (its delay against its overdrive), over the steady window
+        twin_data = raw.read(twin / "run.raw", ["v(rxd)", "v(op)", "v(on)"])
+        t_from = EN_AT + rx.WAKE_LIMIT
+        t_to = t_from + math.floor((min(float(data["time"][-1]), float(twin_data["time"][-1])) - t_from) * CHECK_F + 1e-6) / CHECK_F
+        parts = {}
+        for side, d, p_, n_, vth in (("rx", data, "v(xrx.op)", "v(xrx.on)", vddd / 2),
+                                     ("model", twin_data, "v(op)", "v(on)", card.vddd / 2)):
+            x = d[n_] - d[p_]
+            amp, phase, mean = sine_part(d["time"], x, CHECK_F, t_from, t_to)
+            low, high, n_low, n_high = delay_split(comparator_delays(d["time"], x, d["v(rxd)"], vth, t_from))
+            parts[side] = {"amp": amp, "phase": phase, "mean": mean, "delay_low": low, "delay_high": high,
+                           "n_low": n_low, "n_high": n_high}
         cells = (run_dir / "cells.spice")
         source = SOURCE_RX.get(model.core_source(cells), "?") if cells.is_file() else "?"
         row = {"depth": depth, "extra": list(extra), "rx_folder": _rel(run_dir), "rx_command": " ".join(cmd), "rx_source": source,
@@ -639,7 +703,8 @@ class Records:
                          "pwd_max": got_m.pwd_pct if pwd_m else None, "latency_ns": got_m.latency_ns, "seconds": m_seconds,
                          "wrong_cells": wrong_m[:50], "folder": _rel(twin)},
                "noise_in_rms": in_nz, "noise_sigma": model.noise_sigma(in_nz, dt=dt) if in_nz else None,
-               "noise_slots": n_slots, "noise_rms_recorded": float(np.std(values)), "signoff_rc": rc}
+               "noise_slots": n_slots, "noise_rms_recorded": float(np.std(values)), "signoff_rc": rc,
+               "parts": parts, "parts_window_us": [t_from * 1e6, t_to * 1e6]}
         with self.lock:
             self.state["check"][name] = row
         self.save()
@@ -738,6 +803,10 @@ def _rel(path):
 
 def _source(cards, corner):
     return f"model ({cards[corner]['folder']})" if corner in cards else "model (no parameters)"
+
+
+def _ns(value):
+    return None if value is None else value * 1e9
 
 
 def _f(value, fmt="{:.2f}"):
@@ -936,6 +1005,19 @@ def write_record(state, args):
                 shown = r[side]["wrong_cells"]
                 lines.append(f"\n{name}, {label}: {r[side]['errors']} wrong cells, at cells (k x UI from t = 0) "
                              + ", ".join(map(str, shown)) + (f" (the first {len(shown)})" if r[side]["errors"] > len(shown) else "") + ".")
+    for name, r in state["check"].items():
+        parts = r.get("parts")
+        if parts:
+            t, m = parts["rx"], parts["model"]
+            lo, hi = r["parts_window_us"]
+            lines.append(f"\n{name}, where the two part (from {lo:g} to {hi:.1f} us): on - op's component at "
+                         f"{CHECK_F / 1e3:g} kHz (least squares of a sine), the loop's residual of the ambient term: "
+                         f"transistors {t['amp'] * 1e3:.1f} mV at {t['phase']:.1f} deg, model {m['amp'] * 1e3:.1f} mV at "
+                         f"{m['phase']:.1f} deg (mean {t['mean'] * 1e3:.1f} and {m['mean'] * 1e3:.1f} mV); the comparator's "
+                         f"delay from on - op's zero crossing to rxd's edge, median over the edges whose overdrive "
+                         f"{OD_PROBE * 1e9:g} ns after the crossing is below / at least {OD_SPLIT * 1e3:g} mV: transistors "
+                         f"{_f(_ns(t['delay_low']))} / {_f(_ns(t['delay_high']))} ns ({t['n_low']} / {t['n_high']} edges), "
+                         f"model {_f(_ns(m['delay_low']))} / {_f(_ns(m['delay_high']))} ns ({m['n_low']} / {m['n_high']} edges).")
     for name, r in state["check"].items():
         if r.get("noise_in_rms"):
             lines.append(f"\n{name}: the rx run sized its noise from {r['noise_in_rms'] * 1e9:.2f} nA rms (sigma "

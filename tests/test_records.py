@@ -388,3 +388,50 @@ def test_garbled_state_is_refused(tmp_path):
     (tmp_path / "records.json").write_text("{ not json")
     done = run("write", "--out", tmp_path, "--doc", tmp_path / "r.md")
     assert done.returncode == 2 and "unreadable" in done.stderr and not (tmp_path / "r.md").exists()
+
+
+# ---- where the transistors and the model part: on - op's sine, the comparator's delays
+
+def test_sine_part_gives_back_a_known_sine():
+    t = np.linspace(0, 60e-6, 60001)
+    x = 0.02 + 0.117 * np.sin(2 * np.pi * 1e5 * t - np.radians(12)) + 0.15 * np.sign(np.sin(2 * np.pi * 4.6e6 * t))
+    amp, phase, mean = records.sine_part(t, x, 1e5, 20e-6, 50e-6)
+    assert (amp, mean) == pytest.approx((0.117, 0.02), abs=2e-3)
+    assert phase == pytest.approx(-12.0, abs=0.1)
+    # twice the frequency is another component: it does not read this one
+    assert records.sine_part(t, x, 2e5, 20e-6, 50e-6)[0] < 0.01
+    with pytest.raises(MeasureError):
+        records.sine_part(t, x, 1e5, 20e-6, 25e-6)          # half a period
+    with pytest.raises(MeasureError):
+        records.sine_part(t, x, 1e5, 20e-6, 70e-6)          # beyond the run
+
+
+def test_comparator_delays_follow_the_overdrive():
+    # x toggles between -A and +A with 10 ns ramps; an output edge follows each crossing by
+    # 9 ns where |x| ends at 0.3 V, by 15 ns where it ends at 0.06 V
+    t = np.arange(0, 4e-6, 0.1e-9)
+    levels = [-0.3, 0.3, -0.06, 0.06, -0.3, 0.06, -0.06, 0.3]
+    x = np.full_like(t, levels[0])
+    out = np.zeros_like(t)
+    for n in range(1, len(levels)):
+        t0 = n * 0.4e-6
+        ramp = np.clip((t - t0) / 10e-9, 0, 1)
+        x = np.where(t >= t0, levels[n - 1] + (levels[n] - levels[n - 1]) * ramp, x)
+    cross = []
+    for n in range(1, len(levels)):
+        t0 = n * 0.4e-6
+        tc = t0 + 10e-9 * (-levels[n - 1]) / (levels[n] - levels[n - 1])
+        cross.append((tc, levels[n] > 0, abs(levels[n])))
+    for tc, up, od in cross:
+        te = tc + (9e-9 if od > 0.1 else 15e-9)
+        out = np.where(t >= te, 1.8 if up else 0.0, out)
+    rows = records.comparator_delays(t, x, out, 0.9, 0.2e-6)
+    assert len(rows) == len(levels) - 1
+    low, high, n_low, n_high = records.delay_split(rows)
+    assert (low, high) == pytest.approx((15e-9, 9e-9), abs=0.2e-9)
+    assert (n_low, n_high) == (4, 3)
+    # an output edge with no crossing of its input before it is refused
+    with pytest.raises(MeasureError):
+        records.comparator_delays(t, np.full_like(t, 0.3), out, 0.9, 0.2e-6)
+    with pytest.raises(MeasureError):
+        records.comparator_delays(t, x, np.zeros_like(t), 0.9, 0.2e-6)   # no edge at all

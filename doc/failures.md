@@ -196,9 +196,9 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   7805ffe, the model's old linear loop with the new Gm and C_int). Cause: the loop's corner moved
   from 35 kHz to 0.76 MHz, next to the 1 MHz level that the bandwidth is read against, and the
   one-stage ota's excess over an ideal integrator (a right-half-plane zero near 5 MHz and a pole
-  pair near 8-12 MHz) takes 14-19 deg of the loop's phase there, which the model lacked: its
+  pair near 8-12 MHz) takes 14-19 deg of the loop's phase there (C_L 4 and 6 pF), which the model lacked: its
   1 MHz level lay 17 % below the transistors'. Fix: the excess fitted from the ota deck's sweep
-  and put after the model's integrator; 1.91 / 5.45 / 3.91 % at tt / ss / ff on 325180e.
+  and put after the model's integrator; 1.99 / 5.50 / 3.84 % at tt / ss / ff on 4c67b96.
 
 ## Layout of the core
 
