@@ -270,29 +270,15 @@ XMPD2 d2 pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 * ss_hot and 18.6 us at ff with res and cap high (ocl_step). Both sides carry the same current
 * (0.26 uA, the detector's operating point at tt), so it cancels in the comparison: the window's
 * edges move by 0.2 mV (a DC sweep of the detector alone, a design run, tt: -0.325 / +0.325 V).
-* The cost: the dark step's up-path return (after its down slew overshoots) now stops near the
-* window's edge too, where the dark loop is slowest: that step takes 13.4 / 16.6 / 10.9 us at tt /
-* ss / ff (5.0 / 12.2 / 4.1 before) and does not settle in 25 us at ss_hot (ocl_step's
-* settle_dark_us, not a row). 0.5 uA loses it at ff with res and cap high as well; 0.06 and
-* 0.12 uA leave the late stop at ss_hot (Design failures met on the way, "Crossings of the
-* ranges").
-XMNK1 d1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNK2 d2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPR1 x1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPR2 x2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPC1 c1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPC2 c2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNC1 c1 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNC2 c2 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNX1 x2 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNX2 x1 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNOF1 x1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=16 as=0.64 ad=0.64 ps=4.98 pd=4.98
-XMNOF2 x2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=16 as=0.64 ad=0.64 ps=4.98 pd=4.98
-XMND1 x1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMND2 x2 x2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The cost, in the previous block's slow loop (35 kHz): the dark step's up-path return stopped
+* near the window's edge too, and the step into the dark did not settle in 25 us at ss_hot. With
+* the loop's corner now near 0.7 MHz the linear path takes over at the window's edge at once:
+* ocl_step settles in 7.6 / 5.5 us (light / dark) at tt and 9.4 / 6.8 us at ss_hot (the dark
+* step's time is mostly the restoration's 3 us divider forgetting a decision held while the
+* background stepped, with no data to toggle it).
 * Down (op > on beyond the window): excess x40 through a limiter of 14 bias units into the
-* pfet_01v8 diode MPSD, copied 1:1 into X: about 3 uA (vg falls at 0.15 V/us: the wake from
-* vdda). Regular-Vt pfets, L = 1 um: an off one leaks pA. The diode's idle leakage (tens of pA
+* pfet_01v8 diode MPSD, copied 1:1 into X: about 3 uA (vg falls at 0.38 V/us on C_int's 10 pF:
+* the wake from vdda). Regular-Vt pfets, L = 1 um: an off one leaks pA. The diode's idle leakage (tens of pA
 * from the off limiter stack at tt) would be copied into X: MPYB1-3 (three 0.42/8 pfets on,
 * about 1 Mohm) keep yd at vdda below ~0.5 uA. Without them 38 pA flowed into X at tt, 0.5 mV of
 * op - on (ota_dc, tt).
@@ -305,8 +291,12 @@ XMPYB1 yd vssa yb vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1
 XMPYB2 yb vssa yc vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMPYB3 yc vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * Up (on > op beyond the window): excess x10 through a 4/8 limiter, sunk from X directly by the
-* nfet_01v8 limiter: about 0.75 uA (vg rises at 37 mV/us). Weak on purpose: a limit cycle of the
-* slew path needs both directions to overshoot the window, and this one cannot.
+* nfet_01v8 limiter: about 0.5 uA (vg rises at about 0.1 V/us with the linear path's part).
+* Weak on purpose: a limit cycle of the slew path needs both directions to overshoot the window,
+* and this one cannot (a strong up path, x40 through 14 units, does not settle in ocl_step's
+* 25 us at tt: the planted fault ota_strong_up_slew). The loop's linear path, 0.25 uA at the
+* window's edge on R_s, carries the rest: light steps recover in 2.2 / 2.2 / 2.2 us at tt / ss /
+* ff and 2.9 us at ss_hot with data (step_recovery).
 XMNS1 sl1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=10 mult=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMNL1 x nb sl1 vssa sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
