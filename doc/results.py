@@ -26,9 +26,14 @@ CORNERS = ("tt", "ss", "ff")
 
 
 def load(name):
+    """The configuration and its rows: those of every file it includes (the locked limits and
+    the project's own rows), then its own."""
     config = tomllib.loads((ROOT / f"signoff/{name}.toml").read_text())
-    locked = tomllib.loads((ROOT / config["include"]).read_text())
-    return config, locked.get("spec", []) + config.get("spec", [])
+    included = config["include"] if isinstance(config["include"], list) else [config["include"]]
+    rows = []
+    for each in included:
+        rows += tomllib.loads((ROOT / each).read_text()).get("spec", [])
+    return config, rows + config.get("spec", [])
 
 
 def holds_core(bench, drawn):
@@ -102,7 +107,7 @@ def table(run, core_run, commit=None):
             worst = max(numbers) if "max" in row else min(numbers)
             text = f"{worst:.4g}"
             if len(numbers) > 1:
-                text += f" (worst of {len(numbers)})"
+                text += f" (worst of {len(numbers)}{' cases' if row.get('at') else ''})"
             cells.append(text)
         bench = benches.get(row["figure"].split(".")[0])
         core = bench is not None and holds_core(bench, drawn)
