@@ -14,7 +14,8 @@ build/signoff/boltrx.sim.BENCH/spec/BENCH/CORNER/) and the modulation record of
 - rx.png          the whole receiver waking from power-down at tt: en, pwr and fast, the sink's
                   gate vg, the fda's output op - on and rxd (rx);
 - offset.png      the signed input-referred offsets of the 30 fixed-seed mismatch samples at tt
-                  (offset; sign: trip centre minus the test triangle's centre);
+                  (offset; sign: the comparator's trip level against the data's centre, referred
+                  to the input: positive, rxd trips at more photocurrent than the centre);
 - trim.png        rejection of a 1 MHz disturbance on pd_ret against the trim code at tt, ss
                   and ff (trim);
 - modulation.png  the largest depth of a sine on the 10 uA background at which no cell is wrong,
@@ -37,10 +38,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from boltrx import UI, MeasureError, offset, raw  # noqa: E402
+from boltrx import UI, MeasureError, offset, raw, rx  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
-OFFSET_FROM = 30.5e-6        # the offset bench's post script reads trips from here (signoff/boltrx.toml)
+OFFSET_FROM = 12e-6          # the offset bench's post script reads its window from here (signoff/boltrx.toml)
+OFFSET_PATTERN = "benches/offset_pattern.sp"   # the offset bench's data (benches/offset.sp)
 OFFSET_LIMIT_NA = 30
 DPI = 90
 
@@ -176,9 +178,10 @@ def offsets(runs):
         if len(found) != 1:
             raise MeasureError(f"{folder / 'run.sp'}: {len(found)} seed lines, one expected")
         vth = _vddd(folder / "run.sp") / 2
-        data = raw.read(folder / "offset.raw", ["v(rxd)", "i(vtst)"])
-        value, _ = offset.signed(data["time"], data["v(rxd)"], data["i(vtst)"], vth, OFFSET_FROM)
-        table.append((int(found[0]), value))
+        data = raw.read(folder / "offset.raw", ["v(rxd)", "v(xrx.op)", "v(xrx.on)"])
+        got = offset.figures(data["time"], data["v(rxd)"], data["v(xrx.on)"] - data["v(xrx.op)"],
+                             rx.read_pwl(ROOT / OFFSET_PATTERN), vth, OFFSET_FROM)
+        table.append((int(found[0]), got.offset))
     return table
 
 
