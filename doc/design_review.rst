@@ -256,3 +256,116 @@ Found in building it: with the + input on the outputs' midpoint, the fda outputs
 reached vg at unity, and its 10 mV excursion while op - on sat at the fda's limit during a slew
 kept ``ocl_step`` from settling at ss; the balanced + input (above, O1) took it out
 (doc/failures.md).
+
+Review of the brief built
+-------------------------
+
+One reviewer read the landed netlists, benches, layout script and datasheet of the receiver that
+met every row at tt, ss and ff with the core drawn and extracted, and confirmed two findings by
+runs of its own (an AC run of the core fixture with the loop closed, a ten-line deck, the
+receiver with ripple on vdda). What became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - Supply ripple reached pd_in through the sink's gate: ``ocl_ota``'s pfet second stage
+       with its Miller capacitor made vg follow vdda above the amplifier's pole, 8.4 nA/mV at
+       pd_in at 1 MHz and 46 at 19 MHz (tt); 20 mV pp of 1 MHz ripple took pwd to 20.5 %.
+     - blocks pwd under ordinary ripple
+     - a one-stage current-mirror amplifier whose output node vg is held by C_L to vssa, its
+       pull-up a copy of a diode at vdda, its pull-down an nfet mirror on vssa (a low-pass to
+       the sink's gate would have capped the loop's corner near 60 kHz, too low for lamp
+       flicker); the datasheet states the ripple tolerated and that the trim procedure's
+       disturbance goes on pd_ret alone.
+     - the project's row ``psr`` (benches/psr.sp: vdda alone and vdda with pd_ret, referred
+       to pd_in, 100 kHz-10 MHz, at the trimmed code, every corner); ``make ripple``
+       (doc/ripple.md: rx with 20 mV pp at 1, 3 and 10 MHz at tt and ss, and on vdda with
+       pd_ret at tt)
+   * - E2
+     - The loop had a second DC solution, op - on at the fda's negative limit (-853 mV) with
+       vg at 0.554 V, inside the range the benches checked; whether it holds was not shown,
+       and the dark step did not settle in 25 us at slow-hot.
+     - potentially blocks function
+     - shown for the new loop at tt, ss, ff and slow-hot from ngspice's plain operating point
+       and from the forced state, with and without data (see the run).
+     - the project's row ``false_state`` (benches/false_state.sp); ``make false-state``
+       (doc/false_state.md, 200 us runs); ``ocl_step`` at ss_hot (scripts/crossings.toml):
+       the dark step settles in 6.8 us
+   * - E3
+     - rx's seeded noise could fall back silently to a constant when the noise fixture had not
+       settled (alterparam with an unset variable).
+     - a figure that can be wrong unflagged
+     - the deck stops before its transient (no raw file, so no figure) when the noise was not
+       sized, and its noise parameter has no fallback value.
+     - tests/test_rx_noise.py (an unsettled fixture, no fixture, a settled one, by ngspice)
+   * - E4
+     - The datasheet said the wake-up was 7.7 us at each corner against rows of 7.16 / 6.73 /
+       7.16 us, and that no edge came before the loop had settled, while rx at tt gave rxd
+       edges from 5.19 us.
+     - misleading datasheet
+     - rxd is not held (a hold until the loop has settled would need a settled-error flag, a
+       later mode); the datasheet states the window of edges before valid data at each corner
+       from the runs, and its wake-up text is rewritten from the rows.
+     - ``rx`` prints ``edges_before_valid`` and their times on its log
+
+Review of the plan after the brief
+----------------------------------
+
+One reviewer read the specification, the plan and the work items before they were handed out,
+by hand calculation. Its findings were folded into the plan; the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - P1
+     - A flicker residual of 0.1 uA alone costs 16-20 % of UI, and every linear high-pass
+       droops a 3-UI run by 1 - exp(-2 pi f_HP 326 ns): no linear corner meets the flicker
+       cases; the best tolerates about 4 / 1 / 0.5 % at 10 / 40 / 100 kHz.
+     - blocks the flicker row
+     - decision-directed restoration: the loop's corner raised to 0.67-0.85 MHz, and the
+       integrator takes the error less about 0.65 of the decided data, high-passed at 53 kHz
+       (so a held decision injects nothing and no weak signal is held out of reach).
+     - the project's rows ``flicker`` and ``flicker_cells`` (benches/flicker.sp: 10 % at
+       10 kHz, 5 % at 40 kHz, 2 % at 100 kHz, every corner); ``make records`` (the tolerance
+       curve on the model, with its transistor checks)
+   * - P2
+     - The binding light step is the dark at slow-hot, where the sink's gm halves; a 2.5-3 uA
+       up slew is what the planted fault ``ota_strong_up_slew`` plants.
+     - blocks the step row
+     - the loop's linear path, now near 0.7 MHz (0.35 MHz in the dark), carries the recovery;
+       the up slew path stays weak, and the fault stays a valid catch.
+     - the project's row ``step_recovery`` (benches/step_recovery.sp, every corner; 2.9 us at
+       ss_hot, a crossing run); the fault ``ota_strong_up_slew`` (ocl_step_settle)
+   * - P3
+     - The supply fix, a higher corner and a stronger slew pull the loop apart: a low-pass
+       for 2 nA/mV at 1 MHz costs 24 deg at a 109 kHz crossover and 55 deg at 350 kHz.
+     - blocks psr or the phase margins
+     - the corner first (flicker), then a supply fix that costs the loop no pole (the output
+       referred to vssa), then the slew (left weak); psr and both margins checked at every
+       corner.
+     - ``psr``; ``ocl_loop`` (pm_slow_deg, pm_fast_deg) at every corner
+   * - P4
+     - The comparator's driver and the sequencer's taps on vssd, the analog blocks on vssa,
+       one substrate: extraction merges them.
+     - blocks the drawn blocks' LVS
+     - not yet built: the substrate policy comes before the comparator is drawn.
+     - on the pending list (the blocks not drawn yet)
+   * - P5
+     - The inter-block wire loads would go with the drawn top; the 10 MHz clock lies in the
+       receiver's band.
+     - blocks the macro's figures
+     - not yet built: the macro's extraction replaces the loads.
+     - on the pending list (the macro not assembled yet)
