@@ -9,6 +9,9 @@
 #                ss/1.98 V, ss at 85 C, ss with res and cap low, ff with res and cap high) and rx
 #                at ss and 85 C -> doc/crossings.md (about 15 min; two simulations at a time)
 #   make robustness  rx at tt in the dark and at 15 uA of background -> doc/robustness.md
+#   make false-state  the whole receiver for 200 us from ngspice's plain operating point and from
+#                the offset loop's forced false state, with and without data, at tt, ss, ff and
+#                ss_hot -> doc/false_state.md (about 2-3 h; two simulations at a time)
 #   make recorded  rx at tt at the worst offset seed of each sign, with a runt on en and with a
 #                trim change while receiving -> doc/recorded.md (about 25 min; two simulations at a time)
 #   make records  long records on the model: 100,000 cells at tt, ss and ff, ambient-light
@@ -30,7 +33,7 @@ RTL   := rtl/seq.sv rtl/seq_cosim.v
 
 CONFIG := signoff/boltrx.toml
 
-.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness recorded records seq-netlist
+.PHONY: all cosim model layout clean setup test pytest signoff rx plots crossings robustness false-state recorded records seq-netlist
 
 all: cosim model layout
 
@@ -93,6 +96,9 @@ crossings: setup all
 
 robustness: setup all
 	bash scripts/robustness.sh
+
+false-state: setup all
+	bash scripts/false_state.sh
 
 recorded: setup all
 	bash scripts/recorded.sh

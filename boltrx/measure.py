@@ -8,6 +8,7 @@ folder and prints the figures as `name = number`, each once.
     python3 -m boltrx.measure loop    [--dir D] [--switch 25e-6]
     python3 -m boltrx.measure psr     [--dir D]
     python3 -m boltrx.measure recovery [--dir D] [--pattern benches/step_recovery_pattern.sp]
+    python3 -m boltrx.measure false_state [--dir D] [--pattern benches/false_state_pattern.sp]
 
 D defaults to $SIGNOFF_DIR (the run folder that signoff gives a post script). The logic
 threshold is half of vddd, from --vddd or $SIGNOFF_VDDD. Any input that can't be read, or a
@@ -21,7 +22,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, command, flicker, loopfit, offset, psr, raw, recovery, rx, step
+from . import MeasureError, command, false_state, flicker, loopfit, offset, psr, raw, recovery, rx, step
 
 
 EDGES_SHOWN = 40   # rxd edges before valid data listed on rx's log line; the figure counts them all
@@ -165,6 +166,62 @@ def run_recovery(args):
     return 0
 
 
+FALSE_STATE_TRACES = ["v(rxd)", "v(xrx.op)", "v(xrx.on)", "v(xrx.vg)", "op_dop_mv", "op_vg", "fs_case", "fs_data_on",
+                      "fs_vg_ic"]
+
+
+def run_false_state(args):
+    vth = supply(args) / 2
+    data = raw.read(_folder(args) / "false_state.raw", FALSE_STATE_TRACES)
+    case = false_state.flag(data["fs_case"], "fs_case")
+    data_on = false_state.flag(data["fs_data_on"], "fs_data_on")
+    op_dop = false_state.constant(data["op_dop_mv"], "op_dop_mv")
+    op_vg = false_state.constant(data["op_vg"], "op_vg")
+    transitions, end = rx.pattern_transitions(rx.read_pwl(args.pattern)) if data_on else (set(), 0.0)
+    got = false_state.figures(data["time"], data["v(rxd)"], data["v(xrx.op)"], data["v(xrx.on)"], data["v(xrx.vg)"],
+                              data_on, transitions, end, vth)
+    if case:
+        false_state.check_forced(got.start_vg, false_state.constant(data["fs_vg_ic"], "fs_vg_ic"))
+    named = false_state.state(op_dop, op_vg)
+    words = "the false state, forced" if case else "the plain operating point"
+    print(f"false_state: case start = {case} ({words}), data {'on' if data_on else 'off'}, "
+          f"a run of {got.length * 1e6:.3f} us")
+    if case:
+        held = ("the nodesets held it: the false state is a DC solution here" if named == false_state.FALSE
+                else "the nodesets did not hold it")
+        print(f"false_state: op from the nodesets at the false state: op - on {op_dop:.2f} mV, vg {op_vg:.4f} V: "
+              f"{named}; {held}")
+    else:
+        print(f"false_state: op by ngspice's own search: op - on {op_dop:.2f} mV, vg {op_vg:.4f} V: {named}")
+    print(f"false_state: the transient started from: op - on {got.start_dop_mv:.2f} mV, vg {got.start_vg:.4f} V: "
+          f"{false_state.state(got.start_dop_mv, got.start_vg)}")
+    print(f"false_state: at the end (means over the last {false_state.END_SPAN * 1e6:g} us): op - on "
+          f"{got.end_dop_mv:.2f} mV, vg {got.end_vg:.4f} V: {false_state.state(got.end_dop_mv, got.end_vg)}")
+    if got.in_window:
+        print(f"false_state: op - on first within the slew window (|op - on| < {false_state.WINDOW:g} V) at "
+              f"{got.window * 1e6:.3f} us")
+    else:
+        print(f"false_state: op - on never came within the slew window (|op - on| < {false_state.WINDOW:g} V) "
+              "in the run; window_us is only a lower bound")
+    if got.inside_at_end:
+        print(f"false_state: op - on inside the slew window from {got.inside * 1e6:.3f} us to the run's end")
+    else:
+        print("false_state: op - on is outside the slew window at the run's end; inside_us is only a lower bound")
+    print(f"end_dop_mv = {got.end_dop_mv:.3f}")
+    print(f"end_vg = {got.end_vg:.4f}")
+    print(f"window_us = {got.window * 1e6:.3f}")
+    print(f"inside_us = {got.inside * 1e6:.3f}")
+    if not data_on:
+        print("false_state: no data in this run (data = 0), so valid_us is not measured")
+        return 0
+    print(f"false_state: chain latency {got.latency_ns:.1f} ns; {got.errors} wrong cells from rx's wake-up limit "
+          f"({rx.WAKE_LIMIT * 1e6:g} us) to the run's end")
+    if not got.is_valid:
+        print("false_state: data was not valid by the end of the run; valid_us is only a lower bound")
+    print(f"valid_us = {got.valid * 1e6:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltrx.measure", description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -181,12 +238,14 @@ def main(argv=None):
     six = sub.add_parser("psr")
     seven = sub.add_parser("recovery")
     seven.add_argument("--pattern", default="benches/step_recovery_pattern.sp")
-    for each in (one, two, three, four, five, six, seven):
+    eight = sub.add_parser("false_state")
+    eight.add_argument("--pattern", default="benches/false_state_pattern.sp")
+    for each in (one, two, three, four, five, six, seven, eight):
         each.add_argument("--dir")
         each.add_argument("--vddd")
     args = parser.parse_args(argv)
     runs = {"rx": run_rx, "flicker": run_flicker, "offset": run_offset, "step": run_step, "loop": run_loop,
-            "psr": run_psr, "recovery": run_recovery}
+            "psr": run_psr, "recovery": run_recovery, "false_state": run_false_state}
     return command(f"measure {args.bench}", lambda: runs[args.bench](args))
 
 

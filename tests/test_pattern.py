@@ -29,6 +29,22 @@ def test_step_recovery_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
     assert max(longer) * UI > 83e-6
 
 
+def test_false_state_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
+    # The false_state bench's pattern: rx's data (seed 1) with no background, 202 us long.
+    out = tmp_path / "p.sp"
+    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), "--background", "0", "--length", "202e-6"],
+                   cwd=ROOT, check=True)
+    committed = ROOT / "benches/false_state_pattern.sp"
+    assert out.read_text() == committed.read_text()
+    longer, end = rx.pattern_transitions(rx.read_pwl(committed))
+    ours, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
+    assert end == pytest.approx(202e-6)
+    assert {k for k in longer if k * UI < 51e-6} == {k for k in ours if k * UI < 51e-6}
+    assert max(longer) * UI > 201e-6
+    levels = {i for _, i in rx.read_pwl(committed)}
+    assert sorted(levels) == pytest.approx([-0.15e-6, 0.15e-6])
+
+
 def test_pattern_levels_and_edges_read_back(tmp_path):
     out = tmp_path / "p.sp"
     pattern.write(out, background=10e-6, pp=0.3e-6, edge=2e-9, length=20e-6, seed=5)
