@@ -39,6 +39,13 @@ boltrx false_state: the whole receiver from a DC operating point, the offset loo
 *   in mV, vg in V); the raw file carries both for the post script, which names the state.
 * Length: tstop (40 us: the wake-up row's 20 us and as much again of cells to hold them to;
 *   make false-state runs 200 us).
+* Figures (signoff sim false_state --corner tt on 1366867): valid_us 0.128 us from the plain
+*   operating point (op and the transient's op alike: op - on -77.1 mV, vg 0.756 V, the settled
+*   loop, each after ngspice's dynamic gmin stepping) and 5.339 us from the forced state (op - on
+*   -856.6 mV, vg 0.554 V at t = 0; vg rises at once, overshoots to vdda, op - on reaches the
+*   positive limit, and the slew path brings it back inside the window from 5.1 us on).
+*   make false-state on the same commit (doc/false_state.md): no run stays in the false state at
+*   tt, ss, ff or ss_hot.
 .include spice/core.sp
 .include spice/boltrx.sp
 .include benches/false_state_pattern.sp
@@ -60,9 +67,10 @@ Xpat pat 0 rx_photocurrent
 Vpat pat 0 0
 Fdat pd_ret pd_in Vpat {data}
 
-* The false state: the old loop's operating point at tt (a review's plain op of the whole
-* receiver, 10 uA, slow mode, code 3): vg 0.554 V, op - on -853 mV about the fda outputs'
-* common mode (about 1.0 V). benches/false_state_forced.inc holds its nodesets and initial
+* The false state: the old loop's second DC solution at tt (10 uA, slow mode, code 3): vg
+* 0.554 V, op - on -853 mV about the fda outputs' common mode (about 1.0 V), as a plain op of
+* the whole receiver found it on the loop of 98f0d46 (this deck's op at data = 0 lands at
+* -854 mV, 0.554 V there: the design run named in the header). benches/false_state_forced.inc holds its nodesets and initial
 * condition; at start = 1 the control block loads this netlist again with that file included
 * (fs.sp, below), since a conditional .if in the deck voids the kit's parameters under the
 * header that signoff writes (ngspice then evaluates .param lines in file order, and the kit's
