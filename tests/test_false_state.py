@@ -24,8 +24,9 @@ END = 30e-6
 # --- states ---
 
 @pytest.mark.parametrize("dop, vg, want", [
-    (-77.0, 0.756, false_state.SETTLED),
-    (76.0, 0.756, false_state.SETTLED),
+    (-0.3, 0.756, false_state.SETTLED),
+    (0.4, 0.756, false_state.SETTLED),
+    (76.0, 0.756, false_state.NEITHER),        # beyond the settled loop's 5 mV, inside the window
     (-856.6, 0.554, false_state.FALSE),
     (856.6, 0.554, false_state.NEITHER),       # the positive limit is not the false state
     (-856.6, 0.40, false_state.NEITHER),       # vg below the receiving range
