@@ -8,7 +8,8 @@ in the same ngspice session, as a second circuit: the core fixture that tia_nois
 transistors, so the ota's noise at vg is counted) under the run deck's own header (the kit's
 models at the corner, its temperature and supplies, and the cells, as signoff wrote them at the
 top of RUN_DECK, up to its `.include cells.spice`). OUT's control block checks, as tia_noise
-does, that the operating point is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
+does, that the operating point (found by ngspice's transient op alone, as the trim search finds
+its own: a plain op can stop on a point that is not settled) is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
 runs tia_noise's .noise and leaves the input-referred noise over 10 kHz-10 MHz, in A rms, in
 the ngspice variable in_nz; the rx deck then returns to its own circuit and sets its noise from
 it. An unsettled loop leaves in_nz unset, and the rx deck then stops before its transient
@@ -22,7 +23,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError, command
-from .trim import OP_MAX_MV, VG_RANGE
+from .trim import OP_MAX_MV, OPTRAN, VG_RANGE
 
 CELLS = ".include cells.spice"
 # what tia_noise places: the core with the offset loop closed on transistors
@@ -49,6 +50,7 @@ def deck_text(head, root):
     return "\n".join(["boltrx rx: the core fixture's noise at this corner", *head,
                       f'.include "{fixture}"', f"XNZ nzp nzn {FIXTURE}",
                       ".control", "set num_threads=1",
+                      OPTRAN,
                       "op",
                       "let vg_v = v(xnz.vg)",
                       "let dop_mv = (v(xnz.op) - v(xnz.on)) * 1e3",

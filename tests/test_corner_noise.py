@@ -53,7 +53,7 @@ def test_in_nz_is_set_only_when_the_loop_has_settled(tmp_path):
     lines = corner_noise.deck_text(corner_noise.header(tmp_path / "run.sp"), ROOT).splitlines()
     at = {line.strip(): n for n, line in enumerate(lines)}
     check = at["if dop_chk > 5 or vg_chk < 0.46 or vg_chk > 0.92"]
-    assert at["op"] < at["noise v(xnz.on,xnz.op) i.xnz.iph dec 20 10k 10meg 1"] < check
+    assert at[corner_noise.OPTRAN] < at["op"] < at["noise v(xnz.on,xnz.op) i.xnz.iph dec 20 10k 10meg 1"] < check
     assert "v(xnz.vg)" in lines[at["op"] + 1] and "v(xnz.op) - v(xnz.on)" in lines[at["op"] + 2]
     assert lines[check + 1].strip().startswith('echo "error:')
     assert check + 2 == at["else"] < at['set in_nz = "$&in_v"'] < at["end"]
