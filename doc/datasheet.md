@@ -46,8 +46,8 @@ characteristics.
          [sink]          [fda: 2-stage, CMFB]  [replica sink, pedestal I0]
             ^                |   |
             |            op  +   +  on -----> [comparator + hysteresis] -> driver -> rxd
-            |                |   |
-            +---- vg ---[ocl_ota: RC integrator of on-op, slew path] fast <-+
+            |                |   |                        | decision (decn)
+            +---- vg ---[ocl_ota: RC integrator of on-op less the decision, slew path] <- fast
                                                                           |
   clk --[kit clock gate, enabled by en]--> [seq (SystemVerilog)] ---------+--> pwr
   en  ------------------------------------> (async clear, synchronised release)
@@ -59,7 +59,11 @@ its far plate on the photodiode's return pin, so a disturbance on that pin reach
 alike and cancels in tp - tn. The offset cancellation loop integrates the offset between the
 two paths at the fda's output (on - op) onto vg, whose sink takes the background photocurrent
 out of the signal input; a pedestal I0 in both inputs lets it correct offsets of either sign in
-the dark.
+the dark. The loop is fast (its corner near 0.7 MHz while receiving) so that it follows the
+flicker of lamps and steps of the light, and decision-directed: it integrates on - op less
+about two thirds of the data that the comparator has decided (high-passed at 53 kHz), so that
+its speed does not droop the data's longest runs. Its output stage is referred to vssa, so
+ripple on vdda does not reach the sink's gate.
 
 ## Pins
 
