@@ -276,6 +276,20 @@ XMPD2 d2 pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 * ocl_step settles in 7.6 / 5.5 us (light / dark) at tt and 9.4 / 6.8 us at ss_hot (the dark
 * step's time is mostly the restoration's 3 us divider forgetting a decision held while the
 * background stepped, with no data to toggle it).
+XMNK1 d1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNK2 d2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPR1 x1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPR2 x2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPC1 c1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPC2 c2 d2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNC1 c1 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNC2 c2 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNX1 x2 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNX2 x1 c2 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNOF1 x1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=16 as=0.64 ad=0.64 ps=4.98 pd=4.98
+XMNOF2 x2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2.2 l=16 as=0.64 ad=0.64 ps=4.98 pd=4.98
+XMND1 x1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMND2 x2 x2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * Down (op > on beyond the window): excess x40 through a limiter of 14 bias units into the
 * pfet_01v8 diode MPSD, copied 1:1 into X: about 3 uA (vg falls at 0.38 V/us on C_int's 10 pF:
 * the wake from vdda). Regular-Vt pfets, L = 1 um: an off one leaks pA. The diode's idle leakage (tens of pA
