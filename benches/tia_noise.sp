@@ -43,8 +43,8 @@ ICK 0 rc dc 0 ac 1
 set num_threads=1
 * the loop's operating point: settled when op - on sits at the ota's offset and vg inside
 * its receiving range. Found by ngspice's transient op alone (60 us of the powered circuit), as
-* the trim search finds its own: a plain op can stop on a point with X and P 0.2 V off the fda
-* outputs' common mode and op - on -30 mV (a design run of this fixture under rx's header, tt).
+* the trim search and psr find theirs, so that no Newton search from scratch decides which state
+* the loop is in (the old loop had a second DC solution that such a search could land on).
 optran 0 0 0 100n 60u 0
 op
 let vg_v = v(xf.vg)

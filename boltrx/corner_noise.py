@@ -9,7 +9,7 @@ transistors, so the ota's noise at vg is counted) under the run deck's own heade
 models at the corner, its temperature and supplies, and the cells, as signoff wrote them at the
 top of RUN_DECK, up to its `.include cells.spice`). OUT's control block checks, as tia_noise
 does, that the operating point (found by ngspice's transient op alone, as the trim search finds
-its own: a plain op can stop on a point that is not settled) is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
+its own, so that no Newton search from scratch decides the loop's state) is the settled loop (op - on within 5 mV, vg within 0.46-0.92 V),
 runs tia_noise's .noise and leaves the input-referred noise over 10 kHz-10 MHz, in A rms, in
 the ngspice variable in_nz; the rx deck then returns to its own circuit and sets its noise from
 it. An unsettled loop leaves in_nz unset, and the rx deck then stops before its transient

@@ -376,3 +376,11 @@ pending list):
   signal held; at a level of 0.63 of the swing (ota_dc dd_mv 110 mV, the fitted half swing
   164 mV): pwd 4.31 %, wake 7.60 us (rx at tt). A level of about 0.95 (C_D 12 um for 9.5 um)
   gave 8.23 %: the loop then chases the data the other way.
+- **The window detector's comparison stage deleted** (c66801e, an edit of ocl_ota's comments
+  whose span held the detector's copies, diodes, I_off sinks and keep-alive: the up and down
+  limiters' gates x1 and x2 were left floating). Found by the model's ota bench (ota_dc's
+  systematic offset read -798 mV at tt), not by a row: the runs in between gave figures
+  (offset's 30 seeds, false_state, tia_noise) and an operating point of the noise fixture that
+  stopped off the settled loop. Fix: the devices restored as they were (their lines equal to
+  5d048f0's), every run in between made again. The lesson kept: a comment edit of a netlist is
+  checked by comparing its device lines before and after.
