@@ -6,12 +6,6 @@
 * - .ic on vg alone: the transient's operating point holds vg at vg_false (every other node at
 *   its DC value under that hold: the sink then takes less than the background, and op - on
 *   goes to the fda's negative limit at the corner), and releases it at t = 0.
-* - rshunt = 1e12: 1 Tohm from every node to ground (2 pA at most, below the junctions' leakage),
-*   a numerical aid for the held state's operating point (it holds through this case's transient
-*   too, where 2 pA a node changes nothing): at ff its Newton iterations met a
-*   singular matrix at the window detector's diode nodes (xota.c1, c2, x1), gmin and source
-*   stepping failed, and the fallback let vg go (the run started at 0.683 V, not 0.554 V).
-.option rshunt=1e12
 .nodeset v(xrx.vg)={vg_false} v(xrx.op)={op_false} v(xrx.on)={on_false}
 .ic v(xrx.vg)={vg_false}
 * the deck checks that this file was read at start = 1 and only then
