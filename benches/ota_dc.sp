@@ -8,13 +8,16 @@ ocl_ota design bench: Gm and C_int, offset and the restoration's level, slew cur
 *     DC vg settles near 0.8 V and in AC, noise and transient runs the block is open.
 *     - vos_mv: op - on (= inn - inp) at XS's operating point, the block's systematic offset as
 *       the receiver's loop sees it; vos_fast_mv: XF's; amp_vos_mv: XS's X - P, the amplifier's.
-*     - dd_mv: the restoration's level k vdda R_s / R_D as an equivalent op - on, from XD's vg
-*       while decn is high for half a period from 12 us: dvg/dt C_int / Gm_slow (the data's
-*       half swing at op - on is about 175 mV at tt).
-*     - AC at 2 kHz, vd = 1 V: what flows in through inn (op) flows in R_s (and R_x) into X and
-*       on through C_int (the amplifier's input takes none), so c_int_pf = |i(inn)| /
-*       (w * |vg - X|); the integrator is vg = (on - op) * Gm / (s C_int), so gm_slow_ns /
-*       gm_fast_ns = w * C_int * |vg| / |inp - inn|.
+*     - dd_mv: the restoration's level as an equivalent op - on, from XD's vg while decn is
+*       high for half a period from 12 us, read from 12.1 to 12.4 us (past the amplifier's own
+*       response to the edge): dvg/dt C_int / Gm_slow (the data's half swing at op - on is
+*       about 175 mV at tt).
+*     - AC at 2 kHz, vd = 1 V: what flows in R_s from inn (op) into X flows on through C_int
+*       (the amplifier's input takes none; in slow mode R_x carries nothing), so c_int_pf =
+*       |v(inn) - v(x)| / R_unit / (w * |vg - X|), R_unit the resistance of one res_high_po
+*       unit as R_s is drawn (a lone copy, XRU, read at the operating point); the integrator
+*       is vg = (on - op) * Gm / (s C_int), so gm_slow_ns / gm_fast_ns = w * C_int * |vg| /
+*       |inp - inn| (Gm for on - op: the midpoint on P halves R_s's share).
 *     - noise: vg's output noise (.noise, XS) over 10 kHz-10 MHz; in_ota_na refers it to pd_in
 *       through gm_sink = 56 uS (an estimate: in the receiver the loop shapes it below f_HP);
 *       en_1m_nv is its density at 1 MHz.
@@ -98,6 +101,10 @@ Bnt nt 0 v = v(cm) + 0.3
 Rpt pt inpt 5k
 Rnt nt innt 5k
 
+* one res_high_po unit as ocl_ota draws R_s, alone, 1 V across it: R_unit = 1 V / |i(vru)|
+Vru ru 0 dc 1 ac 0
+XRU ru 0 0 sky130_fd_pr__res_high_po w=0.35 l=600
+
 * the sink's gate on vg
 Cls vgs 0 0.6p
 Clq vgq 0 0.6p
@@ -118,13 +125,15 @@ let vos_mv = (v(inns) - v(inps))*1e3
 let amp_vos_mv = (v(xs.x) - v(xs.p))*1e3
 let vos_fast_mv = (v(innf) - v(inpf))*1e3
 let vg_op_v = v(vgs)
+let r_unit = 1/abs(i(vru))
+set r_unit = "$&r_unit"
 let iq_slow_ua = -i(vdds)*1e6
 let iq_fast_ua = -i(vddf)*1e6
 print vos_mv amp_vos_mv vos_fast_mv vg_op_v iq_slow_ua iq_fast_ua
 
 ac lin 1 2k 2k
-let c_int_pf = mag(i(vans)/(v(vgs) - v(xs.x)))/(2*pi*2e3)*1e12
-let c_int_fast_pf = mag(i(vanf)/(v(vgf) - v(xf.x)))/(2*pi*2e3)*1e12
+let c_int_pf = mag((v(inns) - v(xs.x))/$r_unit/(v(vgs) - v(xs.x)))/(2*pi*2e3)*1e12
+let c_int_fast_pf = c_int_pf
 let gm_slow_ns = 2*pi*2e3*c_int_pf*1e-12*mag(v(vgs)/(v(inps) - v(inns)))*1e9
 let gm_fast_ns = 2*pi*2e3*c_int_fast_pf*1e-12*mag(v(vgf)/(v(inpf) - v(innf)))*1e9
 let gm_ratio = gm_fast_ns/gm_slow_ns
@@ -156,9 +165,9 @@ let dvg_dt_v_per_us = 0.2/(t07 - t09)/1e6
 let vg_slew_us = (t08 - 5u)*1e6
 meas tran vu1 find v(vgu) at=13u
 meas tran vu2 find v(vgu) at=14u
-meas tran vq1 find v(vgq) at=12.002u
-meas tran vq2 find v(vgq) at=12.498u
-let dd_mv = (vq2 - vq1)/0.496e-6*$rc_s*1e3
+meas tran vq1 find v(vgq) at=12.1u
+meas tran vq2 find v(vgq) at=12.4u
+let dd_mv = (vq2 - vq1)/0.3e-6*$rc_s*1e3
 meas tran vd1 find v(vgu) at=21u
 meas tran vd2 find v(vgu) at=21.5u
 let islew_up_ua = (vu2 - vu1)/1e-6*$cint*1e6

@@ -11,12 +11,12 @@
 * pwr       in   1 = on; 0 = every branch off, vg parked at vdda, no node floating.
 *
 * Integrator: X, the amplifier's - input, takes op through R_s (and R_x in fast mode), with
-* C_int from X to vg; P, its + input, takes on through the twin R_sp (and R_xp) with C_P = C_int
-* to vssa. The amplifier holds X = P, so
-*   vg = (on - op - V_dd d)/(s R C_int),   R = R_s (slow), R_s || R_x (fast)
+* C_int from X to vg; P, its + input, takes the fda outputs' midpoint through the twins R_a, R_b
+* (and R_xa, R_xb) with C_P = C_int to vssa. The amplifier holds X = P, so
+*   vg = (on - op - V_dd d)/(2 s R C_int),   R = R_s (slow), R_s || R_x (fast)
 * and the fda outputs' common mode does not reach vg. d = +1 while the comparator decides on > op,
 * -1 otherwise, high-passed at 53 kHz, in slow mode only; V_dd, the restoration's level, about
-* 0.65 of the data's half swing at op - on (below).
+* 0.75 of the data's half swing at op - on (below).
 *
 * Why decision-directed. The loop's corner must be high for lamp flicker: a sine of 2 % of 10 uA
 * at 100 kHz leaves a residual of about I_mod f/f_c at op - on, under 50 nA only for f_c above
@@ -99,29 +99,53 @@ XMNEP ib en nb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.5
 XMNEC nb enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 
-* --- the + input P: the balanced twin of X ---
-* R_sp from inp (on) to P and C_P from P to vssa are copies of R_s and C_int, so the + input is
-* on low-passed by the same time constant R_s C_int that X integrates op with; the amplifier
-* holds X = P, and
-*   vg = P (1 + 1/(s R C_int)) - op/(s R C_int) = (on - op)/(s R C_int),   P = on/(1 + s R C_int)
-* exactly when R_sp C_P = R C_int: the integrator takes on - op alone, and the fda outputs'
-* common mode does not reach vg. At DC no current flows in R_sp and R_s: P = on and X = op, so
-* op - on = V_os, the amplifier's offset.
-* R_sp: 2 units as R_s; R_xp: 4 units as R_x, with the same SPDT (fast -> on, slow -> P).
-* C_P: 5 x 32x32 um MIM as C_int (its bottom plate on vssa).
+* --- the + input P: the balanced twin of X, on the outputs' midpoint ---
+* R_a from inp (on) and R_b from inn (op) to P, each 2 R_s, and C_P from P to vssa (= C_int):
+* P is the fda outputs' midpoint low-passed by the time constant (R_a || R_b) C_P = R_s C_int
+* that X integrates op with; the amplifier holds X = P, and
+*   vg = P (1 + 1/(s R C_int)) - op/(s R C_int) = (on - op)/(2 s R C_int),
+*   P = (on + op)/2 / (1 + s R C_int)
+* exactly when (R_a || R_b) C_P = R C_int: the integrator takes on - op alone (any weights of on
+* and op that sum to one leave the common mode out; R_a = R_b halves the integrator's gain, so
+* R_s is half of what it would be with P on on), and the fda outputs' common mode does not reach
+* vg. At DC no current flows in R_s, R_a, R_b: X = op and P = (on + op)/2, so op - on = 2 V_os,
+* twice the amplifier's offset.
+* Why the midpoint and not on alone (the previous cut: R_sp from on): P must not follow the data,
+* and with P on on it followed on's large-signal swings too, with its 12 us time constant. After
+* the fda's outputs had sat at their limits (on at 0.58 V while op - on read +0.85 V), P held
+* that swing for about 12 us, and the integrator took P - op in place of (on - op)/2: vg
+* overshot out of the window and came back on the weak up path. From the false state forced
+* (op - on at the negative limit, vg 0.554 V) data was valid only after 20.9 us at ss
+* (false_state, start = 1). The midpoint moves with the regulated common mode alone.
+* R_a, R_b: 2 units each; R_xa, R_xb: 6 units each, each with an SPDT as X's R_x (fast -> its
+* output, slow -> P). C_P: 5 x 32x32 um MIM as C_int (its bottom plate on vssa).
 XRP1 inp p1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRP2 p1 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRQ1 inn q1p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRQ2 q1p p vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP1 pf t1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP2 t1 t2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRXP3 t2 t3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRXP4 t3 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXP4 t3 t4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXP5 t4 t5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXP6 t5 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XMPFN pf fast inp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMPFP pf fastb inp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMPSN pf fastb p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPSP pf fast p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XRXQ1 qf u1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXQ2 u1 u2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXQ3 u2 u3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXQ4 u3 u4 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXQ5 u4 u5 vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRXQ6 u5 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XMQFN qf fast inn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMQFP qf fastb inn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMQSN qf fastb p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMQSP qf fast p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCP p vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=5
 * Precharge: P starts at vdda (op and on sit there in power-down) and would follow on only
-* with R C_int (about 12 us). So while the block's own enable en is low, two 40 kohm resistors
+* with R C_int (about 6 us). So while the block's own enable en is low, two 40 kohm resistors
 * (res_high_po 0.35 x 39 um) through lvt transmission gates tie P to op and on: P follows their
 * common mode down with 20 kohm x 10 pF = 0.2 us, and the enable delay (2 us) lets it land
 * before the amplifier starts. The gates are lvt (W/L = 8/0.5): regular-Vt halves at L = 0.5
@@ -133,18 +157,18 @@ XMF1P mf1 en p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.
 XMF2N mf2 enb p vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMF2P mf2 en p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
-* --- summing node X: R_s = 2 units from inn (op), R_x = 4 units from xf ---
+* --- summing node X: R_s = 1 unit from inn (op), R_x = 3 units from xf ---
 * Unit: res_high_po 0.35 x 600 um, about 0.6 Mohm; identical units so that R_s/R_x, and so
-* Gm_fast/Gm_slow = 1 + R_s/R_x = 1.5, hold over corners. Gm = 1/R: slow 1/R_s (1.2 Mohm), fast
-* 1/(R_s || R_x). The SPDT at R_x's far end: fast -> xf on op (MXFN/MXFP, lvt as P's precharge
-* gates); slow -> xf on X itself (MXSN/MXSP: they carry no current, R_x then has no voltage
-* across it). An off MXFN/MXFP has op - X across it, about zero.
-XRS1 inn s1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRS2 s1 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
+* Gm_fast/Gm_slow = 1 + R_s/R_x = 1.33, hold over corners (1.5 left the fast mode 47.4 deg of
+* phase margin at ff, ocl_loop). Gm = 1/(2 R) for on - op (P on the
+* midpoint): slow 1/(2 R_s) (1/1.2 Mohm), fast 1/(2 (R_s || R_x)). The SPDT at R_x's far end: fast
+* -> xf on op (MXFN/MXFP, lvt as P's precharge gates); slow -> xf on X itself (MXSN/MXSP: they
+* carry no current, R_x then has no voltage across it). An off MXFN/MXFP has op - X across it,
+* about zero.
+XRS1 inn x vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRX1 xf r1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRX2 r1 r2 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX3 r2 r3 vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XRX4 r3 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
+XRX3 r2 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XMXFN xf fast inn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXFP xf fastb inn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMXSN xf fastb x vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -196,14 +220,15 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 
 * --- decision-directed restoration: the decision coupled in through high-passed dividers ---
 * The decision dec (high while the comparator decides on > op) and its complement dp each
-* drive a capacitive divider C_D / (C_D + C_M), whose tap reaches the integrator through R_D: dec's into X, dp's into P. For the data, which toggles far faster
-* than the dividers' time constant R_D (C_D + C_M), each tap is the decision's swing times
-* k = C_D / (C_D + C_M), less its mean, and the current R_D takes from it into X (or P) acts as
-* a step of op (or on) of k vdda R_s / R_D; the pair gives
-*   vg = (on - op - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
-* with V_dd = k vdda R_s / R_D: 105 mV at tt against A = 164 mV (ota_dc's dd_mv from a 1 MHz
-* decision; A from rx at tt, the fitted half swing at mid-cell; R_D = R_s, C_D / (C_D + C_M)
-* about 0.06 with the tap's parasitics).
+* drive a capacitive divider C_D / (C_D + C_M), whose tap reaches the integrator through R_D:
+* dec's into X, dp's into P. For the data, which toggles far faster than the dividers' time
+* constant R_D (C_D + C_M), each tap is the decision's swing times k = C_D / (C_D + C_M), less its
+* mean, and the current R_D takes from it into X (or P) acts as a step of op (or of P) of
+* k vdda R_s / R_D; the pair gives
+*   vg = ((on - op)/2 - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
+* so the level, as an equivalent of op - on, is V_dd = 2 k vdda R_s / R_D = k vdda (R_D = 2 R_s;
+* k about 0.07 with the tap's parasitics): 131 mV at tt against the data's half swing A at
+* op - on of about 175 mV (rx at tt, the fitted half swing at mid-cell).
 * High-passed, not steered DC: a decision that stays put (no data, or a signal too weak to cross
 * the comparator's hysteresis) injects nothing after a few time constants, so the loop never
 * rests away from op - on = V_os and cannot hold a weak signal beyond the comparator's reach;
@@ -215,8 +240,9 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * swing over the passives' corners (A = 0.15 uA R_T A_fda, R_T the TIA's res_high_po R_F); it
 * moves with vdda (+-10 %), which the loop tolerates (design runs of a behavioural loop: the
 * pwd changed by under 1 % of UI for the level from 0.6 to 1.2 of its value).
-* C_D 9.5 x 9.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate on
-* vssa); R_D 2 units as R_s. dp's and dec's supply ripple reaches X through k R_s / R_D
+* C_D 10.5 x 10.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate
+* on vssa); R_D 2 units, twice R_s, against the integrator's (on - op)/2. With P on the midpoint
+* (below) C_D of 8.5 / 9.5 / 10.5 / 11.5 um gave pwd 7.66 / 5.42 / 4.18 / 4.83 % (rx at tt). dp's and dec's supply ripple reaches X through k R_s / R_D
 * (0.08 V/V, high-passed): well under the supply-rejection row.
 * The drives: dec = nor(decn, fast) and dp = nor(not decn, fast). In slow mode they are the
 * decision and its complement; in fast mode (and in power-down, where fast = 1) both sit low.
@@ -236,11 +262,11 @@ XMDPP1 dps decr vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.24
 XMDPP2 dp fast dps vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMDPN1 dp decr vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMDPN2 dp fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XCDX mx dec sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
+XCDX mx dec sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 m=1
 XCMX mx vssa sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 m=1
 XRDX1 mx mx1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRDX2 mx1 x vssa sky130_fd_pr__res_high_po w=0.35 l=600
-XCDP mp dp sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 m=1
+XCDP mp dp sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 m=1
 XCMP mp vssa sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5 m=1
 XRDP1 mp mp1 vssa sky130_fd_pr__res_high_po w=0.35 l=600
 XRDP2 mp1 p vssa sky130_fd_pr__res_high_po w=0.35 l=600
@@ -324,6 +350,7 @@ CW6 d1 vssa 5f
 CW7 d2 vssa 5f
 CW8 x vssa 10f
 CW9 p vssa 5f
+CW30 qf vssa 1f
 CW10 a1 vssa 5f
 CW23 a2 vssa 5f
 CW24 nm vssa 3f
