@@ -28,7 +28,15 @@ Xseq en clk pwr fast vddd 0 seq_drive
 Ven en 0 pwl(0 0 1u 0 1.0005u {vddd} {runt_t0} {vddd} {runt_t0+0.5n} 0 {runt_t0+runt_ww} 0
 + {runt_t0+runt_ww+0.5n} {vddd})
 Vclk clk 0 pulse(0 {vddd} 25n 0.5n 0.5n 49.5n 100n)
-Xph pd_in pd_ret rx_photocurrent
+Xph pd_in phs rx_photocurrent
+Vsig pd_ret phs 0
+* A weaker or stronger signal for the recorded robustness runs (make robustness): sig_scale
+* scales the data's peak-to-peak about the pattern's 10 uA background (1, the default, adds
+* nothing): Fsig adds (sig_scale - 1) times the pattern's current, Isig takes the same share of
+* its background back out.
+.param sig_scale=1
+Fsig pd_ret pd_in Vsig {sig_scale - 1}
+Isig pd_ret pd_in dc {-(sig_scale - 1) * 10u}
 * A change of the background for the recorded robustness runs (make robustness): bg_extra adds
 * to the pattern's 10 uA (-9.85 uA: dark, the data's low level at 0; +5 uA: 15 uA).
 .param bg_extra=0

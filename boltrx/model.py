@@ -387,7 +387,7 @@ def fda_deck(root, header, netlist):
 def ota_deck(root, header, netlist):
     """ocl_ota in slow mode with the DC loop closed in the bench through a 1000 s low-pass of vg
     (open in AC and over the transient): inputs at 1.0 V CM through 5 kohm and an ammeter each,
-    vg on 0.6 pF. Its decision input decn (vdda level) is high at the operating point (d = -1);
+    vg on 0.6 pF; beside it a lone unit of R_s's resistor with 1 V of AC across it. Its decision input decn (vdda level) is high at the operating point (d = -1);
     AC at F_OTA, then swept from 1 kHz to 100 MHz; then a transient in which decn is held high
     to DD_T0, toggles at DD_F for DD_N periods (low first) and is held low (d = +1) to DD_STOP."""
     edges, level = [], 1
@@ -409,21 +409,25 @@ def ota_deck(root, header, netlist):
         "Cl vg 0 0.6p",
         "Vdn dn 0 pwl(0 {vdd} " + " ".join(edges) + ")",
         "XS inp inn vg foff dn ib pon vdda 0 ocl_ota",
-        ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van) v(dn) v(vdda)",
+        "Vru ru 0 dc 0 ac 1", "XRU ru 0 0 sky130_fd_pr__res_high_po w=0.35 l=600",
+        ".save v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van) i(vru) v(dn) v(vdda)",
         ".control", "set num_threads=1",
-        f"ac lin 1 {F_OTA:g} {F_OTA:g}", "write model_ota.raw v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van)",
+        f"ac lin 1 {F_OTA:g} {F_OTA:g}", "write model_ota.raw v(inp) v(inn) v(vg) v(xs.x) i(vap) i(van) i(vru)",
         "ac dec 20 1k 100meg", "write model_ota_f.raw v(inp) v(inn) v(vg)",
         f"tran 2n {DD_STOP:g} 0 5n", "write model_ota_dd.raw v(vg) v(dn) v(vdda)",
         ".endc", ".end"]) + "\n"
 
 
 def ota_fit(path):
-    """(gm_ota, c_int) from the ota deck's AC run: C_int from the current that flows in through
-    inn (all of it through C_int) per volt across C_int over w; Gm from vg per volt of the
-    inputs' difference, times w C_int."""
-    data = raw.read_ac(path, ["v(inp)", "v(inn)", "v(vg)", "v(xs.x)", "i(van)"])
+    """(gm_ota, c_int) from the ota deck's AC run: C_int from the current in R_s (inn to the
+    summing node X, all of it into C_int; inn's own current also feeds P's R_b) per volt across
+    C_int over w, R_s read as a lone unit of the same res_high_po at 0 V (1 V of AC across it,
+    i(vru)); Gm from vg per volt of the inputs' difference, times w C_int."""
+    data = raw.read_ac(path, ["v(inp)", "v(inn)", "v(vg)", "v(xs.x)", "i(vru)"])
     f = float(np.real(data["frequency"][0]))
-    i_int = data["i(van)"][0]
+    if abs(data["i(vru)"][0]) == 0:
+        raise MeasureError(f"{path}: the lone R_s unit carries no AC current")
+    i_int = (data["v(inn)"][0] - data["v(xs.x)"][0]) * abs(data["i(vru)"][0])
     v_in = data["v(inp)"][0] - data["v(inn)"][0]
     v_c = data["v(vg)"][0] - data["v(xs.x)"][0]
     if abs(f - F_OTA) > 1 or abs(v_in) == 0 or abs(v_c) == 0 or abs(i_int) == 0:

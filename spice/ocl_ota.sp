@@ -236,10 +236,11 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * without data and left signals weaker than about R_s I_dd plus the half hysteresis stuck.
 * The dividers' time constant 1.2 Mohm x 2.5 pF = 3.0 us (53 kHz): a 3-UI run (326 ns) loses
 * 10 % of its share, a subframe's running disparity (64 UI, 7 us) decays.
-* The ratio is a MIM ratio and R_s / R_D a res_high_po ratio, so the level tracks the data's
-* swing over the passives' corners (A = 0.15 uA R_T A_fda, R_T the TIA's res_high_po R_F); it
-* moves with vdda (+-10 %), which the loop tolerates (design runs of a behavioural loop: the
-* pwd changed by under 1 % of UI for the level from 0.6 to 1.2 of its value).
+* The level is k vdda: k a MIM ratio, R_s / R_D a res_high_po ratio, so it does not follow the
+* data's swing A = 0.15 uA R_T A_fda (R_T the TIA's R_F, A_fda the fda's gain), which moves
+* with the poly's sheet and the fda's gain: V_dd / A is 0.64 / 0.52 / 0.81 at tt / ss / ff
+* (ota_dc's dd_mv against rx's fitted half swing at mid-cell). It also moves with vdda
+* (+-10 %). What the spread costs is read in the pwd at each corner (rx, flicker).
 * C_D 10.5 x 10.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate
 * on vssa); R_D 2 units, twice R_s, against the integrator's (on - op)/2. With P on the midpoint
 * (below) C_D of 8.5 / 9.5 / 10.5 / 11.5 um gave pwd 7.66 / 5.42 / 4.18 / 4.83 % (rx at tt). dp's and dec's supply ripple reaches X through k R_s / R_D

@@ -253,16 +253,24 @@ either nothing or a clean power-down of at least one clock followed by a full wa
 
 The dummy array must match the photodiode (0.57 pF for the bench model) as the dummy input
 sees it, its own wiring included, so the best code depends on the part and its photodiode.
-With the receiver enabled under its working background and no data:
+With the receiver enabled under its working background and no data, and clk stopped once pwr
+has risen (three clock edges after en rises; the sequencer then holds fast, so the offset loop
+stays in its fast mode, where the decision-directed restoration is off: in the slow mode,
+with no data, the restoration acts as a hysteresis of about its level on rxd and the best codes
+never follow the disturbance):
 1. apply a 1 MHz sine to pd_ret (the photodiode's return, through the supply that holds it at
    vdda), starting small (a few mV);
 2. for each code 0 to 7, raise the amplitude until rxd follows the sine: one rising and one
    falling edge in every period;
-3. keep the code that needs the largest amplitude.
+3. keep the code that needs the largest amplitude, then restart the clock (or toggle en) to
+   enter the slow mode.
 This reads rxd only. At tt the procedure picks code 3, as the AC search does (trim_rxd with
-seeded noise, the row trim_procedure); the amplitudes at which rxd follows: code 0 24.4 mV,
-code 1 28.7 mV, code 2 215.8 mV, code 3 above 400 mV (the largest tried), code 4 203.2 mV,
-code 5 72.8 mV, code 6 72.8 mV, code 7 35.3 mV (trim_rxd, tt, the whole run on d208387).
+seeded noise, the row trim_procedure); the amplitudes at which rxd follows: code 0 48.9 mV,
+code 1 48.9 mV, code 2 243.6 mV, code 3 above 400 mV (the largest tried), code 4 172.6 mV,
+code 5 72.4 mV, code 6 71.9 mV, code 7 54.1 mV (trim_rxd at tt, the procedure with fast held,
+run on the tree of the commit that holds this text). In the slow mode the procedure is
+undecided: two codes never follow within the run (the design review, "Review of the loop for a
+room and a supply", L1).
 The AC search picks code 3 at tt (39.9 dB), code 1 at ss (37.9 dB) and code 6 at ff
 (42.1 dB), each corner's best between two codes inside the range (trim, doc/trim.png).
 
