@@ -15,28 +15,29 @@
 * (and R_xa, R_xb) with C_P = C_int to vssa. The amplifier holds X = P, so
 *   vg = (on - op - V_dd d)/(2 s R C_int),   R = R_s (slow), R_s || R_x (fast)
 * and the fda outputs' common mode does not reach vg. d = +1 while the comparator decides on > op,
-* -1 otherwise, high-passed at 53 kHz, in slow mode only; V_dd, the restoration's level, about
-* 0.75 of the data's half swing at op - on (below).
+* -1 otherwise, high-passed at 53 kHz, in slow mode only; V_dd, the restoration's level, 0.8 to
+* 1.3 of the data's half swing at op - on over the corners (below).
 *
 * Why decision-directed. The loop's corner must be high for lamp flicker: a sine of 2 % of 10 uA
 * at 100 kHz leaves a residual of about I_mod f/f_c at op - on, under 50 nA only for f_c above
 * about 400 kHz. A linear loop that fast droops the data's longest runs (3 UI in the preambles)
 * by 1 - exp(-2 pi f_c 326 ns), over 70 % at 1 MHz. So the integrator takes the error less most
-* of the decided data: the data's share of the error falls to about a third at any corner.
+* of the decided data.
 * A behavioural study of the loop (first-order loop, the chain as two poles, the comparator's
 * hysteresis and delay, the seeded noise; a design run outside the benches, not kept) gave pwd
 * 4-7 % of UI with flicker of 10 % at 10 kHz, 5 % at 40 kHz and 2 % at 100 kHz for f_c from 0.6
 * to 1.5 MHz and a level from 0.4 to 0.8 of the swing; the linear loop met them only between 0.5
 * and 0.7 MHz and lost cells at 1 MHz. On transistors (rx at tt) the level matters more than the
-* study says: 0.63 of the swing gave pwd 4.3 %, about 0.95 gave 8.2 % (the loop then chases the
-* data the other way), and a DC-steered 0.43 gave 7.5 % (doc/failures.md).
+* study says: with P on on alone (the previous cut) a level of 0.95 of its measure gave pwd 8.2 %
+* against 4.3 % at 0.63, and a DC-steered 0.43 gave 7.5 % (doc/failures.md); with P on the
+* midpoint C_D was chosen by rx at tt (below): pwd 4.12 / 5.25 / 6.91 % at tt / ss / ff (rx).
 *
-* Figures (ota_dc at tt / ss / ff): Gm = 1/R 827 / 773 / 907 nS slow, 1239 / 1158 / 1357 nS fast
-* (ratio 1.50), C_int 10.3 / 11.5 / 9.1 pF, V_dd 105 / 95 / 114 mV (dd_mv), systematic offset
-* 0.24 / 0.28 / 0.32 mV. The loop's corner f_HP = K Gm / (2 pi C_int), K = gm_sink R_T A_fda
-* (about 59): 762 / 668 / 853 kHz slow and 1149 / 999 / 1300 kHz fast, phase margin 69.8 / 70.8 /
-* 68.9 deg slow and 56.2 / 57.4 / 55.1 deg fast (ocl_loop). In the dark gm_sink halves, and so
-* does the corner.
+* Figures (ota_dc at tt / ss / ff): Gm = 1/(2R) 825 / 772 / 902 nS slow, 1095 / 1025 / 1196 nS
+* fast (ratio 1.33), C_int 10.3 / 11.6 / 9.1 pF, V_dd 171 / 157 / 185 mV (dd_mv), the
+* amplifier's systematic offset 0.23 / 0.28 / 0.22 mV. The loop's corner f_HP = K Gm /
+* (2 pi C_int), K = gm_sink R_T A_fda (about 57): 776 / 678 / 874 kHz slow and 1060 / 918 /
+* 1209 kHz fast, phase margin 65.0 / 66.8 / 63.2 deg slow and 54.5 / 56.8 / 52.0 deg fast
+* (ocl_loop). In the dark gm_sink halves, and so does the corner.
 *
 * Offset budget (sigma at pd_in; 1 mV of op - on is 0.84 nA at pd_in, R_T A_fda about
 * 1.19 V/uA). Pair and mirrors by hand from the kit's mismatch coefficients (sigma(V_T) =
@@ -45,20 +46,20 @@
 *   pair MA1/MA2 (120 um^2 each): 0.70 mV the pair                                      0.6 nA
 *   pfet mirrors MLD1/MPO and MLD2/MPM (4/4, 2 x 4/4): 3.3 mV each, through gm_p/(B gm1)   1.1 nA
 *   nfet mirror MNM/MNO (2 x 2/8): 1.9 mV, the same way                                  0.4 nA
-*   systematic (ota_dc): 0.24 / 0.28 / 0.32 mV                                         <= 0.3 nA
+*   systematic (ota_dc): 0.23 / 0.28 / 0.22 mV                                         <= 0.3 nA
 *   the comparator's offset (not cancelled: the loop senses the fda output)             2.1 nA
 *   root sum of squares                                                                ~ 2.5 nA
 *
 * Noise: the amplifier's noise reaches vg at unity gain from the integrator's zero (13 kHz) up to
 * the amplifier's loop (about 5 MHz, set by C_L), and pd_in through gm_sink: 24.5 / 19.5 /
-* 29.1 nV/rtHz at 1 MHz, 4.1 / 3.2 / 5.0 nA rms at pd_in over 10 kHz-10 MHz through gm_sink =
+* 29.0 nV/rtHz at 1 MHz, 4.3 / 3.4 / 5.3 nA rms at pd_in over 10 kHz-10 MHz through gm_sink =
 * 56 uS (ota_dc, an estimate). With the loop closed on transistors (tia_noise) the receiver's
-* input noise is 6.65 / 5.48 / 7.90 nA rms.
+* input noise is 6.79 / 5.57 / 8.14 nA rms.
 *
 * Supply current beside the 10 uA of ib: 33.0 / 32.6 / 33.5 uA (ota_dc): tail 10, output branches
 * 20, window detector about 3. Power-down: 1.6 nA at tt, 0.23 uA at ff/85 C (ota_dc), vg at vdda.
 * Slew currents into C_int (ota_dc, at +-0.6 V of op - on, the linear path's 0.5 uA included): up
-* 1.00 / 0.95 / 1.03 uA, down 3.41 / 3.38 / 3.36 uA; vg falls at 0.38 / 0.33 / 0.43 V/us from
+* 0.99 / 0.95 / 1.03 uA, down 3.40 / 3.37 / 3.34 uA; vg falls at 0.37 / 0.32 / 0.41 V/us from
 * 0.9 to 0.7 V on the wake.
 *
 * Wake: en, pwr delayed by 2.1 / 2.6 / 1.6 us (the RC below; ota_dc), parks vg at vdda while P is
@@ -227,8 +228,8 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * k vdda R_s / R_D; the pair gives
 *   vg = ((on - op)/2 - d k vdda R_s / R_D) / (s R C_int),   d = +1 (on > op) or -1,
 * so the level, as an equivalent of op - on, is V_dd = 2 k vdda R_s / R_D = k vdda (R_D = 2 R_s;
-* k about 0.07 with the tap's parasitics): 131 mV at tt against the data's half swing A at
-* op - on of about 175 mV (rx at tt, the fitted half swing at mid-cell).
+* k about 0.09): ota_dc's dd_mv 171 / 157 / 185 mV at tt / ss / ff against the data's half swing
+* A at op - on of 175 / 196 / 142 mV (rx, the median of each level over its steady window).
 * High-passed, not steered DC: a decision that stays put (no data, or a signal too weak to cross
 * the comparator's hysteresis) injects nothing after a few time constants, so the loop never
 * rests away from op - on = V_os and cannot hold a weak signal beyond the comparator's reach;
@@ -238,8 +239,8 @@ XMPVG vg en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 * 10 % of its share, a subframe's running disparity (64 UI, 7 us) decays.
 * The level is k vdda: k a MIM ratio, R_s / R_D a res_high_po ratio, so it does not follow the
 * data's swing A = 0.15 uA R_T A_fda (R_T the TIA's R_F, A_fda the fda's gain), which moves
-* with the poly's sheet and the fda's gain: V_dd / A is 0.64 / 0.52 / 0.81 at tt / ss / ff
-* (ota_dc's dd_mv against rx's fitted half swing at mid-cell). It also moves with vdda
+* with the poly's sheet and the fda's gain: V_dd / A is 0.97 / 0.80 / 1.31 at tt / ss / ff
+* (the figures above). It also moves with vdda
 * (+-10 %). What the spread costs is read in the pwd at each corner (rx, flicker).
 * C_D 10.5 x 10.5 um MIM (its bottom plate on the driven node), C_M 33.5 x 33.5 um (bottom plate
 * on vssa); R_D 2 units, twice R_s, against the integrator's (on - op)/2. With P on the midpoint
@@ -300,9 +301,9 @@ XMPD2 d2 pwr vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 * The cost, in the previous block's slow loop (35 kHz): the dark step's up-path return stopped
 * near the window's edge too, and the step into the dark did not settle in 25 us at ss_hot. With
 * the loop's corner now near 0.7 MHz the linear path takes over at the window's edge at once:
-* ocl_step settles in 7.6 / 5.5 us (light / dark) at tt and 9.4 / 6.8 us at ss_hot (the dark
-* step's time is mostly the restoration's 3 us divider forgetting a decision held while the
-* background stepped, with no data to toggle it).
+* ocl_step settles in 8.3 / 6.3 us (light / dark) at tt, 9.5 / 5.9 us at ss and 7.7 / 6.3 us at ff
+* (slow-hot: doc/crossings.md); the dark step's time is mostly the restoration's 3 us divider
+* forgetting a decision held while the background stepped, with no data to toggle it.
 XMNK1 d1 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMNK2 d2 ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=16 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPR1 x1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=22 mult=22 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -336,8 +337,8 @@ XMPYB3 yc vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps
 * Weak on purpose: a limit cycle of the slew path needs both directions to overshoot the window,
 * and this one cannot (a strong up path, x40 through 14 units, does not settle in ocl_step's
 * 25 us at tt: the planted fault ota_strong_up_slew). The loop's linear path, 0.25 uA at the
-* window's edge on R_s, carries the rest: light steps recover in 2.2 / 2.2 / 2.2 us at tt / ss /
-* ff and 2.9 us at ss_hot with data (step_recovery).
+* window's edge on R_s, carries the rest: light steps recover in 2.2 / 2.2 / 2.4 us at tt / ss /
+* ff with data (step_recovery; slow-hot: doc/crossings.md).
 XMNS1 sl1 x1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 m=10 mult=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMNL1 x nb sl1 vssa sky130_fd_pr__nfet_01v8 w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
 

@@ -391,3 +391,32 @@ pending list):
   stopped off the settled loop. Fix: the devices restored as they were (their lines equal to
   5d048f0's), every run in between made again. The lesson kept: a comment edit of a netlist is
   checked by comparing its device lines before and after.
+- **An analog (soft) restoration in place of the decided one** (two design runs outside the
+  committed tree). The decision's hysteresis on rxd with no data (below) and the weak-signal
+  hold led to a try of a restoration driven by a limiter of op - on (an nfet_01v8_lvt pair,
+  split tails of 7.5 uA, a res_high_po degeneration, resistor loads) through the same high-passed
+  dividers, so that a small signal is restored in proportion and only a large one at the full
+  level. With a light degeneration (0.35 x 5 um; the small-signal share 0.72 of the level) rx at
+  tt gave pwd 6.1 %, wake 7.6 us, and at 0.1 uA pp 0 wrong cells (pwd 25 %), and the trim
+  procedure on rxd picked code 3; but the limiter's gain sits inside the loop, and ocl_loop's
+  slow phase margin fell to 29.9 deg at ss. With a heavier one (0.35 x 14 um; the share 0.54 /
+  0.60 / 0.49, the level 124 / 127 / 116 mV at tt / ss / ff, ota_dc) the margins came back (77.5
+  / 79.2 / 74.8 deg slow, 71.1 / 74.8 / 67.3 deg fast) but the loop's corner fell to 342 / 264 /
+  423 kHz: flicker 12.8 % at tt (case 3) and 16.6 % at ss (case 2, past the 15 % row), and the
+  trim procedure on rxd was still undecided at tt (codes 3 and 4 above 400 mV). Not taken: the
+  decided restoration stays, and the trim procedure holds the fast mode (below).
+- **The trim procedure on rxd undecided with the restoration** (the review of the loop for a room
+  and a supply, L1). With no data the decided level acts on rxd as a hysteresis of about its
+  own size, so near the best code the 1 MHz disturbance never pulls rxd over within the run.
+  Fix: the procedure runs with the loop held in its fast mode (clk stopped once pwr has risen,
+  so the sequencer holds fast), where the restoration is off; trim_rxd at tt picks code 3 as
+  the AC search.
+- **The model bench failed at ff** (CI on 208a6c4: Gm 1359.9 nS and C_int 13.79 pF). Cause: its
+  ota fit took C_int from the current in through inn, which with P on the midpoint also feeds
+  R_b into C_P. Fix: C_int from the current in R_s alone, read as a lone unit of the same
+  res_high_po: bw_err 9.61 / 3.97 / 10.17 % at tt / ss / ff (model, 5ce6832's tree).
+- **Two planted faults stopped serving** (CI on 208a6c4): ota_strong_up_slew's context had
+  changed with ocl_ota's comments, so the patch no longer applied; top_wire_load_slip applied
+  only with fuzz (the decision's wire load sits next to its lines) and could catch nothing, as
+  model_bandwidth failed at ff without it (above). Fix: both patches made again from the
+  current files, the same slips.
