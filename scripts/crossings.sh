@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Recorded run outside CI: each block's shortest bench at the crossings of the specification's
-# ranges that the sign-off corners do not hold, and the whole receiver (rx) once at slow and hot.
+# ranges that the sign-off corners do not hold, and the whole receiver once at slow and hot: rx, and
+# step_recovery (the light steps, whose binding case is the dark at slow and hot).
 # Writes doc/crossings.md (generated; do not edit by hand) from what each run printed, failures
 # included, and at its end the list of the misses.
 # - fast and hot at the low supply (ff, 85 C, 1.62 V) and slow and cold at the high supply (ss,
@@ -9,7 +10,7 @@
 #   with res and cap low at -40 C, 1.62 V; ff with res and cap high at 85 C, 1.98 V): corners
 #   that scripts/crossings.toml adds to the project's configuration (outside signoff/, which CI
 #   runs whole).
-# Every run has its own folder under build/crossings/; two simulations at most run at once.
+# Every run has its own folder under build/crossings/; three simulations at most run at once.
 # The script exits 1 when a run gave no result (the file still records it); a missed row is
 # recorded, not an exit code. `bash scripts/crossings.sh --record-only` runs no simulation and
 # rewrites the file from the runs in build/crossings.
@@ -59,11 +60,12 @@ dirty() { git status --porcelain -- spice benches boltrx rtl scripts/crossings.t
 if [ "${1:-}" != "--record-only" ]; then
   before=$(sources)
   rm -rf "${runs:?}"/*
-  one rx_ss_hot rx ss_hot &     # the longest run first, beside the short ones
+  one rx_ss_hot rx ss_hot &     # the longest runs first, beside the short ones
+  one step_recovery_ss_hot step_recovery ss_hot &
   for entry in "${crossings[@]}"; do
     read -r tag corner volts <<< "${entry%%|*}"
     for bench in $benches; do
-      while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n; done
+      while [ "$(jobs -rp | wc -l)" -ge 3 ]; do wait -n; done
       one "$tag" "$bench" "$corner" "$volts" &
     done
   done
@@ -110,6 +112,12 @@ extracted=$(cat "$runs"/*/*/spec/*/*/cells.spice 2>/dev/null | grep -h -o -E "^\
   cat "$runs/rx_ss_hot/rx.txt"
   post=$(ls "$runs"/rx_ss_hot/rx/spec/rx/*/post.log 2>/dev/null | head -n 1)
   [ -n "$post" ] && grep -v "^rx: decoded" "$post"
+  echo '```'
+  echo
+  echo "## step_recovery at ss, 85 C and 1.62 V (slow and hot)"
+  echo
+  echo '```'
+  cat "$runs/step_recovery_ss_hot/step_recovery.txt"
   echo '```'
   echo
   echo "## Misses"
