@@ -315,6 +315,72 @@ receiver with ripple on vdda). What became of each:
        from the runs, and its wake-up text is rewritten from the rows.
      - ``rx`` prints ``edges_before_valid`` and their times on its log
 
+Review of the loop for a room and a supply
+------------------------------------------
+
+One reviewer with no part in the loop's design read ``ocl_ota`` with the decision-directed
+restoration, its benches, the planted faults and the datasheet (on 208a6c4), and ran single
+benches of its own (rx at tt and ss, rx with a weaker signal, the trim procedure on rxd at tt).
+The figures in the second column are the reviewer's runs; those in the last two are the
+project's, named there. What became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - L1
+     - With no data the restoration acts on rxd as a hysteresis of about its own level, so in
+       the slow mode the trim procedure on rxd is undecided: near the best code rxd never
+       follows the 1 MHz disturbance within the run (the row ``trim_procedure`` fails).
+     - blocks the trim procedure
+     - the procedure runs with the loop held in its fast mode, where the restoration is off:
+       clk stopped once pwr has risen, so the sequencer holds fast (the datasheet's trim
+       procedure; benches/trim_rxd_bench.inc).
+     - ``trim_rxd`` at tt: code 3, as the AC search (5ce6832's tree)
+   * - L2
+     - Valid data come only at the switch to the slow mode (9.2 us after en); pulses up to
+       about 40 % of UI there at ss, read as the charge of R_x's and R_xa's, R_xb's poly dumped
+       into X and P by the mode switch.
+     - degrades the wake-up figure (the row, 20 us, is met)
+     - not fixed: what sets the wake is mostly the fast mode itself, where the restoration is
+       off and the loop's corner (0.92-1.21 MHz) droops the data's runs (rx at tt: pulses up to
+       49 % of UI from 3.5 to 9.1 us after en; the switch at 9.13 us; then two pulses of 29 and
+       27 %). A variant with R_x's far end switched at X and the poly left on the fda's side (no
+       charge dumped) took the two pulses after the switch to 15 % and the wake at tt to
+       9.336 us, and left it at 9.554 us at ss (design runs, rx): not taken for 0.2 us at one
+       corner. The datasheet gives the wake-up at each corner and the edges before valid data.
+     - ``rx`` wake_us and edges_before_valid at tt, ss, ff (9.55 us at each)
+   * - L3
+     - A signal weaker than the specification's 0.3 uA pp is held by the restoration: at
+       0.1 uA pp over 10 uA, 171 wrong cells of 266 (the linear loop before it decoded that
+       signal with none, pwd 24.9 %).
+     - degrades margin below the specified signal
+     - not fixed: the specified signal is decoded at every corner; a restoration in
+       proportion to op - on (a limiter in place of the decision) kept 0.1 uA pp but lost
+       either the slow phase margin (29.9 deg at ss) or the flicker row at ss (16.6 %;
+       doc/failures.md). The datasheet states the weakest signal decoded.
+     - ``make robustness`` (doc/robustness.md: rx at 0.2 and 0.1 uA pp, tt)
+   * - L4
+     - The planted fault ``ota_strong_up_slew`` no longer applied (its context had changed),
+       and ``top_wire_load_slip`` applied only with fuzz; so neither guarded its row.
+     - a gate that catches nothing
+     - both patches made again from the current files, the same slips.
+     - the faults' runs of ``signoff run`` (CI); ocl_step in a patched copy at tt
+   * - L5
+     - ``ocl_ota``'s text said the restoration's level tracks the data's swing over the
+       passives' corners; it does not (V_dd / A 0.64 / 0.52 / 0.81 at tt / ss / ff by the
+       reviewer's measure).
+     - misleading text
+     - the text corrected: the level is k vdda, a MIM ratio of the supply; 0.97 / 0.80 / 1.31
+       of the data's half swing at tt / ss / ff (ota_dc's dd_mv against the median of each
+       level of on - op in rx's steady window); its cost is read in the pwd at each corner.
+     - ``rx`` pwd, ``flicker`` at tt, ss, ff; ``ota_dc`` dd_mv
+
 Review of the plan after the brief
 ----------------------------------
 

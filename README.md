@@ -27,8 +27,8 @@ diploma thesis "Large-diameter-APD receiver for optical wireless communication" 
          [sink]          [fda: 2-stage, CMFB]  [replica sink, pedestal I0]
             ^                |   |
             |            op  +   +  on -----> [comparator + hysteresis] -> driver -> rxd
-            |                |   |
-            +---- vg ---[ocl_ota: RC integrator of on-op, slew path] fast <-+
+            |                |   |                        | decision (decn)
+            +---- vg ---[ocl_ota: RC integrator of on-op less the decision, slew path] <- fast
                                                                           |
   clk --[kit clock gate, enabled by en]--> [seq (SystemVerilog)] ---------+--> pwr
   en  ------------------------------------> (async clear, synchronised release)

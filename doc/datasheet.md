@@ -24,15 +24,18 @@ What is not met or not built stands on `signoff/pending` and is listed at the en
 | data rate | 9.21 Mbaud biphase-mark (108.6 ns UI) | specification |
 | signal | 0.3 uA peak-to-peak over 0 to 15 uA of background | specification |
 | transimpedance, bandwidth | 103 kohm, 23.5 MHz with the 0.57 pF photodiode | extracted (tia_ac) |
-| input noise, 10 kHz-10 MHz, offset loop closed | 6.6 nA rms | core extracted, rest schematic (tia_noise) |
-| pulse-width distortion | 3.8 % of UI | core extracted, rest schematic (rx) |
-| offset after the loop, worst of 30 seeds | 5.4 nA | core extracted, rest schematic (offset) |
-| wake-up to valid data | 7.2 us | core extracted, rest schematic (rx) |
-| power receiving / power-down (ff, 85 C) | 1.21 mW / 0.67 uA | core extracted, rest schematic; the sequencer as routed gates in pdown (rx, pdown) |
+| input noise, 10 kHz-10 MHz, offset loop closed | 6.8 nA rms | core extracted, rest schematic (tia_noise) |
+| pulse-width distortion | 4.1 % of UI | core extracted, rest schematic (rx) |
+| offset after the loop, worst of 30 seeds | 6.1 nA | core extracted, rest schematic (offset) |
+| wake-up to valid data | 9.6 us | core extracted, rest schematic (rx) |
+| power receiving / power-down (ff, 85 C) | 1.21 mW / 0.72 uA | core extracted, rest schematic; the sequencer as routed gates in pdown (rx, pdown) |
+| supply rejection, 100 kHz-10 MHz, at pd_in | 0.75 nA/mV (worst 1.09 at ss) | core extracted, rest schematic (psr) |
+| lamp flicker on 10 uA: 10 % at 10 kHz, 5 % at 40 kHz, 2 % at 100 kHz | 0 wrong cells, pwd 6.5 % (worst 9.8 % at ff) | core extracted, rest schematic (flicker) |
+| recovery after a 1 us step of the background (0-15 uA) | 2.2 us (worst 2.4 at ff) | core extracted, rest schematic (step_recovery) |
 | area of the drawn core | 14 401 um^2 | layout |
 
-The run behind each figure is the whole sign-off on d208387 named under the electrical
-characteristics.
+Each figure is the run named beside it at tt, from `signoff sim` of that bench on 5ce6832's
+tree (the circuits of the whole sign-off named under the electrical characteristics).
 
 ## Block diagram
 
@@ -59,10 +62,12 @@ its far plate on the photodiode's return pin, so a disturbance on that pin reach
 alike and cancels in tp - tn. The offset cancellation loop integrates the offset between the
 two paths at the fda's output (on - op) onto vg, whose sink takes the background photocurrent
 out of the signal input; a pedestal I0 in both inputs lets it correct offsets of either sign in
-the dark. The loop is fast (its corner near 0.7 MHz while receiving) so that it follows the
-flicker of lamps and steps of the light, and decision-directed: it integrates on - op less
-about two thirds of the data that the comparator has decided (high-passed at 53 kHz), so that
-its speed does not droop the data's longest runs. Its output stage is referred to vssa, so
+the dark. The loop is fast (its corner 0.68-0.87 MHz while receiving, ocl_loop) so that it
+follows the flicker of lamps and steps of the light, and in its slow mode decision-directed: it
+integrates on - op less the data that the comparator has decided, at a level of 0.8 to 1.3 of
+the data's half swing over the corners (high-passed at 53 kHz, so a decision that stays put
+injects nothing), so that its speed does not droop the data's longest runs. In the fast mode
+(the wake's first 9 us) the restoration is off. Its output stage is referred to vssa, so
 ripple on vdda does not reach the sink's gate.
 
 ## Pins
@@ -131,14 +136,18 @@ From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on co
 | trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | core extracted, rest schematic |
 <!-- results:end -->
 
-Typical values not in a row, from the same runs: transimpedance 103.1 / 110.4 / 93.8 kohm at
-tt / ss / ff (tia_ac, extracted core); the chain from photocurrent to op - on -3 dB at 21.3 /
-17.1 / 26.4 MHz (model's reference run); supply power while receiving 1.21 / 1.06 / 1.35 mW
-(rx); the chain's latency to rxd 20.7 ns at tt (rx); the offset loop's corner 35.7 / 31.4 /
-40.0 kHz in slow mode and 108.9 / 94.4 / 123.8 kHz in fast mode (ocl_loop, small-signal), 48.4
-/ 44.1 / 50.7 kHz and 148.1 / 133.5 / 155.1 kHz from vg's settling with data present; the
-loop's settling after background steps 15.0 / 16.2 / 13.8 us (ocl_step, the 10 -> 15 -> 0 ->
-10 uA steps; the step into the dark alone 13.4 / 16.6 / 10.9 us).
+Typical values not in a row (`signoff sim` of each bench at tt / ss / ff on 5ce6832's tree):
+transimpedance 103.1 / 110.4 / 93.8 kohm (tia_ac, extracted core); the whole chain from
+photocurrent to op - on, with the offset loop closed, -3 dB at 13.0 / 9.3 / 21.3 MHz against
+its gain at 1 MHz, which sits just above the loop's corner (model's reference run on
+transistors); supply power while receiving 1.21 / 1.06 / 1.36 mW (rx); the chain's latency to
+rxd 21.0 / 21.7 / 20.4 ns (rx); the offset loop's corner 776 / 678 / 874 kHz in slow mode and
+1060 / 918 / 1209 kHz in fast mode (ocl_loop, small-signal); the loop's settling after the
+background steps 10 -> 15 -> 0 -> 10 uA with no data 8.3 / 9.5 / 7.7 us (ocl_step; the step into
+the dark alone 6.3 / 5.9 / 6.3 us); the offset loop's false state (op - on forced to the fda's
+negative limit, vg inside its range) left for valid data in 6.9 / 9.1 / 6.2 us, and from
+ngspice's own operating point 2.5 / 2.5 / 2.3 us (false_state; 200 us runs with and without
+data, and at slow-hot, in doc/false_state.md).
 
 ## How the figures are measured
 
@@ -157,8 +166,10 @@ loop's settling after background steps 15.0 / 16.2 / 13.8 us (ocl_step, the 10 -
   after which every cell is right and every pulse within 15 % of UI. early_edges counts rxd
   edges within 1.5 us of enable (0 at every corner). edges_before_valid counts the rxd edges
   from enable to the first valid cell (more than half a UI before its boundary), and the run's
-  log lists their times: 6 at tt, 4.19 to 7.05 us after enable (`signoff sim` rx at tt on
-  44f5db7; not yet run at ss and ff).
+  log lists their times: 35 / 33 / 35 at tt / ss / ff, from 3.48 / 3.86 / 3.30 us after enable
+  up to just after the switch to the slow mode (`signoff sim` rx on 5ce6832's tree): in the fast
+  mode the restoration is off and the loop's corner near 1 MHz droops the data's runs, so rxd
+  carries the data there with pulses up to 50 % of UI wrong.
 - **Offset** (offset): the analog chain with the kit's mismatch models, 30 fixed seeds at tt;
   after the loop settles on 10 uA, a 200 kHz triangle test current of +-250 nA is added at
   pd_in; the input-referred offset is the distance of the comparator's trip centre (mean of its
@@ -182,6 +193,25 @@ loop's settling after background steps 15.0 / 16.2 / 13.8 us (ocl_step, the 10 -
 - **Loop settling after background steps** (ocl_step): the background steps 10 -> 15 -> 0 ->
   10 uA; the time from each step until op - on stays within 30 mV (30 nA at the input) of its
   final value.
+- **Supply rejection** (psr): AC from vdda alone, and from vdda with pd_ret in phase (as pd_ret
+  is held at vdda off-macro), to op - on, divided by the photocurrent's own response to op - on,
+  100 kHz to 10 MHz, at the operating point of a 60 us transient of the powered receiver on
+  10 uA (slow mode), trimmed first to the corner's best code as the trim procedure sets a die;
+  the figure is the worst nA at pd_in per mV of ripple over the band.
+- **Lamp flicker** (flicker): the whole receiver with rx's data and noise while the 10 uA
+  background carries a sine, 10 % at 10 kHz, 5 % at 40 kHz or 2 % at 100 kHz (cases 1-3); wrong
+  cells and the worst pulse from the wake limit to 4 UI past the second of two zero crossings of
+  the sine (both slopes and an extreme), by rx's rules.
+- **Light steps** (step_recovery): the whole receiver with data while the background ramps in
+  1 us by up to 10 uA, up and down within 0-15 uA and into and out of the dark; the figure is the
+  longest time from a ramp's end until every cell is right and every pulse within 15 % of UI up
+  to the next step.
+- **False state** (false_state): the whole receiver on 10 uA with data, slow mode, no sequencer,
+  from ngspice's own operating point (start = 0) and from one forced to op - on at the fda's
+  negative limit with vg at 0.554 V (start = 1); the figure is the time to valid data by rx's
+  rules.
+- **Trim procedure** (trim_rxd): the datasheet's procedure on rxd (below), with rx's seeded
+  noise, one run a code, beside the AC search; code_err is the distance of their codes.
 - **Trim rejection** (trim): AC at 1 MHz; the rejection of a code is the single-ended response
   (the transimpedance times the current that the disturbance drives through the photodiode
   model) over the differential output's response at that code. Every operating point comes
@@ -230,20 +260,27 @@ not modelled either.
 en low clears the sequencer at once (pwr = 0, fast = 1): the ibias input opens, every bias
 branch turns off, vg parks at vdda (the sink holds pd_in near vssa whatever the background),
 rxd goes low, and the kit clock gate stops the sequencer's clock while clk keeps running. The
-power-down current at ff, 85 C, 1.98 V is 0.67 uA with clk toggling (pdown, the routed
-sequencer as kit transistors; it leaks 7 nA of it, and its clock tree does not toggle).
+power-down current at ff, 85 C, 1.98 V is 0.72 uA with clk toggling (pdown on 5ce6832's tree,
+the routed sequencer as kit transistors, whose clock tree does not toggle: 0.43 uA from vdda,
+0.28 uA from vddd).
 
-The wake-up at tt (rx on d208387, doc/rx.png; times after en rises at 1 us, read by
+The wake-up at tt (rx on 5ce6832's tree, doc/rx.png; times after en rises at 1 us, read by
 doc/plots.py from the run):
 
 | event | time after en | what happens |
 |---|---|---|
 | pwr rises | 0.13 us | the second clk edge after en: the two-flop synchroniser |
 | rxd held low | until about 0.8 us | the comparator's start-up hold (0.7 us after pwr) |
-| vg leaves vdda | 2.42 us | ocl_ota's own RC-delayed enable; its reference input has settled to the fda's common mode |
-| vg within 10 mV of its final value | 4.92 us | the slew path, then the fast loop |
-| valid data | 7.16 us (6.73 / 7.16 at ss / ff) | every later cell right, every pulse within 15 % of UI (the wake row, 20 us) |
-| fast falls | 9.13 us | 90 clocks after pwr: the loop's slow mode |
+| vg leaves vdda | 2.45 us | ocl_ota's own RC-delayed enable; its reference input has settled to the fda's common mode |
+| vg within 10 mV of its final value | 4.23 us | the slew path, then the fast loop |
+| fast falls | 9.13 us | 90 clocks after pwr: the loop's slow mode, and the restoration on |
+| valid data | 9.55 us (9.55 / 9.55 at ss / ff) | every later cell right, every pulse within 15 % of UI (the wake row, 20 us) |
+
+Between about 3.5 us and the switch to the slow mode rxd carries the data, but with pulses up
+to 50 % of UI wrong (35 / 33 / 35 edges before valid data at tt / ss / ff, rx): in the fast mode
+the restoration is off and the loop's corner near 1 MHz droops the data's runs; two pulses of
+about 30 % follow the switch (at tt). A user must ignore rxd until the wake row's time, or
+until its decoder locks.
 
 No rxd edge comes within 1.5 us of en at any corner (early_edges, rx). A runt on en gives
 either nothing or a clean power-down of at least one clock followed by a full wake-up
@@ -268,11 +305,11 @@ This reads rxd only. At tt the procedure picks code 3, as the AC search does (tr
 seeded noise, the row trim_procedure); the amplitudes at which rxd follows: code 0 48.9 mV,
 code 1 48.9 mV, code 2 243.6 mV, code 3 above 400 mV (the largest tried), code 4 172.6 mV,
 code 5 72.4 mV, code 6 71.9 mV, code 7 54.1 mV (trim_rxd at tt, the procedure with fast held,
-run on the tree of the commit that holds this text). In the slow mode the procedure is
+on 5ce6832's tree). In the slow mode the procedure is
 undecided: two codes never follow within the run (the design review, "Review of the loop for a
 room and a supply", L1).
-The AC search picks code 3 at tt (39.9 dB), code 1 at ss (37.9 dB) and code 6 at ff
-(42.1 dB), each corner's best between two codes inside the range (trim, doc/trim.png).
+The AC search picks code 3 at tt (39.4 dB), code 1 at ss (37.7 dB) and code 6 at ff
+(41.0 dB; trim on 5ce6832's tree), each corner's best between two codes inside the range (trim, doc/trim.png).
 
 ## Integration notes
 
@@ -295,9 +332,9 @@ The AC search picks code 3 at tt (39.9 dB), code 1 at ss (37.9 dB) and code 6 at
   powers the receiver down; en high is synchronised by two flops. A runt on en gives either
   nothing or a clean power-down of at least one clock followed by a full wake-up (recorded with
   1 ns and 30 ns runts while receiving: data valid again 5.6 us after either runt,
-  doc/recorded.md). Data are valid within the wake row's 20 us of en rising (7.7 us at each
-  corner, rx); rxd stays low for the first 0.7 us after pwr rises and gives no edge before the
-  loop has settled (early_edges, rx).
+  doc/recorded.md). Data are valid within the wake row's 20 us of en rising (9.55 us at each
+  corner, rx); rxd stays low for the first 0.7 us after pwr rises (no edge within 1.5 us of en,
+  early_edges), then carries distorted data until the slow mode starts (above).
 - **The photodiode and its return.** Connect the photodiode's anode to pd_in and its cathode
   to pd_ret, and hold pd_ret at vdda off-macro: the photodiode is then reverse-biased by about
   vdda - 0.69 V. The photocurrent must enter pd_in; 0 to 15 uA of background is taken out by

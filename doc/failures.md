@@ -420,3 +420,14 @@ pending list):
   only with fuzz (the decision's wire load sits next to its lines) and could catch nothing, as
   model_bandwidth failed at ff without it (above). Fix: both patches made again from the
   current files, the same slips.
+- **Valid data only from the switch to the slow mode** (rx on 5ce6832's tree: wake 9.553 /
+  9.554 / 9.552 us at tt / ss / ff, where the linear 35 kHz loop gave 7.16 / 6.73 / 7.16 us; the
+  review of the loop for a room and a supply, L2). Cause: in the fast mode the restoration is
+  off and the loop's corner (0.92-1.21 MHz) droops the data's runs, pulses up to 50 % of UI
+  wrong from about 3.5 us after en to the switch at 9.13 us; then two pulses of 29 and 27 % (tt)
+  as the restoration starts and the mode switch's charge settles. A variant with R_x, R_xa and
+  R_xb fixed on the fda's side and only their far ends switched (small transmission gates at X
+  and P, so the poly's charge is not dumped into the summing nodes; design runs of rx) gave
+  9.336 us at tt (the two pulses within 15 %) and the same 9.554 us at ss, and ocl_loop at ff
+  63.3 / 52.3 deg: not taken for 0.2 us at one corner. The wake row (20 us) is met; the
+  datasheet states the window of distorted edges.
