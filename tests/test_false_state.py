@@ -14,6 +14,7 @@ import pytest
 
 from boltrx import UI, MeasureError, false_state, pattern, rx
 from conftest import ROOT
+from helpers import figures, ngspice
 
 DT = 1e-9
 LAT = 40e-9
@@ -218,10 +219,6 @@ def measure(*args):
                           capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": ""})
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
-
 def ideal_run(folder, valid_from, case=1, data_on=1):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not installed, so the end-to-end false-state test cannot run")
@@ -230,8 +227,7 @@ def ideal_run(folder, valid_from, case=1, data_on=1):
                        ("$case", case), ("$data", data_on)):
         deck = deck.replace(key, str(value))
     (folder / "deck.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    ngspice(folder, "deck.cir")
     return measure("--dir", str(folder), "--vddd", "1.8")
 
 

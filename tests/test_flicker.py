@@ -15,6 +15,7 @@ import pytest
 from boltrx import UI, MeasureError, flicker, pattern, rx
 
 from conftest import ROOT
+from helpers import case_deck, figures, ngspice
 
 VDD = 1.8
 T_EN = 1e-6
@@ -139,8 +140,7 @@ def _deck_modulation(folder, case):
                       f".param case={case}", ".end"])
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    ngspice(folder, "deck.cir")
     from boltrx import raw
     return raw.read(folder / "mod.raw", ["v(en)", "v(md)"])
 
@@ -178,20 +178,10 @@ def measure(*args):
                           text=True)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
-
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the end-to-end measurement test cannot run")
-    folder = tmp_path_factory.mktemp("flicker")
-    deck = (ROOT / "tests/cases/flicker_ideal.cir").read_text().replace("$root", str(ROOT)).replace("$outfile", "flicker.raw")
-    (folder / "deck.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    return folder
+    return case_deck(tmp_path_factory.mktemp("flicker"), "flicker_ideal.cir", ROOT, "end-to-end measurement",
+                     outfile="flicker.raw")
 
 
 def test_ideal_receiver_gives_clean_figures_and_the_window(ideal):

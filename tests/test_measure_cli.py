@@ -2,7 +2,6 @@
 and a clear failure with no figure for missing or bad input."""
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import pytest
 from boltrx import UI, rx
 
 from conftest import ROOT
+from helpers import case_deck, figures
 
 
 def measure(*args, env=None):
@@ -19,20 +19,9 @@ def measure(*args, env=None):
                           env=os.environ | (env or {}))
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
-
-
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the end-to-end measurement test cannot run")
-    folder = tmp_path_factory.mktemp("ideal")
-    deck = (ROOT / "tests/cases/rx_ideal.cir").read_text().replace("$root", str(ROOT)).replace("$outfile", "rx.raw")
-    (folder / "deck.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    return folder
+    return case_deck(tmp_path_factory.mktemp("ideal"), "rx_ideal.cir", ROOT, "end-to-end measurement", outfile="rx.raw")
 
 
 def test_ideal_receiver_gives_clean_figures(ideal):
@@ -70,15 +59,8 @@ def test_missing_raw_fails_and_prints_no_figure(tmp_path, args):
 def offset_run(tmp_path_factory):
     # The offset bench's data through a stand-in receiver whose trip lies 12 mV above the data's
     # centre at a 150 mV half swing: 12 nA (tests/cases/recorded_offset.cir).
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the end-to-end offset test cannot run")
-    folder = tmp_path_factory.mktemp("offset")
-    deck = (ROOT / "tests/cases/recorded_offset.cir").read_text().replace("$root", str(ROOT))
-    deck = deck.replace("$outfile", "offset.raw").replace("$trip", "12m").replace("$b", "-4m")
-    (folder / "deck.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    return folder
+    return case_deck(tmp_path_factory.mktemp("offset"), "recorded_offset.cir", ROOT, "end-to-end offset",
+                     outfile="offset.raw", trip="12m", b="-4m")
 
 
 def test_offset_end_to_end(offset_run):

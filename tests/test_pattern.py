@@ -9,6 +9,15 @@ from boltrx import UI, MeasureError, pattern, rx
 from conftest import ROOT
 
 
+
+def regenerates_equal(tmp_path, name, *args):
+    """Runs the pattern generator with args and checks that it writes benches/NAME as committed."""
+    out = tmp_path / "p.sp"
+    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), *args], cwd=ROOT, check=True)
+    committed = ROOT / "benches" / name
+    assert out.read_text() == committed.read_text()
+    return committed
+
 def test_committed_pattern_regenerates_equal(tmp_path):
     out = tmp_path / "p.sp"
     subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out)], cwd=ROOT, check=True)
@@ -17,11 +26,7 @@ def test_committed_pattern_regenerates_equal(tmp_path):
 
 def test_step_recovery_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
     # The step_recovery bench's pattern: rx's data (seed 1) with no background, 84 us long.
-    out = tmp_path / "p.sp"
-    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), "--background", "0", "--length", "84e-6"],
-                   cwd=ROOT, check=True)
-    committed = ROOT / "benches/step_recovery_pattern.sp"
-    assert out.read_text() == committed.read_text()
+    committed = regenerates_equal(tmp_path, "step_recovery_pattern.sp", "--background", "0", "--length", "84e-6")
     longer, end = rx.pattern_transitions(rx.read_pwl(committed))
     ours, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
     assert end == pytest.approx(84e-6)
@@ -31,11 +36,7 @@ def test_step_recovery_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
 
 def test_offset_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
     # The offset bench's pattern: rx's data (seed 1) with 50 ns edges, 23 us long.
-    out = tmp_path / "p.sp"
-    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), "--edge", "50e-9", "--length", "23e-6"],
-                   cwd=ROOT, check=True)
-    committed = ROOT / "benches/offset_pattern.sp"
-    assert out.read_text() == committed.read_text()
+    committed = regenerates_equal(tmp_path, "offset_pattern.sp", "--edge", "50e-9", "--length", "23e-6")
     slow, end = rx.pattern_transitions(rx.read_pwl(committed))
     ours, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
     assert end == pytest.approx(23e-6)
@@ -47,11 +48,7 @@ def test_offset_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
 
 def test_false_state_pattern_regenerates_equal_and_carries_rx_data(tmp_path):
     # The false_state bench's pattern: rx's data (seed 1) with no background, 202 us long.
-    out = tmp_path / "p.sp"
-    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out), "--background", "0", "--length", "202e-6"],
-                   cwd=ROOT, check=True)
-    committed = ROOT / "benches/false_state_pattern.sp"
-    assert out.read_text() == committed.read_text()
+    committed = regenerates_equal(tmp_path, "false_state_pattern.sp", "--background", "0", "--length", "202e-6")
     longer, end = rx.pattern_transitions(rx.read_pwl(committed))
     ours, _ = rx.pattern_transitions(rx.read_pwl(ROOT / "benches/rx_pattern.sp"))
     assert end == pytest.approx(202e-6)

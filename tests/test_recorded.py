@@ -17,14 +17,12 @@ from conftest import ROOT
 SCRIPT = ROOT / "scripts/recorded.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 import recorded  # noqa: E402
+from helpers import figures
+from helpers import ngspice as run_deck
 
 
 def run(*args):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
 
 
 def ngspice(case, folder, **values):
@@ -35,8 +33,7 @@ def ngspice(case, folder, **values):
         text = text.replace(f"${name}", value)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.cir").write_text(text)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    run_deck(folder, "deck.cir")
 
 
 # ---- offsets: four samples of known signed offset (the trip level in mV from the data's

@@ -13,6 +13,7 @@ import pytest
 
 from boltrx import UI, MeasureError, pattern, recovery, rx
 from conftest import ROOT
+from helpers import ngspice
 
 DT = 1e-9
 LAT = 40e-9          # the chain's latency in these records
@@ -211,8 +212,7 @@ def ideal_run(folder, flat):
     deck = (ROOT / "tests/cases/recovery_ideal.cir").read_text()
     deck = deck.replace("$root", str(ROOT)).replace("$outfile", "step_recovery.raw").replace("$flat", str(flat))
     (folder / "deck.cir").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True,
-                   env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    ngspice(folder, "deck.cir")
     return measure("--dir", str(folder), "--vddd", "1.8")
 
 
