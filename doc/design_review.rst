@@ -296,8 +296,8 @@ receiver with ripple on vdda). What became of each:
      - shown for the new loop at tt, ss, ff and slow-hot from ngspice's plain operating point
        and from the forced state, with and without data (see the run).
      - the project's row ``false_state`` (benches/false_state.sp); ``make false-state``
-       (doc/false_state.md, 200 us runs); ``ocl_step`` at ss_hot (scripts/crossings.toml):
-       the dark step settles in 6.8 us
+       (doc/false_state.md, 200 us runs); ``ocl_step`` at ss_hot (``make crossings``):
+       the dark step settles in 7.6 us
    * - E3
      - rx's seeded noise could fall back silently to a constant when the noise fixture had not
        settled (alterparam with an unset variable).
@@ -401,9 +401,10 @@ by hand calculation. Its findings were folded into the plan; the runs that cover
        droops a 3-UI run by 1 - exp(-2 pi f_HP 326 ns): no linear corner meets the flicker
        cases; the best tolerates about 4 / 1 / 0.5 % at 10 / 40 / 100 kHz.
      - blocks the flicker row
-     - decision-directed restoration: the loop's corner raised to 0.67-0.85 MHz, and the
-       integrator takes the error less about 0.65 of the decided data, high-passed at 53 kHz
-       (so a held decision injects nothing and no weak signal is held out of reach).
+     - decision-directed restoration: the loop's corner raised to 0.68-0.87 MHz (slow mode),
+       and the integrator takes the error less the decided data, at 0.8-1.3 of its half swing
+       over the corners, high-passed at 53 kHz (so a held decision injects nothing); a signal
+       much weaker than the specified one is held (L3 below).
      - the project's rows ``flicker`` and ``flicker_cells`` (benches/flicker.sp: 10 % at
        10 kHz, 5 % at 40 kHz, 2 % at 100 kHz, every corner); ``make records`` (the tolerance
        curve on the model, with its transistor checks)
@@ -411,10 +412,10 @@ by hand calculation. Its findings were folded into the plan; the runs that cover
      - The binding light step is the dark at slow-hot, where the sink's gm halves; a 2.5-3 uA
        up slew is what the planted fault ``ota_strong_up_slew`` plants.
      - blocks the step row
-     - the loop's linear path, now near 0.7 MHz (0.35 MHz in the dark), carries the recovery;
+     - the loop's linear path, now 0.68-0.87 MHz (about half that in the dark), carries the recovery;
        the up slew path stays weak, and the fault stays a valid catch.
-     - the project's row ``step_recovery`` (benches/step_recovery.sp, every corner; 2.9 us at
-       ss_hot, a crossing run); the fault ``ota_strong_up_slew`` (ocl_step_settle)
+     - the project's row ``step_recovery`` (benches/step_recovery.sp, every corner; 3.18 us
+       at ss_hot, ``make crossings``); the fault ``ota_strong_up_slew`` (ocl_step_settle)
    * - P3
      - The supply fix, a higher corner and a stronger slew pull the loop apart: a low-pass
        for 2 nA/mV at 1 MHz costs 24 deg at a 109 kHz crossover and 55 deg at 350 kHz.

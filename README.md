@@ -82,13 +82,17 @@ From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on co
 
 Open (each on `signoff/pending` with its reason): the planted fault of a long R_F in the TIA's
 schematic, which the receiver's benches no longer see (the core's LVS catches it); the model's
-optimism about ambient-light modulation above the offset loop's corner (at 100 kHz and the
-model's largest clean depth, rx on transistors decoded 48 wrong cells of 266, doc/records.md);
-and the step of the background into the dark at the crossing ss/85 C/1.62 V with res and cap
-high, which does not settle within the bench's 25 us (no row). Every row of the specification is
-met at every corner (above), and at the crossings of the ranges (doc/crossings.md). Design
-failures met on the way and their fixes are in doc/failures.md; the design reviews' findings and
-the run that covers each are in doc/design_review.rst; the datasheet is doc/datasheet.md.
+comparator, which has no delay dispersion and so is optimistic on pulse width under lamp flicker
+(doc/records.md); the restoration's fixed level, which over-restores signals weaker than the
+specified 0.3 uA pp (0.1 uA pp: 170 wrong cells at tt, doc/robustness.md); the four other blocks
+(fda, comparator, bias, ocl_ota), not drawn yet, and the macro, not assembled. Every row of the
+specification, and the project's own rows (signoff/boltrx.rows.toml: the loop's settling, the
+trim procedure on rxd, lamp flicker, supply rejection, recovery after light steps, the false
+state), are met at tt, ss and ff (above) and at the crossings of the ranges (doc/crossings.md).
+Valid data come 9.55 us after en, at the switch to the loop's slow mode (the datasheet, "Power-
+down and wake-up"). Design failures met on the way and their fixes are in doc/failures.md; the
+design reviews' findings and the run that covers each are in doc/design_review.rst; the
+datasheet is doc/datasheet.md.
 
 ## Two commands
 
@@ -103,8 +107,12 @@ on the path), from the repository's root:
 
 Recorded runs outside CI, each writing its result file (generated, committed):
 `make crossings` (doc/crossings.md: each block's shortest bench at ff/1.62 V, ss/1.98 V, ss at
-85 C, ss with res and cap low, ff with res and cap high, and rx at ss/85 C), `make robustness`
-(doc/robustness.md: rx in the dark and at 15 uA), `make recorded` (doc/recorded.md: rx at tt at
+85 C, ss with res and cap low, ff with res and cap high, and rx and step_recovery at ss/85 C), `make robustness`
+(doc/robustness.md: rx in the dark, at 15 uA, and with 0.2 and 0.1 uA pp of data), `make ripple`
+(doc/ripple.md: rx with 20 mV pp on vdda at 1, 3 and 10 MHz at tt and ss, and with pd_ret moving
+with vdda at tt), `make false-state` (doc/false_state.md: the loop's false state, 200 us runs
+from ngspice's operating point and from the forced state, with and without data, at tt, ss, ff
+and slow-hot), `make recorded` (doc/recorded.md: rx at tt at
 the worst offset seed of each sign, with a 1 ns and a 30 ns runt on en, and with the trim code
 stepped 3 -> 4 and 3 -> 2 while receiving), `make records` (doc/records.md: the model on
 100,000 cells at each corner and under ambient-light modulation, checked on transistors at one

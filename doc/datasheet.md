@@ -228,32 +228,38 @@ data, and at slow-hot, in doc/false_state.md).
 Records too long for CI run on the Verilog-A model with its parameters fitted at each corner
 (`make records`, scripts/records.py; doc/records.md holds every figure with its run, the
 command and the commit it was made on, and the failures as they came; the runs below are on
-1ee9eba, the circuits of the whole run named above):
+b06408e, whose circuits are those of 5ce6832's tree, with the model bench's fits of that tree):
 
 | record | source | tt | ss | ff |
 |---|---|---|---|---|
 | long stream: wrong cells of 100,000 | model | 0 | 0 | 0 |
-| its pulse-width distortion: median / 99.9th percentile / worst of 72,021 pulses (% of UI) | model | 0.60 / 3.16 / 4.64 | 0.59 / 3.15 / 4.21 | 0.59 / 3.17 / 4.67 |
+| its pulse-width distortion: median / 99.9th percentile / worst of 72,021 pulses (% of UI) | model | 0.63 / 3.35 / 4.67 | 0.85 / 4.08 / 6.38 | 1.09 / 5.80 / 7.87 |
 
 The stream is biphase-mark with preambles over 10 uA of background, 0.3 uA peak-to-peak, with
 the seeded noise current of each corner (its .noise with the offset loop closed plus the
 background's shot noise; an estimate, as ngspice's devices are silent in a transient).
 Ambient-light modulation, the background 10 uA x (1 + d sin(2 pi f t)) with the data on top,
-on the model at tt (ss and ff not run): the largest depth d with no wrong cell (bisection,
-0.1 % resolution):
+on the model: the largest depth d with no wrong cell (bisection, 0.1 % resolution;
+doc/modulation.png):
 
-| f | 100 Hz | 300 Hz | 1 kHz | 3 kHz | 10 kHz | 30 kHz | 100 kHz | 200 kHz |
-|---|---|---|---|---|---|---|---|---|
-| largest depth (model, tt) | >= 100 % | >= 100 % | 40.6 % | 14.3 % | 4.5 % | 1.9 % | 1.3 % | 1.2 % |
+| f | 1 kHz | 3 kHz | 10 kHz | 30 kHz | 100 kHz | 200 kHz | 500 kHz | 1 MHz | 2 MHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | >= 100 % | >= 100 % | 82.3 % | 25.5 % | 7.2 % | 3.7 % | 1.5 % | 0.98 % | 0.78 % |
+| ss | >= 100 % | >= 100 % | 75.6 % | 23.1 % | 6.4 % | 3.6 % | 1.6 % | 0.98 % | 0.88 % |
+| ff | >= 100 % | >= 100 % | 46.9 % | 20.3 % | 4.4 % | 2.5 % | 0.98 % | 0.68 % | 0.39 % |
 
-At 100 and 300 Hz each record is a 500 us window about the sine's steepest slope, which holds
-neither extreme of the background. One point of each record was run on transistors (rx at tt,
-core extracted, rest schematic) with the same stimulus and the same noise draw: the stream's
-first 52 us gave 0 wrong cells on both (worst pulse 3.80 % on transistors, 2.76 % on the
-model); 100 kHz at the model's depth of 1.27 % gave 48 wrong cells of 266 on transistors and
-none on the model. Above the offset loop's corner the model is optimistic (open, below); the
-model is linear in its loop and its sink, so a background swinging to 0 or far above 10 uA is
-not modelled either.
+At 100 and 300 Hz (>= 100 % at every corner) each record is a 500 us window about the sine's
+steepest slope, which holds neither extreme of the background. One point of each record was
+run on transistors (rx at tt, core extracted, rest schematic) with the same stimulus and the
+same noise draw: the stream's first 52 us gave 0 wrong cells on both (worst pulse 4.05 % on
+transistors, 2.44 % on the model); 100 kHz at the model's depth of 7.23 % gave 0 wrong cells of
+266 on both, with on - op's 100 kHz residual 120.5 mV on transistors and 117.3 mV on the model,
+but the worst pulse 34.56 % on transistors against 20.25 % on the model: the model's comparator
+has no delay dispersion (its delay at under 100 mV of overdrive 10.10 ns against 15.88 ns on
+transistors), so near the edge of the tolerance the model is optimistic on pulse width (open,
+below). The model is linear in its loop and its sink, so a background swinging to 0 or far
+above 10 uA is not modelled either. The flicker rows' cases (10 % at 10 kHz, 5 % at 40 kHz, 2 %
+at 100 kHz) are run on transistors at every corner (flicker).
 
 ## Power-down and wake-up
 
@@ -317,6 +323,28 @@ The AC search picks code 3 at tt (39.4 dB), code 1 at ss (37.7 dB) and code 6 at
   comparator's output driver; both 1.62 to 1.98 V. The benches feed each through 1 ohm; the
   macro draws about 1.2 mW while receiving at tt (rx) and settles its own supply current in
   power-down to the figure of the powerdown row (pdown).
+- **Supply ripple.** Ripple on vdda reaches pd_in at 0.75 / 1.09 / 0.85 nA per mV at tt / ss /
+  ff at worst over 100 kHz-10 MHz, alone or with pd_ret moving with it (psr). 20 mV pp on vdda
+  at 1, 3 and 10 MHz gave 0 wrong cells and pwd 4.13 / 3.96 / 5.04 % at tt and 5.16 / 5.07 /
+  6.61 % at ss, against 4.12 / 5.25 % with none (make ripple, doc/ripple.md, which also holds
+  the runs with pd_ret moving with vdda at tt). So 20 mV pp from 1 to 10 MHz is tolerated; more
+  was not run. The trim procedure's 1 MHz disturbance must go on pd_ret alone, through the
+  supply that holds it, and not on vdda as well: at the best code the dummy array cancels
+  pd_ret's path down to about the size of vdda's own path, which no code changes (psr at tt:
+  0.75 nA/mV from vdda alone, 0.74 with pd_ret moving with it), so a disturbance on both would
+  hide the code's minimum. The procedure was run with pd_ret alone (trim_rxd).
+- **Ambient light.** The loop follows lamp flicker on the 10 uA background: 10 % at 10 kHz,
+  5 % at 40 kHz and 2 % at 100 kHz each gave 0 wrong cells at tt, ss and ff, with the worst
+  pulse 6.5 / 8.2 / 9.8 % of UI (flicker). After a 1 us step of the background by up to 10 uA,
+  within 0-15 uA and into and out of the dark, every cell is right again within 2.2 / 2.2 /
+  2.4 us (step_recovery; 3.18 us at ss, 85 C, 1.62 V, doc/crossings.md). The largest flicker
+  depth with no wrong cell, against its frequency, is under "Long records on the model".
+- **Signal amplitude.** The specified 0.3 uA peak-to-peak is decoded at every corner. The
+  decision-directed restoration has a fixed level (about k vdda, 171 mV of op - on at tt), so
+  a weaker signal is over-restored: at 0.2 uA pp over 10 uA rx at tt decoded every cell but
+  with pulses up to 16.2 % of UI and valid data only 34.9 us after en; at 0.1 uA pp 170 of 266
+  cells were wrong (make robustness, doc/robustness.md). Keep the optical signal at or above
+  the specified 0.3 uA pp.
 - **ibias.** Source 10 uA into the pin from vdda, from a pfet mirror of the chip's reference
   (the benches use a pfet_01v8_lvt mirror). The pin sits at the reference diode's V_GS plus a
   switch drop, about 0.7 to 0.8 V; the source needs that much headroom below vdda at 1.62 V.
@@ -368,8 +396,8 @@ extracted core's transimpedance is 103 kohm at tt against 100 kohm on the schema
 
 ## Curves
 
-Drawn by doc/plots.py from the whole run on d208387 (`signoff run signoff/boltrx.toml`) and
-from the records (`make records`):
+Drawn by doc/plots.py from the whole run named under the electrical characteristics (`signoff
+run signoff/boltrx.toml`) and from the records (`make records`):
 
 ![transimpedance](tia_ac.png)
 
@@ -397,8 +425,8 @@ Rejection of a 1 MHz disturbance on pd_ret against the trim code at tt, ss and f
 ![modulation](modulation.png)
 
 The largest depth of an ambient-light sine on the 10 uA background at which no cell is wrong,
-against its frequency: the model at tt, and the one point checked on transistors (make
-records).
+against its frequency: the model at tt, ss and ff, and the one point checked on transistors
+(make records).
 
 doc/core_layout.png is drawn from the layout by layout/plot.py.
 
@@ -409,13 +437,17 @@ On `signoff/pending`, each with its figure and reason:
   longer moves the receiver's bandwidth row, because the receiver's benches simulate the drawn
   core's extracted netlist; the core's LVS catches the same slip (signoff/core.toml). It stays a
   listed miss;
-- the model's ambient-light records above the offset loop's corner are optimistic: at 100 kHz
-  and the model's largest clean depth, rx on transistors decoded wrong cells where the model
-  decoded none (doc/records.md, the transistor check); the transistors' gain from photocurrent
-  to op - on at 100 kHz is about 16 % above the model's there;
-- the step of the background into the dark (ocl_step's settle_dark_us, no row) does not settle
-  within the bench's 25 us at the crossing ss, 85 C, 1.62 V with resistors and capacitors high
-  (13.4 / 16.6 / 10.9 us at tt / ss / ff).
+- the model's comparator has no delay dispersion, so under lamp flicker near the edge of the
+  tolerance the model is optimistic on pulse width (100 kHz at 7.23 %: worst pulse 20.25 % on
+  the model, 34.56 % on transistors, 0 wrong cells on both; doc/records.md);
+- the restoration's level is fixed, so a signal weaker than the specified 0.3 uA pp is
+  over-restored (0.2 uA pp: pwd 16.2 %, valid data at 34.9 us; 0.1 uA pp: 170 wrong cells of
+  266; rx at tt, doc/robustness.md); a level that follows the data's amplitude is not built;
+- the fda, the comparator, the bias and ocl_ota are schematics with estimated wire loads (only
+  the core is drawn), and the macro (top cell, pins, rails, LEF) is not assembled.
+
+Not a row, and stated above: valid data come at the switch to the slow mode, 9.55 us after en
+at tt, ss and ff (10.21 us at ss, 85 C, 1.62 V), with distorted edges on rxd before.
 
 Design failures met on the way and their fixes are in doc/failures.md; the design reviews'
 findings and the run that covers each are in doc/design_review.rst.
