@@ -431,3 +431,9 @@ pending list):
   9.336 us at tt (the two pulses within 15 %) and the same 9.554 us at ss, and ocl_loop at ff
   63.3 / 52.3 deg: not taken for 0.2 us at one corner. The wake row (20 us) is met; the
   datasheet states the window of distorted edges.
+- **CI counted the project's rows file as a configuration** (CI on 208a6c4: "1 of 3
+  configurations signed off or open"). Cause: .ci/run counted every signoff/*.toml but the
+  limits files, so signoff/boltrx.rows.toml, which signoff/boltrx.toml includes and no
+  `signoff run` judges, was taken for a third configuration with no verdict; CI would have
+  failed with both sign-offs passing. Fix: the rows file is left out of the count as the limits
+  files are.
