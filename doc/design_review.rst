@@ -336,7 +336,9 @@ project's, named there. What became of each:
    * - L1
      - With no data the restoration acts on rxd as a hysteresis of about its own level, so in
        the slow mode the trim procedure on rxd is undecided: near the best code rxd never
-       follows the 1 MHz disturbance within the run (the row ``trim_procedure`` fails).
+       follows the 1 MHz disturbance within the run (the row ``trim_procedure`` fails). (With
+       no data and no disturbance the noise flips the decision and op - on wanders over about
+       +-0.3 V: rxd toggles 14-30 times in 100 us; ``make false-state``'s runs without data.)
      - blocks the trim procedure
      - the procedure runs with the loop held in its fast mode, where the restoration is off:
        clk stopped once pwr has risen, so the sequencer holds fast (the datasheet's trim

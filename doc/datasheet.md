@@ -376,7 +376,11 @@ The AC search picks code 3 at tt (39.4 dB), code 1 at ss (37.7 dB) and code 6 at
 - **trim[2:0].** Static vddd-level pins, set once by the procedure below. A code change while
   receiving gave no wrong cell (3 -> 4 and 3 -> 2, doc/recorded.md).
 - **rxd.** Drives one standard-cell input and 100 fF (the benches' load). Its polarity is high
-  for more light; a biphase-mark decoder reads transitions only and is blind to it. The chain's
+  for more light; a biphase-mark decoder reads transitions only and is blind to it. With no
+  data (the background alone) rxd is not quiet: the noise flips the comparator, each decision
+  flip steps the restoration, and op - on wanders over about +-0.3 V, so rxd toggled 23 / 16 /
+  30 times between 100 and 200 us at tt / ss / ff (14 at slow-hot; the false-state runs without
+  data, doc/false_state.md, read from their rxd). A decoder must not take such edges for data. The chain's
   latency from the photocurrent to rxd is about 21 ns at tt (rx's chain latency).
 
 ## The drawn core
