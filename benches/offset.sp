@@ -6,9 +6,10 @@ boltrx offset: residual input-referred offset while receiving data, one mismatch
 *   at rxd's rising and at its falling edges, and the offset (V_t - b) x 0.15 uA / A, over the
 *   window from 12 us to one UI before the end (92 cells, 46 of them high, so that the data's
 *   disparity does not move b; about 35 edges of each direction).
-* Why with data: the offset loop's decision-directed restoration rests without data at
-*   op - on = +-R_s I_dd with the comparator held to one side, and its 0.76 MHz corner servoes
-*   any slow test signal, so a threshold can be read only while data is received.
+* Why with data: without data the noise flips the decision and the offset loop's
+*   decision-directed restoration makes op - on wander over about +-0.3 V (make false-state's
+*   runs without data), and the loop's 0.68-0.87 MHz corner servoes any slow test signal, so a
+*   threshold can be read only while data is received.
 * Stimulus: 10 uA background and rx's data (0.3 uA peak-to-peak biphase-mark, seed 1, the same
 *   cells) with 50 ns linear edges (benches/offset_pattern.sp) in place of rx's 2 ns: x then
 *   crosses the trip level on a straight ramp (about 7 mV/ns) that lasts beyond the

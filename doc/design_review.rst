@@ -296,7 +296,8 @@ receiver with ripple on vdda). What became of each:
      - shown for the new loop at tt, ss, ff and slow-hot from ngspice's plain operating point
        and from the forced state, with and without data (see the run).
      - the project's row ``false_state`` (benches/false_state.sp); ``make false-state``
-       (doc/false_state.md, 200 us runs); ``ocl_step`` at ss_hot (``make crossings``):
+       (doc/false_state.md, 200 us runs); ``make robustness`` (rx in the dark at tt, ss, ff:
+       0 wrong cells); ``ocl_step`` at ss_hot (``make crossings``):
        the dark step settles in 7.6 us
    * - E3
      - rx's seeded noise could fall back silently to a constant when the noise fixture had not

@@ -108,7 +108,7 @@ on the path), from the repository's root:
 Recorded runs outside CI, each writing its result file (generated, committed):
 `make crossings` (doc/crossings.md: each block's shortest bench at ff/1.62 V, ss/1.98 V, ss at
 85 C, ss with res and cap low, ff with res and cap high, and rx and step_recovery at ss/85 C), `make robustness`
-(doc/robustness.md: rx in the dark, at 15 uA, and with 0.2 and 0.1 uA pp of data), `make ripple`
+(doc/robustness.md: rx in the dark at tt, ss and ff, at 15 uA, and with 0.2 and 0.1 uA pp of data), `make ripple`
 (doc/ripple.md: rx with 20 mV pp on vdda at 1, 3 and 10 MHz at tt and ss, and with pd_ret moving
 with vdda at tt), `make false-state` (doc/false_state.md: the loop's false state, 200 us runs
 from ngspice's operating point and from the forced state, with and without data, at tt, ss, ff

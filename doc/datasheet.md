@@ -91,7 +91,7 @@ ripple on vdda does not reach the sink's gate.
 | vdda, vddd | 1.62 to 1.98 V | the sign-off corners take both at the same value |
 | temperature | -40 to 85 C | |
 | photodiode | 0.57 pF, 100 Mohm (the bench model) | the trim range covers 0.46 to 0.67 pF less the input's own wiring |
-| background photocurrent | 0 to 15 uA | 10 uA in the rows; 0 and 15 uA in doc/robustness.md |
+| background photocurrent | 0 to 15 uA | 10 uA in the rows; 0 uA at tt, ss and ff and 15 uA at tt in doc/robustness.md (0 wrong cells) |
 | data | 0.3 uA peak-to-peak, biphase-mark at 9.21 Mbaud | |
 | ibias | 10 uA | sourced from vdda |
 | clk | 10 MHz | sets the fast-mode time, 90 clocks |
@@ -170,10 +170,15 @@ data, and at slow-hot, in doc/false_state.md).
   up to just after the switch to the slow mode (`signoff sim` rx on 5ce6832's tree): in the fast
   mode the restoration is off and the loop's corner near 1 MHz droops the data's runs, so rxd
   carries the data there with pulses up to 50 % of UI wrong.
-- **Offset** (offset): the analog chain with the kit's mismatch models, 30 fixed seeds at tt;
-  after the loop settles on 10 uA, a 200 kHz triangle test current of +-250 nA is added at
-  pd_in; the input-referred offset is the distance of the comparator's trip centre (mean of its
-  up and down trips) from the triangle's centre (`python3 -m boltrx.measure offset`).
+- **Offset** (offset): the analog chain with the kit's mismatch models, 30 fixed seeds at tt,
+  receiving rx's data with 50 ns edges on 10 uA (no noise; a threshold can be read only while
+  data is received: without data the restoration and the noise make op - on wander, and the
+  loop's corner near 0.8 MHz servoes any slow test signal). on - op at the cells' middles is
+  fitted to the data's half swing times the cell's sign plus the loop's residual; the trip
+  level is half the sum of on - op's means at rxd's rising and at its falling edges (the
+  comparator's delay and hysteresis cancel there); the offset is the trip level less the
+  residual, referred to the input through the data's 0.15 uA half swing
+  (`python3 -m boltrx.measure offset`, from 12 us to the run's end).
 - **Bandwidth, transimpedance** (tia_ac; the core configuration's core_ac): AC on the
   extracted core with the 0.57 pF photodiode model at 10 uA, the fda as its load, the sink's
   gate from a quiet stand-in for the ota, trim code 3.
@@ -352,14 +357,15 @@ The AC search picks code 3 at tt (39.4 dB), code 1 at ss (37.7 dB) and code 6 at
   switch opens the pin, so the source sees an open input and must tolerate it (a mirror output
   then rises to vdda); the powerdown row counts I(ibias) with the supplies.
 - **clk.** 10 MHz at vddd level, free-running. It may keep running in power-down: the kit clock
-  gate inside, enabled by en, stops the sequencer's clock there. While en is high it must run:
+  gate inside, enabled by en, stops the sequencer's clock there. While en is high it must run
+  (but for the trim procedure, which stops it once pwr has risen to hold the fast mode):
   pwr rises on its second rising edge after en rises, and the fast mode lasts 90 of its periods
   (9.0 us at 10 MHz). A slower clock stretches the fast mode and delays pwr by two periods; the
   wake-up figure holds for 10 MHz.
 - **en.** Asynchronous, vddd level. en low clears the sequencer at once whatever clk does and
   powers the receiver down; en high is synchronised by two flops. A runt on en gives either
   nothing or a clean power-down of at least one clock followed by a full wake-up (recorded with
-  1 ns and 30 ns runts while receiving: data valid again 5.6 us after either runt,
+  1 ns and 30 ns runts while receiving: data valid again 8.8 and 9.4 us after the runt,
   doc/recorded.md). Data are valid within the wake row's 20 us of en rising (9.55 us at each
   corner, rx); rxd stays low for the first 0.7 us after pwr rises (no edge within 1.5 us of en,
   early_edges), then carries distorted data until the slow mode starts (above).
