@@ -38,7 +38,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from boltrx import UI, MeasureError, offset, raw, rx  # noqa: E402
+from boltrx import UI, MeasureError, offset, raw  # noqa: E402
+from boltrx import rx as rx_decode  # noqa: E402  (the plot function rx below takes the name)
 
 CORNERS = ("tt", "ss", "ff")
 OFFSET_FROM = 12e-6          # the offset bench's post script reads its window from here (signoff/boltrx.toml)
@@ -180,7 +181,7 @@ def offsets(runs):
         vth = _vddd(folder / "run.sp") / 2
         data = raw.read(folder / "offset.raw", ["v(rxd)", "v(xrx.op)", "v(xrx.on)"])
         got = offset.figures(data["time"], data["v(rxd)"], data["v(xrx.on)"] - data["v(xrx.op)"],
-                             rx.read_pwl(ROOT / OFFSET_PATTERN), vth, OFFSET_FROM)
+                             rx_decode.read_pwl(ROOT / OFFSET_PATTERN), vth, OFFSET_FROM)
         table.append((int(found[0]), got.offset))
     return table
 

@@ -49,7 +49,7 @@ simulates its extracted netlist (capacitance only).
 ## Results
 
 <!-- results:start -->
-From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit d208387 (2026-12-21); worst value at each corner. Source: "extracted" is the drawn core's extracted netlist (capacitance only) alone; "core extracted, rest schematic" is that netlist with every other block as its SPICE schematic (junction areas and estimated wire loads); "schematic" has no drawn block in its bench; "configured" is the logic's bench and flow; "model, fitted from ..." is the Verilog-A model with its parameters fitted from block runs of that netlist at the same corner (model_bandwidth compares it with the same netlist's whole receiver). Rows on `signoff/pending` are open.
+From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on commit 04a5885 (2026-12-21); worst value at each corner. Source: "extracted" is the drawn core's extracted netlist (capacitance only) alone; "core extracted, rest schematic" is that netlist with every other block as its SPICE schematic (junction areas and estimated wire loads); "schematic" has no drawn block in its bench; "configured" is the logic's bench and flow; "model, fitted from ..." is the Verilog-A model with its parameters fitted from block runs of that netlist at the same corner (model_bandwidth compares it with the same netlist's whole receiver). Rows on `signoff/pending` are open.
 
 | row | figure | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|---|
@@ -57,18 +57,18 @@ From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on co
 | function_typical | rx.errors (cells) | <= 0 | 0 | - | - | core extracted, rest schematic |
 | function | rx.errors (cells) | <= 0 | 0 | 0 | 0 | core extracted, rest schematic |
 | bandwidth | tia_ac.bw_mhz (MHz) | >= 7 | 23.5 | 18.76 | 30.03 | core extracted, rest schematic |
-| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 6.593 | 5.331 | 8.029 | core extracted, rest schematic |
-| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 3.838 | 3.686 | 4.188 | core extracted, rest schematic |
-| offset | offset.offset_na (nA) | >= 0 and <= 30 | 5.416 (worst of 30) | - | - | core extracted, rest schematic |
-| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.209 | - | - | core extracted, rest schematic |
-| wake | rx.wake_us (us) | >= 0 and <= 20 | 7.164 | 6.73 | 7.163 | core extracted, rest schematic |
-| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.6746 | core extracted, rest schematic |
-| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 39.92 | 37.87 | 42.08 | core extracted, rest schematic |
+| noise | tia_noise.in_rms_na (nA rms) | >= 0 and <= 10 | 6.795 | 5.573 | 8.138 | core extracted, rest schematic |
+| pwd | rx.pwd_pct (% of UI) | >= 0 and <= 15 | 4.12 | 5.247 | 6.908 | core extracted, rest schematic |
+| offset | offset.offset_na (nA) | >= 0 and <= 30 | 6.091 (worst of 30) | - | - | core extracted, rest schematic |
+| power | rx.power_mw (mW) | >= 0 and <= 4.5 | 1.214 | - | - | core extracted, rest schematic |
+| wake | rx.wake_us (us) | >= 0 and <= 20 | 9.553 | 9.554 | 9.552 | core extracted, rest schematic |
+| powerdown | pdown.idd_ua (uA) | >= 0 and <= 2 | - | - | 0.7176 | core extracted, rest schematic |
+| trim_rejection | trim.rejection_db (dB) | >= 30 (stretch) | 39.41 | 37.69 | 40.98 | core extracted, rest schematic |
 | tia_stability | tia_loop.pm_deg (deg) | >= 45 | 91.51 | 92.14 | 90.58 | core extracted, rest schematic |
 | fda_cmfb_stability | fda_loop.pm_deg (deg) | >= 45 | 69.77 | 79.51 | 64.46 | schematic |
-| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 76.7 | 74.74 | 79.16 | core extracted, rest schematic |
-| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 71.77 | 69.83 | 74.55 | core extracted, rest schematic |
-| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 0.41 | 2.08 | 0.31 | model, fitted from core extracted, rest schematic |
+| ocl_stability_slow | ocl_loop.pm_slow_deg (deg) | >= 45 | 65.02 | 66.78 | 63.25 | core extracted, rest schematic |
+| ocl_stability_fast | ocl_loop.pm_fast_deg (deg) | >= 45 | 54.47 | 56.83 | 52.02 | core extracted, rest schematic |
+| model_bandwidth | model.bw_err_pct (%) | >= 0 and <= 15 | 9.61 | 3.97 | 10.17 | model, fitted from core extracted, rest schematic |
 | model_decode | model.decode_errors (cells) | <= 0 (stretch) | - | - | 0 | model, fitted from core extracted, rest schematic |
 | logic_bench | seq_bench.failures (failures) | <= 0 | 0 | - | - | configured |
 | logic_routed | seq_flow.violations (violations) | <= 0 | 0 | - | - | configured |
@@ -76,8 +76,13 @@ From `signoff run signoff/core.toml` and `signoff run signoff/boltrx.toml` on co
 | logic_hold_slow | seq_flow.hold_slack_slow_ns (ns) | >= 0 | 0.6354 | - | - | configured |
 | logic_setup_fast | seq_flow.setup_slack_fast_ns (ns) | >= 0 | 9.834 | - | - | configured |
 | logic_hold_fast | seq_flow.hold_slack_fast_ns (ns) | >= 0 | 0.1538 | - | - | configured |
-| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 15 | 16.16 | 13.76 | core extracted, rest schematic |
+| ocl_step_settle | ocl_step.settle_us (us) | >= 0 and <= 20 | 8.292 | 9.453 | 7.737 | core extracted, rest schematic |
 | trim_procedure | trim_rxd.code_err (codes) | <= 0 | 0 | - | - | core extracted, rest schematic |
+| flicker | flicker.pwd_pct (% of UI) | >= 0 and <= 15 | 6.479 (worst of 3 cases) | 8.172 (worst of 3 cases) | 9.843 (worst of 3 cases) | core extracted, rest schematic |
+| flicker_cells | flicker.errors (cells) | <= 0 | 0 (worst of 3 cases) | 0 (worst of 3 cases) | 0 (worst of 3 cases) | core extracted, rest schematic |
+| psr | psr.psr_na_per_mv (nA/mV) | >= 0 and <= 2 | 0.7536 | 1.091 | 0.8522 | core extracted, rest schematic |
+| step_recovery | step_recovery.recover_us (us) | >= 0 and <= 5 | 2.211 | 2.201 | 2.428 | core extracted, rest schematic |
+| false_state | false_state.valid_us (us) | >= 0 and <= 20 | 6.861 (worst of 2 cases) | 9.142 (worst of 2 cases) | 6.209 (worst of 2 cases) | core extracted, rest schematic |
 <!-- results:end -->
 
 Open (each on `signoff/pending` with its reason): the planted fault of a long R_F in the TIA's
