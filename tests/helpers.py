@@ -19,7 +19,7 @@ def ngspice(folder, deck):
                    env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
 
 
-def case_deck(folder, case, root, what, **values):
+def case_deck(folder, case, root, what, /, **values):
     """Writes tests/cases/CASE into folder as deck.cir, with $root and every $NAME of values put
     in, and runs it; fails the test (with what it is for) when ngspice is not installed."""
     if not shutil.which("ngspice"):
@@ -27,6 +27,7 @@ def case_deck(folder, case, root, what, **values):
     deck = (root / "tests/cases" / case).read_text().replace("$root", str(root))
     for name, value in values.items():
         deck = deck.replace(f"${name}", value)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.cir").write_text(deck)
     ngspice(folder, "deck.cir")
     return folder

@@ -5,7 +5,6 @@ boundary and never, the forced netlist from a known deck, and missing and garble
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -14,7 +13,7 @@ import pytest
 
 from boltrx import UI, MeasureError, false_state, pattern, rx
 from conftest import ROOT
-from helpers import figures, ngspice
+from helpers import case_deck, figures
 
 DT = 1e-9
 LAT = 40e-9
@@ -220,14 +219,8 @@ def measure(*args):
 
 
 def ideal_run(folder, valid_from, case=1, data_on=1):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the end-to-end false-state test cannot run")
-    deck = (ROOT / "tests/cases/false_state_ideal.cir").read_text()
-    for key, value in (("$root", ROOT), ("$outfile", "false_state.raw"), ("$valid_from", valid_from),
-                       ("$case", case), ("$data", data_on)):
-        deck = deck.replace(key, str(value))
-    (folder / "deck.cir").write_text(deck)
-    ngspice(folder, "deck.cir")
+    case_deck(folder, "false_state_ideal.cir", ROOT, "end-to-end false-state", outfile="false_state.raw",
+              valid_from=str(valid_from), case=str(case), data=str(data_on))
     return measure("--dir", str(folder), "--vddd", "1.8")
 
 

@@ -9,7 +9,6 @@ from boltrx import UI, MeasureError, pattern, rx
 from conftest import ROOT
 
 
-
 def regenerates_equal(tmp_path, name, *args):
     """Runs the pattern generator with args and checks that it writes benches/NAME as committed."""
     out = tmp_path / "p.sp"
@@ -18,10 +17,9 @@ def regenerates_equal(tmp_path, name, *args):
     assert out.read_text() == committed.read_text()
     return committed
 
+
 def test_committed_pattern_regenerates_equal(tmp_path):
-    out = tmp_path / "p.sp"
-    subprocess.run([sys.executable, "-m", "boltrx.pattern", "--out", str(out)], cwd=ROOT, check=True)
-    assert out.read_text() == (ROOT / "benches/rx_pattern.sp").read_text()
+    regenerates_equal(tmp_path, "rx_pattern.sp")
 
 
 def test_step_recovery_pattern_regenerates_equal_and_carries_rx_data(tmp_path):

@@ -17,8 +17,7 @@ from conftest import ROOT
 SCRIPT = ROOT / "scripts/recorded.py"
 sys.path.insert(0, str(ROOT / "scripts"))
 import recorded  # noqa: E402
-from helpers import figures
-from helpers import ngspice as run_deck
+from helpers import case_deck, figures
 
 
 def run(*args):
@@ -26,14 +25,7 @@ def run(*args):
 
 
 def ngspice(case, folder, **values):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the recorded-runs tests cannot run")
-    text = (ROOT / "tests/cases" / case).read_text().replace("$root", str(ROOT))
-    for name, value in values.items():
-        text = text.replace(f"${name}", value)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.cir").write_text(text)
-    run_deck(folder, "deck.cir")
+    case_deck(folder, case, ROOT, "recorded-runs", **values)
 
 
 # ---- offsets: four samples of known signed offset (the trip level in mV from the data's

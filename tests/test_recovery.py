@@ -4,7 +4,6 @@ and distorted pulses after each step, a step not recovered, and bad input."""
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -13,7 +12,7 @@ import pytest
 
 from boltrx import UI, MeasureError, pattern, recovery, rx
 from conftest import ROOT
-from helpers import ngspice
+from helpers import case_deck
 
 DT = 1e-9
 LAT = 40e-9          # the chain's latency in these records
@@ -207,12 +206,7 @@ def test_a_garbled_raw_file_gives_no_figure(tmp_path):
 
 
 def ideal_run(folder, flat):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed, so the end-to-end recovery test cannot run")
-    deck = (ROOT / "tests/cases/recovery_ideal.cir").read_text()
-    deck = deck.replace("$root", str(ROOT)).replace("$outfile", "step_recovery.raw").replace("$flat", str(flat))
-    (folder / "deck.cir").write_text(deck)
-    ngspice(folder, "deck.cir")
+    case_deck(folder, "recovery_ideal.cir", ROOT, "end-to-end recovery", outfile="step_recovery.raw", flat=str(flat))
     return measure("--dir", str(folder), "--vddd", "1.8")
 
 
