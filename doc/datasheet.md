@@ -188,11 +188,14 @@ data, and at slow-hot, in doc/false_state.md).
 - **Bandwidth, transimpedance** (tia_ac; the core configuration's core_ac): AC on the
   extracted core with the 0.57 pF photodiode model at 10 uA, the fda as its load, the sink's
   gate from a quiet stand-in for the ota, trim code 3.
-- **Noise** (tia_noise): .noise of tp - tn with the photocurrent source as input, 10 kHz to
-  10 MHz, on the extracted core with the offset loop closed on transistors (the fda and the ota
-  in slow mode driving the sink's gate), so the ota's noise at vg is counted; the photocurrent's
-  shot noise is not (the row excludes it). The deck checks that the loop's operating point is
-  settled and that the kit's poly resistors make their thermal noise.
+- **Noise** (tia_noise): .noise at the comparator's input (on - op, the fda's outputs) with the
+  photocurrent source as input, 10 kHz to 10 MHz, on the extracted core with the offset loop
+  closed on transistors (the fda and the ota in slow mode driving the sink's gate), so the ota's
+  noise at vg is counted; the photocurrent's shot noise is not (the row excludes it). It is not
+  read at tp - tn, because below the loop's corner the loop writes the fda's noise into the
+  sink's current, which shows at tp - tn but never reaches the comparator. The deck checks that
+  the loop's operating point is settled and that the kit's poly resistors make their thermal
+  noise.
 - **Phase margins**: the TIA's loop by Tian's probe placed inside a copy of the extracted core at
   its input devices' gates (tia_loop, boltrx/tia_loop.py); the fda's common-mode loops
   (fda_loop); the offset loop broken at vg by voltage injection (ocl_loop), each run's operating
